@@ -2,7 +2,7 @@
 #   make cosim      the logic as a d_cosim library (Verilator through ngspice's vlnggen)
 #   make rtl-test   the controller's own self-checking Icarus bench (timing, search, modes)
 #   make test       pytest of the Python product code
-#   make channel    the whole channel at the typical corner, and its waveform plot
+#   make channel    the whole channel at the typical corner (imb -50 fF), and its waveform plot
 #   make trim-sweep every trim code and the half step (result in doc/results/)
 #   make lsh-cross  the level shifter at ss, -40 C, DVDD 1.08 V, AVDD 3.6 V with mismatch (F4)
 #   make signoff    signoff run signoff/notac.toml (the acceptance check)
@@ -34,7 +34,7 @@ test:
 	$(PYTHON) -m pytest tests -q
 
 channel: cosim
-	signoff sim signoff/notac.toml channel --corner tt --at imb_ff=50 --samples 0
+	signoff sim signoff/notac.toml channel --corner tt --at imb_ff=-50 --samples 0
 	$(PYTHON) tools/plot_channel.py build/signoff/notac.sim.channel/spec/channel build/channel_tt.png
 
 trim-sweep:

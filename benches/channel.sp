@@ -1,7 +1,7 @@
 * channel: the whole NOTAC channel on transistors with its logic in d_cosim, at imbalance imb_ff
 *
-* Supplies ramp up in 1 us; the logic's rst_n is released at t_rel = 20 us, once the bias has
-* settled. Two transients in one run (the mismatch sample stays the same across them):
+* Supplies and references ramp up in 10 us; the logic's rst_n is released at t_rel = 120 us, once
+* the references (100 ohm with 100 nF) have settled within 1e-4. Two transients in one run (the mismatch sample stays the same across them):
 *  1. pre-trim: trim_force = 1 and trim_in = 32 (mid-code) held through reset; the search stays
 *     pending and the first frame converts at N = 24 (offset_pretrim_mv).
 *  2. calibrated: trim_force = 0; the search runs after reset (six trials at N = 96, sensor at rest),
@@ -18,12 +18,13 @@
 * channel-level decks). reltol = 1e-4 stops the run on 'timestep too small' at the first control
 * edge after a long idle step; chgtol = 1e-12 halves the timepoints (charge is conserved at every
 * step whatever its size: held values moved by 0.3 mV of 180 mV against the default); without
-* cshunt (10 fF from every node to ground, device-internal nodes too) runs stopped sooner at
-* random excitation edges; with it they still stop, later (doc/design-notes.md). It adds a load of
-* the order of the estimated wire loads to every node.
+* cshunt (10 fF from each of the 328 circuit nodes to ground; ngspice adds none on the devices'
+* internal nodes) runs stopped sooner at random excitation edges; with it they still stop, later
+* (doc/design-notes.md). It adds a load of the order of the estimated wire loads to every node.
+* The power-up pacing and the clock-edge timepoints are in benches/rig.inc, with their reasons.
 .option method=gear reltol=1e-3 chgtol=1e-12 cshunt=1e-14
 .csparam imb_cs={imb_ff}
-.param force=1 tcode=32 t_rel=20u
+.param force=1 tcode=32 t_rel=120u
 .param t_frame2={t_rel + 2.19306m - 1u}
 VRST a_rst 0 PWL(0 0 {t_rel} 0 {t_rel+2n} {dvdd})
 * nsel = 0: N = 24
@@ -42,21 +43,26 @@ VDC dcff 0 PWL(0 0 {t_frame2+1.5u} 0 {t_frame2+1.6u} 100 {t_frame2+1.0015m} 100 
 .control
 set wr_singlescale
 set wr_vecnames
+* no event-node history: the logic's 8 MHz clock would fill memory over a long run
+esave none
 save v(vout) v(vrefout) v(exp) v(exn) v(drdy) v(busy) v(o_exc) i(vavdd)
 + v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(xch.out) v(x)
 
 * ---- 1: pre-trim conversion ----
-tran 1u 100u
+tran 1u 200u
 linearize v(vout) v(vrefout) v(drdy)
 wrdata pre_wave.txt v(vout) v(vrefout) v(drdy)
 
 * ---- 2: search, then frames at rest, +FS, -FS ----
 alterparam force=0
 reset
-tran 1u 3.29m
+* reset drops the save list: issue it again, or the next transient keeps every vector (design review R8)
+save v(vout) v(vrefout) v(exp) v(exn) v(drdy) v(busy) v(o_exc) i(vavdd)
++ v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(xch.out) v(x)
+tran 1u 3.39m
 meas tran t_cal when v(busy)=0.6 fall=1
-* the dC steps assume the search ends 1.19194 ms after rst_n is released: check it
-let frame_timing_err_us = 1e6*abs(t_cal - 1.21194m)
+* the dC steps assume the search ends 1.19194 ms after rst_n is released (t_rel): check it
+let frame_timing_err_us = 1e6*abs(t_cal - 1.31194m)
 if frame_timing_err_us > 0.5
   echo "ERROR: frame timing moved; the dC steps miss the conversion reset"
   quit 1

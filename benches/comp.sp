@@ -43,6 +43,8 @@ foreach cm 1.4 2.0 2.7
 alterparam vcm=$cm
 alterparam ramp=0
 reset
+* reset drops the save list: issue it again
+save v(q) v(clk) v(inp) v(inn) i(vdda) i(vddd)
 tran 1n 9.1u
 * expected q after cycles 0..5: 1 0 0 1 0 1
 let okv = 1
@@ -82,6 +84,8 @@ end
 alterparam vcm=1.8
 alterparam ramp=1
 reset
+* reset drops the save list: issue it again
+save v(q) v(clk) v(inp) v(inn) i(vdda) i(vddd)
 tran 2n 81u
 let vd = v(inp) - v(inn)
 meas tran tup when v(q)=0.54 rise=1 td=1u

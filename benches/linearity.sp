@@ -4,21 +4,24 @@
 * in that alternating order, so each conversion follows one of the opposite sign (design-review F2:
 * frame-to-frame memory through Cs shows as nonlinearity). trim_force = 1, trim_in = 32, imb = 0.
 * Each conversion starts from the logic's reset: rst_n is pulsed low for 3 us every 70 us (the
-* first release at 20 us, after the supplies ramp), dC moves 1 us into that low pulse, where the
+* first release at t_rel = 120 us, once the references have settled), dC moves 1 us into that low pulse, where the
 * logic holds the conversion-reset state (X on VREF1, EXP low, S/H in hold). The conversion itself
 * is the normal one (reset, 24 periods, sample); only the frame's idle tail is cut short.
 * The post script (benches/linearity_post.py, notac.linearity) fits the nine held values
 * (VOUT - VREFOUT 10 us after each drdy) and prints inl_pct and the slope.
 .option method=gear reltol=1e-3 chgtol=1e-12 cshunt=1e-14
 .param imb_ff=0 force=1 tcode=32
-VRST a_rst 0 PWL(0 0 20.000u 0 20.002u {dvdd} 87.000u {dvdd} 87.002u 0 90.000u 0 90.002u {dvdd}
-+ 157.000u {dvdd} 157.002u 0 160.000u 0 160.002u {dvdd} 227.000u {dvdd} 227.002u 0 230.000u 0
-+ 230.002u {dvdd} 297.000u {dvdd} 297.002u 0 300.000u 0 300.002u {dvdd} 367.000u {dvdd} 367.002u 0
-+ 370.000u 0 370.002u {dvdd} 437.000u {dvdd} 437.002u 0 440.000u 0 440.002u {dvdd} 507.000u {dvdd}
-+ 507.002u 0 510.000u 0 510.002u {dvdd} 577.000u {dvdd} 577.002u 0 580.000u 0 580.002u {dvdd})
-VDC dcff 0 PWL(0 -100 88.000u -100 88.100u 100 158.000u 100 158.100u -75 228.000u -75 228.100u 75
-+ 298.000u 75 298.100u -50 368.000u -50 368.100u 50 438.000u 50 438.100u -25 508.000u -25
-+ 508.100u 25 578.000u 25 578.100u 0)
+* the logic's reset is first released at t_rel, once the references have settled after power-up
+* (100 ohm with 100 nF: 10 us, ramped with the supplies; within 1e-4 some 100 us later)
+.param t_rel=120u
+VRST a_rst 0 PWL(0 0 {t_rel} 0 {t_rel+0.002u} {dvdd} {t_rel+67u} {dvdd} {t_rel+67.002u} 0 {t_rel+70u} 0 {t_rel+70.002u} {dvdd}
++ {t_rel+137u} {dvdd} {t_rel+137.002u} 0 {t_rel+140u} 0 {t_rel+140.002u} {dvdd} {t_rel+207u} {dvdd} {t_rel+207.002u} 0 {t_rel+210u} 0
++ {t_rel+210.002u} {dvdd} {t_rel+277u} {dvdd} {t_rel+277.002u} 0 {t_rel+280u} 0 {t_rel+280.002u} {dvdd} {t_rel+347u} {dvdd} {t_rel+347.002u} 0
++ {t_rel+350u} 0 {t_rel+350.002u} {dvdd} {t_rel+417u} {dvdd} {t_rel+417.002u} 0 {t_rel+420u} 0 {t_rel+420.002u} {dvdd} {t_rel+487u} {dvdd}
++ {t_rel+487.002u} 0 {t_rel+490u} 0 {t_rel+490.002u} {dvdd} {t_rel+557u} {dvdd} {t_rel+557.002u} 0 {t_rel+560u} 0 {t_rel+560.002u} {dvdd})
+VDC dcff 0 PWL(0 -100 {t_rel+68u} -100 {t_rel+68.1u} 100 {t_rel+138u} 100 {t_rel+138.1u} -75 {t_rel+208u} -75 {t_rel+208.1u} 75
++ {t_rel+278u} 75 {t_rel+278.1u} -50 {t_rel+348u} -50 {t_rel+348.1u} 50 {t_rel+418u} 50 {t_rel+418.1u} -25 {t_rel+488u} -25
++ {t_rel+488.1u} 25 {t_rel+558u} 25 {t_rel+558.1u} 0)
 * nsel = 0: N = 24
 VNS2 a_ns2 0 0
 VNS1 a_ns1 0 0
@@ -30,8 +33,10 @@ VNS0 a_ns0 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+* no event-node history: the logic's 8 MHz clock would fill memory over a long run
+esave none
 save v(vout) v(vrefout) v(drdy) v(xch.out)
-tran 1u 650u
+tran 1u 750u
 linearize v(vout) v(vrefout) v(drdy) v(xch.out)
 wrdata lin_wave.txt v(vout) v(vrefout) v(drdy) v(xch.out)
 .endc

@@ -9,30 +9,51 @@
 *    the comparator's 1.2 V decision returns to it through an input bridge.
 *  - The 8 MHz clock reaches only the logic, as an XSPICE digital clock: no analog block sees it.
 
-* supplies ramp up in 1 us (a power-up: the operating point at t = 0 is then the trivial one,
-* where a DC solution of the whole channel with its latches does not converge)
-VAVDD avdd 0 PWL(0 0 1u {vdd})
-VDVDD dvdd 0 PWL(0 0 1u {dvdd})
+* supplies ramp up in 10 us (a power-up: the operating point at t = 0 is then the trivial one,
+* where a DC solution of the whole channel with its latches does not converge). The references
+* and bias currents ramp with them, as the outputs of a real reference block do: held at their
+* value while AVDD is still 0, they forward-biased the switches' PMOS wells and put VEXC into AVDD
+* at t = 0 (design review R6).
+VAVDD avdd 0 PWL(0 0 10u {vdd})
+VDVDD dvdd 0 PWL(0 0 10u {dvdd})
+* power-up pacing (a solver measure, not a signal: the source drives only its own resistor). Its
+* corners every 50 ns through the ramp and the first 10 us after it are breakpoints, so the steps
+* stay under 15 ns while every bias node comes up (about 1,700 timepoints). With steps growing to
+* 0.8 us there, the kit's PSP (no Newton limiting) took an iterate to NaN in the OTA's sink XMN2 at
+* 9.2 us of the ramp (linearity deck, tt; doc/design-notes.md). A pulse with no flat top (pw = 0)
+* set no breakpoints in ngspice 45: keep pw > 0.
+VPACE pace 0 PULSE(0 1 0 50n 50n 50n 200n 100)
+RPACE pace 0 1meg
+* clock-edge timepoints (a solver measure, not a signal: the source drives only its own
+* resistor). Its one corner a period falls on every rising edge of the logic's clock (the d_osc
+* below rises at 62.5 ns + k x 125 ns), so an analog step ends on each edge where the logic's
+* outputs may change. d_cosim cannot step back: without this, an analog step that crossed such an
+* edge and was then cut short left the logic ahead of the analog side ("XSPICE time is behind
+* vtime", about once a period), and each stop of the channel-level decks came right after such an
+* event. With it there are no such events; stops at control edges remain, less often
+* (doc/design-notes.md). Cost: about 4 timepoints a tick where the channel is idle.
+VBP bpclk 0 PWL(0 0 125n 1) r=0 td=62.5n
+RBP bpclk 0 1meg
 * references through 100 ohm with 100 nF (the bench's decoupled reference sources); each 100 nF
 * has a 1 ohm series resistance as a real decoupling capacitor does. (It was added against the
 * runs' 'timestep too small' at excitation edges and did not cure it; that failure is open:
 * doc/design-notes.md.)
-VEXCS vexc_s 0 1.0
+VEXCS vexc_s 0 PWL(0 0 10u 1.0)
 REXC vexc_s vexc 100
 CEXC vexc_c 0 100n
 REXCE vexc vexc_c 1
-VREF1S vref1_s 0 0.5
+VREF1S vref1_s 0 PWL(0 0 10u 0.5)
 RREF1 vref1_s vref1 100
 CREF1 vref1_c 0 100n
 RREF1E vref1 vref1_c 1
-VREF2S vref2_s 0 1.0
+VREF2S vref2_s 0 PWL(0 0 10u 1.0)
 RREF2 vref2_s vref2 100
 CREF2 vref2_c 0 100n
 RREF2E vref2 vref2_c 1
 * bias currents into the channel, from AVDD
-IBOTA avdd ib_ota 5u
+IBOTA avdd ib_ota PWL(0 0 10u 5u)
 RBOTA avdd ib_ota 10meg
-IBSH avdd ib_sh 5u
+IBSH avdd ib_sh PWL(0 0 10u 5u)
 RBSH avdd ib_sh 10meg
 
 * ---- sensor ----

@@ -42,6 +42,8 @@ save v(vout) v(vrefout) v(t_in) v(xdut.t) v(xdut.b) v(xdut.br) v(xdut.fo) v(vdd)
 alterparam lv=1.55
 alterparam pre=0.45
 reset
+* reset drops the save list: issue it again
+save v(vout) v(vrefout) v(t_in) v(xdut.t) v(xdut.b) v(xdut.br) v(xdut.fo) v(vdd) v(ib) i(vsh)
 tran 1n 9.5u
 let dd = v(vout)-v(vrefout)
 let tk = v(xdut.t)-v(t_in)
@@ -59,6 +61,8 @@ set trk1 = "$&trk"
 alterparam lv=0.45
 alterparam pre=1.55
 reset
+* reset drops the save list: issue it again
+save v(vout) v(vrefout) v(t_in) v(xdut.t) v(xdut.b) v(xdut.br) v(xdut.fo) v(vdd) v(ib) i(vsh)
 tran 1n 9.5u
 let dd = v(vout)-v(vrefout)
 let tk = v(xdut.t)-v(t_in)
@@ -83,6 +87,8 @@ set vsd = "$&vdd1 - $&vfo"
 alterparam lv=1.0
 alterparam pre=1.55
 reset
+* reset drops the save list: issue it again
+save v(vout) v(vrefout) v(t_in) v(xdut.t) v(xdut.b) v(xdut.br) v(xdut.fo) v(vdd) v(ib) i(vsh)
 tran 1n 9.5u
 let dd = v(vout)-v(vrefout)
 let tk = v(xdut.t)-v(t_in)

@@ -32,6 +32,8 @@ save v(vout) v(vrefout)
 foreach lvl 1.55 0.45
 alterparam lv=$lvl
 reset
+* reset drops the save list: issue it again
+save v(vout) v(vrefout)
 tran 2n 905u 0 1u
 let dd = v(vout)-v(vrefout)
 meas tran d0 find dd at=5u

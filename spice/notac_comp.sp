@@ -26,6 +26,11 @@ XM10 n clk vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 * estimated wire loads on the regenerating nodes
 Cest_outn outn vss 5f
 Cest_outp outp vss 5f
+* estimated wire loads: tail and the pair's drains p, n (they float in part of each edge: without a
+* load the PSP iterate at the reset edge went to NaN in XM5, doc/design-notes.md)
+Cest_tail tail vss 5f
+Cest_p p vss 5f
+Cest_n n vss 5f
 * ---- buffers: two notac_inv on each side, so outn and outp see equal loads whatever the
 * latch holds (the latch gates' capacitance depends on its state: hung on outn/outp directly it
 * made a state-dependent offset of more than 2 mV, q kept its last value; doc/notes-sh.md) ----
@@ -49,4 +54,11 @@ XMb4 nb q vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 * estimated wire loads on the latch outputs
 Cest_q q vss 5f
 Cest_qb qb vss 5f
+* estimated wire loads: buffer nodes and the latch's stack nodes
+Cest_outn1 outn1 vss 3f
+Cest_outp1 outp1 vss 3f
+Cest_sn sn vss 3f
+Cest_rn rn vss 3f
+Cest_nq nq vss 2f
+Cest_nb nb vss 2f
 .ends notac_comp

@@ -24,21 +24,33 @@
 * ---- break-before-make phase generator (hv devices, AVDD), no feedback loop ----
 * A phase turns on only when its control level and a delayed copy of it agree, and turns off at
 * once when the control leaves it: p1 = NOR(cb, cbd), p2 = NOR(c_exc, cd), where cd and cbd are
-* c_exc and cb through two slow long-channel inverters (about 2 ns). So the VEXC and AVSS switches
-* of one node are never on together (no crowbar from VEXC to AVSS), and there is no latch to start
-* up in an unknown state. (A cross-coupled NOR pair with delayed feedback, the first cut, stopped
-* the channel transient on 'timestep too small' at its first edge; doc/design-notes.md.)
+* c_exc and cb through a delay line of four notac_inv, each loaded with a 25 fF MIM (about 0.25 ns
+* a stage, sharp edges). So the VEXC and AVSS switches of one node are never on together (no
+* crowbar from VEXC to AVSS), and there is no latch to start up in an unknown state. (A
+* cross-coupled NOR pair with delayed feedback, the first cut, stopped the channel transient on
+* 'timestep too small' at its first edge; the second cut's long-channel delay inverters, 0.4u/6u,
+* made 1 to 2 ns edges, and stopped channel runs were seen at EXP edges: doc/design-notes.md.)
 * cb = not c_exc
 xi_cb c_exc cb vdd vss notac_inv
-* slow inverter pairs: long L = 6u, narrow, so each stage takes about 1 ns into the NOR gates
-XNDA cdn c_exc vss vss sg13_hv_nmos w=0.4u l=6u ng=1
-XPDA cdn c_exc vdd vdd sg13_hv_pmos w=0.8u l=6u ng=1
-XNDB cd cdn vss vss sg13_hv_nmos w=0.4u l=6u ng=1
-XPDB cd cdn vdd vdd sg13_hv_pmos w=0.8u l=6u ng=1
-XNDC cbdn cb vss vss sg13_hv_nmos w=0.4u l=6u ng=1
-XPDC cbdn cb vdd vdd sg13_hv_pmos w=0.8u l=6u ng=1
-XNDD cbd cbdn vss vss sg13_hv_nmos w=0.4u l=6u ng=1
-XPDD cbd cbdn vdd vdd sg13_hv_pmos w=0.8u l=6u ng=1
+* delay line of c_exc: cd1..cd3, cd (four inversions: cd follows c_exc)
+xi_d1 c_exc cd1 vdd vss notac_inv
+xi_d2 cd1 cd2 vdd vss notac_inv
+xi_d3 cd2 cd3 vdd vss notac_inv
+xi_d4 cd3 cd vdd vss notac_inv
+* delay line of cb: cbd1..cbd3, cbd
+xi_e1 cb cbd1 vdd vss notac_inv
+xi_e2 cbd1 cbd2 vdd vss notac_inv
+xi_e3 cbd2 cbd3 vdd vss notac_inv
+xi_e4 cbd3 cbd vdd vss notac_inv
+* the delay loads: 25 fF MIMs (4.1 um square, 1.5 fF/um2 plus perimeter), top plate on the line
+XCD1 cd1 vss cap_cmim w=4.1u l=4.1u
+XCD2 cd2 vss cap_cmim w=4.1u l=4.1u
+XCD3 cd3 vss cap_cmim w=4.1u l=4.1u
+XCD4 cd vss cap_cmim w=4.1u l=4.1u
+XCE1 cbd1 vss cap_cmim w=4.1u l=4.1u
+XCE2 cbd2 vss cap_cmim w=4.1u l=4.1u
+XCE3 cbd3 vss cap_cmim w=4.1u l=4.1u
+XCE4 cbd vss cap_cmim w=4.1u l=4.1u
 * p1 = NOR(cb, cbd): EXP->VEXC, EXN->AVSS phase. NMOS 1u pull p1 down fast (break); PMOS stack 3u
 XN1a p1 cb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XN1b p1 cbd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -66,6 +78,16 @@ xs_nv exn vexc p2 p2b vdd vss notac_tg wn=4u wp=4u
 xi_xb c_xrst xrstb vdd vss notac_inv
 xs_x x vref1 c_xrst xrstb vdd vss notac_tg wn=0.5u wp=1u
 * estimated wire loads
+* the phase generator's nodes, and the NOR stacks' middle nodes p1x, p2x (which float while their
+* upper PMOS is off: no capacitance of their own otherwise)
+Cest_cb cb vss 3f
+Cest_p1 p1 vss 5f
+Cest_p2 p2 vss 5f
+Cest_p1x p1x vss 2f
+Cest_p2x p2x vss 2f
+Cest_p1b p1b vss 5f
+Cest_p2b p2b vss 5f
+Cest_xrstb xrstb vss 3f
 Cest_exp exp vss 20f
 Cest_exn exn vss 20f
 Cest_x x vss 10f

@@ -5,4 +5,6 @@
 XMN y a vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 * PMOS pull-up, twice the NMOS width for similar rise and fall
 XMP y a vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
+* estimated wire load on the output inside the cell
+Cest_y y vss 2f
 .ends notac_inv

@@ -28,4 +28,7 @@ XMPOB outb b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 * estimated wire load on the internal nodes
 Cest_a a vss 2f
 Cest_b b vss 2f
+* estimated wire load on the outputs inside the cell (the line beyond it is its user's load)
+Cest_out out vss 3f
+Cest_outb outb vss 3f
 .ends notac_lsh

@@ -2,11 +2,14 @@
 * (regulated) NMOS cascode on the output side.
 * inp: + input (VREF2 in the core), inn: - input (summing node S), out: output.
 * ib: bench bias current (5 uA) flows INTO ib; an NMOS diode sinks it and all bias is mirrored from it.
-* No self-biasing, no start-up circuit. Budget at tt: 56.25 uA from vdd (+5 uA bench current into ib).
-* Currents: tail 22.5 uA, fold sinks 22.5 uA each (= the tail: a fully steered tail never
-* exceeds a sink, so no fold node is pulled up and no cascode cut off when OUT jumps 0.5 V at cff
-* and az closing), output branches 11.25 uA each, boost 2 x 2.5 uA, two 2.5 uA bias branches
-* and one 1.25 uA (Vcn).
+* No self-biasing, no start-up circuit. Budget at tt: 56.25 uA from vdd, 2 x 22.5 uA of it in the
+* fold (+5 uA bench current into ib).
+* Currents: tail 20 uA, fold sinks 22.5 uA each (more than the tail: a fully steered tail never
+* exceeds a sink, so no fold node is pulled up, and each fold branch keeps at least 2.5 uA when OUT
+* jumps 0.5 V at cff and az closing, so no cascode or mirror node is cut off and left floating),
+* output branches 12.5 uA each, boost 2 x 2.5 uA, two 2.5 uA bias branches and one 1.25 uA (Vcn).
+* (With the tail equal to the sinks the mirror side went dead in every slew and came back with a
+* jump, where a channel transient stopped on 'timestep too small': doc/design-notes.md.)
 * Noise: the sinks' noise enters as gm_sink/gm_pair, so the sinks are long and narrow (low gm/Id).
 * Unit devices: NMOS 14u/8u (one finger) carries 2.5 uA; PMOS 2u/2u carries 2.5 uA; every mirror
 * is a whole number of such fingers.
@@ -36,10 +39,11 @@ XMPP cp cp vdd vdd sg13_hv_pmos w=1u l=5u ng=1
 XMPC cn pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 XMNC cn cn vss vss sg13_hv_nmos w=0.65u l=2u ng=1
 * ---- tail ----
-* tail 22.5 uA = 9 x the reference unit (same 2u/2u fingers); L = 2u for ro (CMRR) and low noise
-XMPT tail pb vdd vdd sg13_hv_pmos w=18u l=2u ng=9
+* tail 20 uA = 8 x the reference unit (same 2u/2u fingers), 2.5 uA below the sinks (see the
+* currents above); L = 2u for ro (CMRR) and low noise
+XMPT tail pb vdd vdd sg13_hv_pmos w=16u l=2u ng=8
 * ---- input pair ----
-* PMOS pair, 11.25 uA each, W/L = 333 in weak inversion (gm/Id ~ 19, gm ~ 0.21 mS) for low
+* PMOS pair, 10 uA each, W/L = 333 in weak inversion (gm/Id ~ 19, gm ~ 0.19 mS) for low
 * white noise and bandwidth; L = 0.6u keeps Cgs (added to C_S) small; 1/f is removed by the auto-zero.
 * Body on the common source (own n-well): no body effect, more headroom at 3.0 V.
 XMP1 f1 inp tail tail sg13_hv_pmos w=200u l=0.6u ng=20
@@ -50,7 +54,7 @@ XMP2 f2 inn tail tail sg13_hv_pmos w=200u l=0.6u ng=20
 XMN1 f1 ib vss vss sg13_hv_nmos w=126u l=8u ng=9
 XMN2 f2 ib vss vss sg13_hv_nmos w=126u l=8u ng=9
 * ---- NMOS cascodes ----
-* 11.25 uA, wide (W/L = 60): weak inversion, Vdsat ~0.12 V for the low output swing; L = 2u for gm*ro
+* 12.5 uA, wide (W/L = 60): weak inversion, Vdsat ~0.12 V for the low output swing; L = 2u for gm*ro
 XMN3 m1 cn f1 vss sg13_hv_nmos w=120u l=2u ng=8
 XMN4 out cnb f2 vss sg13_hv_nmos w=120u l=2u ng=8
 * ---- boost amplifier of XMN4 (gate cnb) ----
@@ -64,10 +68,29 @@ XMBA cnb ls vss vss sg13_hv_nmos w=0.6u l=5.5u ng=1
 * its load: 2.5 uA from a PMOS unit (L = 2u for ro)
 XMBL cnb pb vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 * ---- PMOS cascode mirror load (low-voltage cascode) ----
-* sources 11.25 uA, W/L = 4, L = 2u: strong inversion keeps their noise (gm) low, long L for ro
+* sources 12.5 uA, W/L = 4, L = 2u: strong inversion keeps their noise (gm) low, long L for ro
 XMP3 t1 m1 vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 XMP4 t2 m1 vdd vdd sg13_hv_pmos w=8u l=2u ng=2
-* cascodes 11.25 uA, W/L = 10, L = 1u for gm*ro; gate at Vcp
+* cascodes 12.5 uA, W/L = 10, L = 1u for gm*ro; gate at Vcp
 XMP5 m1 cp t1 vdd sg13_hv_pmos w=10u l=1u ng=2
 XMP6 out cp t2 vdd sg13_hv_pmos w=10u l=1u ng=2
+* ---- estimated wire loads of the internal nodes (until extracted) ----
+* (The fold, mirror and bias nodes have their own wiring in any layout; the schematic had none.)
+* estimated wire load: tail, the common source of the 2 x 200 um pair (~100 um of Metal1/2)
+Cest_tail tail vss 30f
+* estimated wire load: fold nodes f1, f2 (pair drains, sinks, cascode sources; ~100 um each)
+Cest_f1 f1 vss 30f
+Cest_f2 f2 vss 30f
+* estimated wire load: mirror gate line m1 (XMP3, XMP4 gates, XMP5 and XMN3 drains)
+Cest_m1 m1 vss 15f
+* estimated wire load: the PMOS cascode sources t1, t2 (short links)
+Cest_t1 t1 vss 5f
+Cest_t2 t2 vss 5f
+* estimated wire load: bias lines ib, pb, cp, cn, and the boost nodes ls, cnb
+Cest_ib ib vss 10f
+Cest_pb pb vss 10f
+Cest_cp cp vss 10f
+Cest_cn cn vss 10f
+Cest_ls ls vss 5f
+Cest_cnb cnb vss 5f
 .ends notac_ota

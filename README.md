@@ -28,32 +28,40 @@ and Verilator.
 
 Figures from the schematic with estimated wire loads; nothing here is from an extracted layout
 yet. Each names the bench and corner (`signoff sim signoff/notac.toml BENCH --corner C`) that gave
-it. The channel-level rows (offset, span, supply, nonlinearity, gain ratio) are not yet measured:
-the channel-level transients stop on 'timestep too small' at an excitation edge before their
-end, and a whole channel run would need hours (signoff/pending, doc/design-notes.md). The
-partial figures below come from channel-level decks that stopped early and say so.
+it; "scratch run" means a run of the committed deck outside CI, one thread, eight runs on the
+machine. The channel-level transients stop now and then on 'timestep too small' at a control edge
+(about once in 500 us of conversions, every node NaN; doc/design-notes.md), so some channel,
+linearity and gain runs do not reach their end; those rows stay in signoff/pending with their
+best figures. A calibrated channel run takes about 41 minutes of CPU, against the 8 minutes
+wanted.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| pm_integrating | >= 60 deg | 83.3 deg at tt; 82.4 to 83.8 over the three corners | ota_loop, tt; the signoff run of CI |
-| pm_autozero | >= 60 deg | 78.1 deg at tt; 76.8 to 78.8 over the three corners | ota_loop, tt; the signoff run of CI |
-| noise (estimate from .noise plus kT/C) | <= 0.5 mg rms | 0.425 / 0.362 / 0.487 mg | noise, tt / slow_cold / fast_hot |
-| noise_stretch | <= 0.35 mg rms | 0.425 mg (missed) | noise, tt |
-| span_tt (partial) | 0.97..1.03 V | 0.999 V from -FS and +FS, trim forced, imb 0, not after calibration | linearity deck, tt, first two conversions before the run stopped |
-| gain_ratio | 1.96..2.04 | 2.002 / 2.001 (tt stopped early) | gain, slow_cold / fast_hot |
-| nonlinearity | <= 0.5 %FS | 0.031 %FS (tt and fast_hot stopped early) | linearity, slow_cold |
-| ota_dc_gain (project, F5) | >= 80 dB | 107.7 / 113.2 / 93.6 dB | ota_dc, tt / slow_cold / fast_hot |
+| span_tt | 0.97..1.03 V | 1.0022 V at imb -50 fF; imb +50 fF stopped at 199.6 us of its calibrated part (open) | channel, tt, scratch run |
+| span | 0.90..1.10 V | 1.0478 V at fast_hot, imb +50 fF; other cases open | channel, fast_hot, scratch run |
+| offset_cal | +-25 mV | -0.72 mV (tt, -50 fF), -3.75 mV (fast_hot, +50 fF); other cases and the mismatch samples open | channel, scratch runs |
+| offset_pretrim (reported) | none | -118.2 mV (tt, -50 fF), +138.2 mV (fast_hot, +50 fF); trim codes 43 and 18 | channel, scratch runs |
+| supply_current | <= 200 uA | 96.6 uA (tt, -50 fF) | channel, tt, scratch run |
+| gain_ratio | 1.96..2.04 | 2.0057 / 2.0044 / 2.0068 | gain, tt / slow_cold / fast_hot, scratch runs |
+| nonlinearity | <= 0.5 %FS | 0.032 / 0.058 %FS at slow_cold / fast_hot; tt stopped at 491.6 us (open) | linearity, scratch runs |
+| pm_integrating | >= 60 deg | 83.9 / 83.0 / 84.3 deg | ota_loop, tt / slow_cold / fast_hot |
+| pm_autozero | >= 60 deg | 79.0 / 77.8 / 79.8 deg | ota_loop, tt / slow_cold / fast_hot |
+| noise (estimate from .noise plus kT/C) | <= 0.5 mg rms | 0.432 / 0.368 / 0.495 mg | noise, tt / slow_cold / fast_hot |
+| noise_stretch | <= 0.35 mg rms | 0.432 mg (missed) | noise, tt |
+| ota_dc_gain (project, F5) | >= 80 dB | 105.4 / 110.1 / 92.1 dB | ota_dc, tt / slow_cold / fast_hot |
+| ota_current (project) | <= 60 uA | 58.2 / 57.2 / 59.0 uA | ota_dc, tt / slow_cold / fast_hot |
 | sh_gain (project, F1) | -1.00..-0.97 | -0.992 / -0.993 / -0.992 | sh, tt / slow_cold / fast_hot |
 | sensor_charge (known answer) | +-0.1 % | -0.013 % | exc, tt |
 | trim_range_pos / neg | >= 60 / <= -60 fF | +134.3 / -134.3 fF | trim, tt |
 | trim_half_step (F3) | -0.55..-0.45 LSB | -0.500 | trim, tt |
-| lsh_delay_f4 (F4 crossing) | <= 20 ns | 3.43 ns worst of 20 samples | lsh, slow_cold at AVDD 3.6 V |
+| lsh_delay_f4 (F4 crossing) | <= 20 ns | 3.43 ns worst of 20 samples (first cut) | lsh, slow_cold at AVDD 3.6 V |
 
-![Linearity bench at slow_cold, schematic](doc/linearity_slow_cold.png)
+![Channel at tt, imb -50 fF, schematic](doc/channel_tt_m50.png)
 
-The plot is the linearity bench at slow_cold (schematic), a run that went to its end: OUT steps
-about 19 mV a pulse away from VREF2 and returns to it in each auto-zero half; the nine held
-values of VOUT - VREFOUT lie within 0.15 mV of their best-fit line (0.031 %FS), at 0.190 V/g.
+The plot is the calibrated channel run at tt, imb -50 fF (scratch run of the committed deck,
+schematic): the six trials of the search at N = 96 (OUT and the held VOUT - VREFOUT shrink as the
+code settles on 43), then frames at N = 24 at rest (-0.72 mV held at the end of the frame), at
++2.5 g (+500.1 mV) and at -2.5 g (-502.1 mV), 1.0022 V of span.
 
 ## Set-up
 
@@ -62,8 +70,8 @@ Verilog, the IHP SG13G2 kit under $PDK_ROOT) and **signoff**, the project's sign
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failing item is on signoff/pending.
 
-Run the main job, the whole channel at the typical corner with its logic, and plot its waveform
-(into build/channel_tt.png; the run is long and can stop early, see Results):
+Run the main job, the whole channel at the typical corner with its logic (imb -50 fF), and plot
+its waveform (into build/channel_tt.png; the run takes about 45 minutes, see Results):
 
     make channel
 

@@ -75,13 +75,93 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
   fast_hot, with Cf = 4.97 pF). The linearity deck's slope implies about 104 fC, so the figure may
   still be 6% low (signoff/pending).
 
+- **The OTA's mirror side went dead in every slew.** The gain deck at tt stopped at 247.53 us in
+  the OTA's slew after az closed (scratch run with the loads below): when az closes, S jumps by
+  about 0.2 V and the input pair steers the whole tail to one side; with the tail equal to the
+  fold sinks (22.5 uA each) the mirror-side cascode then carried no current at all, m1 and t1
+  floated up towards AVDD, and when the slew ended the mirror came back on with a jump, after the
+  step had grown to 25 ns (f1 fell from 0.42 to 0.27 V in the last accepted step). Fix: tail 20 uA
+  against 22.5 uA sinks, so each fold branch keeps at least 2.5 uA in a full slew (OTA current
+  unchanged, 58.2 uA at tt). No later stop came in a slew; whether this lowered the rate of
+  stops overall is not shown (the stops that remain come at control edges, below). Cost: the
+  pair's gm falls by 11%: noise 0.423 -> 0.432 mg at tt and 0.487 -> 0.495 mg at fast_hot (noise
+  bench), DC gain 107.7 -> 105.4 dB (ota_dc, tt), phase margins 83.9 / 79.0 deg at tt (ota_loop),
+  per-pulse settling 14 uV at tt (core_tran, limit 50 uV). (A trial with 25 uA sinks and the
+  22.5 uA tail also ran past the slews but put the OTA at 63 uA, over its 60 uA budget.)
+- **Estimated wire loads on internal nodes.** The OTA's fold, mirror, bias and boost nodes, the
+  comparator's tail, pair drains, buffer and latch stack nodes, the exciter's phase nodes and NOR
+  stack nodes, the shifters' outputs and every notac_inv output had no capacitance of their own
+  in the schematic; each now has an estimated wire load (2 to 30 fF) named as such. Alone they
+  did not stop the failures (the gain deck at tt then stopped at 247.53 instead of 243.53 us).
+- **The exciter's long-channel delay inverters.** Run under a trap for invalid floating-point
+  operations, two stopped channel-level runs named the 0.4u/6u delay inverters (XNDB, XPDD) at an
+  EXP edge. Each delay is now four notac_inv with 25 fF MIM loads (sharp edges; gap 0.55 to
+  1.03 ns over the corners, exc bench). Later runs showed that such traps fire in nearly every PSP
+  instance all the time (1,217 reports from one run of the linearity deck at fast_hot, most of
+  them in devices far from any edge), so a trap's first report is no evidence of where a stop
+  begins; the change removes slow edges but is not shown to have cured anything.
+- **Bias decoupling of the OTA's cascode gates raised the per-pulse settling error tenfold.**
+  2 pF of MIM on cn (and 1 pF on cp and pb) against design review R5 gave 53 uV of settling error
+  against 4.7 uV without (core_tran, tt; 25 uV with cp and pb alone): a stiff cascode gate no
+  longer follows the fold node through Cgs in the slew, and the fold recovers more slowly. Not
+  used; R5 stays open (stiffen the diode instead).
+- **Power-up with the references up before the supplies** (design review R6). The references
+  and bias currents now ramp with AVDD and DVDD. With a 1 us ramp and the 1 us maximum step the
+  first run stopped at 0.43 us (NaN in a kit inverter of the trim pairs); with a 10 us ramp the
+  linearity and channel decks stopped at 9.2 us (NaN in the OTA's XMP6 and XMN2, steps near
+  1 us while the bias came up; the same with a pacing pulse of no flat top, which set no
+  breakpoints in ngspice 45). Fix: a 10 us ramp and a pacing source whose corners every 50 ns keep
+  the steps under 15 ns through the first 20 us (benches/rig.inc, about 1,700 timepoints); a
+  40 us scratch run of the linearity deck at tt then went through the power-up.
+- **The references' 10 us time constant corrupted the first conversion.** With the references
+  ramped, 100 ohm with 100 nF settles within 1e-4 only some 90 us after the ramp; the first
+  conversion at t = 20 us saw VREF2 rise during its integration, and the gain deck's ratio read
+  1.918 (slow_cold) because its first N = 24 point was 3% high. Fix: the logic's reset is first
+  released at t_rel = 120 us in all three channel-level decks.
+
+- **The logic ran ahead of the analog side at clock edges.** In every stopped channel-level run
+  without a timepoint at each clock edge, the last message before the stop was d_cosim's
+  "XSPICE time is behind vtime" at the rising clock edge just before it: an analog step had
+  crossed the edge, the logic had already moved, and the step was then cut short (d_cosim cannot
+  step back; such events came about once a period). Fix: a bench source whose only breakpoints
+  are the rising clock edges (benches/rig.inc), so an analog step ends on each edge. With it
+  there were no such events; the stops did not go away (below). Cost: about 4 timepoints a tick
+  in the idle part of a frame (the gain deck at tt: 408 -> 577 s of CPU).
+- **Solver options that did not change a stop.** On the linearity deck at fast_hot, which stopped
+  at 206.564 us: itl4 = 40 and 100, gmin = 1e-10 and a second cshunt line of 1e-13 stopped at the
+  same instant (the gain deck at tt and fast_hot likewise with itl4 = 40 and 100: the NaN comes on
+  the first attempt of the step, not after retries); d_cosim delay = 10 ns stopped sooner;
+  reltol = 5e-4 and maxord = 1 ran past it (they change every step after the power-up, so one run
+  proves nothing about the rate). 10 fF instead of 2 fF on the shifters' latch nodes: the gain
+  deck at tt ran to its end, the linearity deck at fast_hot stopped at 454.3 us and the channel
+  deck at tt, +50 fF at 586.8 us of its calibrated part.
+- **What remains: stops at control edges, about once in 500 us of conversions.** With every fix
+  above (the committed decks), the scratch runs at one thread each (eight on the machine) gave:
+
+  | deck | corner | condition | result | CPU |
+  |---|---|---|---|---|
+  | gain | tt | | ratio 2.0057, ran to its end | 577 s |
+  | gain | slow_cold | | ratio 2.0044, ran to its end | 501 s |
+  | gain | fast_hot | | ratio 2.0068, ran to its end | 413 s |
+  | linearity | tt | | stopped at 491.567 us (tick 10, EXP falling, 4.5 ns after the clock edge) | |
+  | linearity | slow_cold | | 0.032 %FS, ran to its end | 909 s |
+  | linearity | fast_hot | | 0.058 %FS, ran to its end | 658 s |
+  | channel | tt | imb +50 fF | stopped at 199.567 us of the calibrated part (tick 10) | |
+  | channel | tt | imb -50 fF | offset -0.72 mV, span 1.0022 V, 96.6 uA, code 43, pre-trim -118.2 mV | 2,491 s |
+  | channel | fast_hot | imb +50 fF | offset -3.75 mV, span 1.0478 V, 98.0 uA, code 18, pre-trim +138.2 mV | 2,405 s |
+
+  Every stop in these runs came 4.5 ns after a rising clock edge at tick 10 (EXP falling, az
+  closed, the exciter's switches changing over), with every node NaN and no retry recovering:
+  the kit's PSP has no Newton limiting, and ngspice starts a retried step of an OSDI device from
+  its last iterate, so one NaN iterate ends the run. A trap for invalid floating-point operations
+  does not locate it: such operations occur in nearly every PSP instance throughout a run.
+  A calibrated channel run takes about 41 minutes of CPU (about 290,000 timepoints and a million
+  Newton iterations, 76 MB), against the 8 minutes wanted; the search's 576 periods at N = 96 are
+  86% of its conversions.
+
 ## Open: where to look next for the channel-level failure
-The failure always comes at an EXP rising edge, at the instant a logic output changes or some
-10 ns after it. A scratch copy of the gain deck with the logic replaced by PWL sources, playing
-the controls that the logic produced in a digital-only run, stops the same way (at 33.6 us, tt,
-"trouble with node vexc"): the XSPICE coupling is not the cause. With notac_core, notac_sh,
-notac_comp and notac_trim all removed the same copy runs its 400 us to the end; with any one of
-them removed it still stops, later. So the trigger is in the analog netlist, grows with its size,
-and is not one block. The PWL copy reproduces it in about 12 s. Not tried yet: ngspice's debug
-output for the failing Newton iteration, and an exciter without the floating gap between its
-phases.
+The stops that remain come at tick 10, while EXP falls with az closed. Not tried yet: a
+transient limit on the step only in the first 10 ns after each control edge, the exciter's
+switch sizes and its non-overlap gap (0.55 ns at fast_hot), and ngspice's debug output of the
+matrix at the failing step. A scratch copy of the gain deck with the logic replaced by PWL
+sources stopped the same way in the first cut (at 33.6 us, tt), before the fixes above.

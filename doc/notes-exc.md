@@ -23,6 +23,12 @@ crossing ss, -40 C, DVDD 1.08 V, AVDD 3.6 V (slow_cold with vdd = 3.6).
   went through two notac_inv, which switch in a fraction of a ns with their light load. Fix:
   long-channel (L = 6 um) delay inverters in the feedback only: gap 1.8 to 1.9 ns at all three
   corners.
+- **Slow edges in the delay inverters** (third cut; doc/design-notes.md). Channel-level runs
+  stopped at EXP edges, and a trap for invalid floating-point operations named the 0.4u/6u delay
+  inverters in two of them (a weak hint: such traps fire in nearly every PSP instance). Each
+  delay is now four notac_inv loaded with 25 fF MIMs, with sharp edges: gap 0.76 ns at tt,
+  1.03 ns at slow_cold, 0.55 ns at fast_hot, settling 7.2 to 7.6 ns, charge error -0.013 % at tt
+  (exc bench at each corner). Stops at EXP edges still occur.
 - **Trim half step read -1.99 fF instead of -2.13 fF.** Cause: a bench artefact; the sweep
   steps a code every 200 ns, ten times the real rate, and the 100 ohm / 100 nF VEXC filter sagged
   about 1 mV (tau 10 us) over the 13 us sweep, so the last slot (the half step) saw a lower VEXC
