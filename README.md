@@ -27,23 +27,24 @@ and Verilator.
 ## Results
 
 Figures from the schematic with estimated wire loads; nothing here is from an extracted layout
-yet. Each names the bench and corner (`signoff sim signoff/notac.toml BENCH --corner C`) that gave
-it; "scratch run" means a run of the committed deck outside CI, one thread, eight runs on the
-machine. The channel-level transients stop now and then on 'timestep too small' at a control edge
-(about once in 500 us of conversions, every node NaN; doc/design-notes.md), so some channel,
-linearity and gain runs do not reach their end; those rows stay in signoff/pending with their
-best figures. A calibrated channel run takes about 41 minutes of CPU, against the 8 minutes
-wanted.
+yet. Unless a row says otherwise they come from the signoff run of CI on a clean clone
+(`signoff run signoff/notac.toml`, 65 minutes on 8 cores); `signoff sim signoff/notac.toml BENCH
+--corner C` repeats one bench, and gives the same figures. The channel-level transients still stop
+now and then on 'timestep too small' at a control edge (5 of the 20 channel-level runs of that
+CI run; doc/design-notes.md), so the rows with such a stop stay in signoff/pending with their
+figures from the runs that reached their end. A calibrated channel run takes about 41 minutes of
+CPU, against the 8 minutes wanted.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| span_tt | 0.97..1.03 V | 1.0022 V at imb -50 fF; imb +50 fF stopped at 199.6 us of its calibrated part (open) | channel, tt, scratch run |
-| span | 0.90..1.10 V | 1.0478 V at fast_hot, imb +50 fF; other cases open | channel, fast_hot, scratch run |
-| offset_cal | +-25 mV | -0.72 mV (tt, -50 fF), -3.75 mV (fast_hot, +50 fF); other cases and the mismatch samples open | channel, scratch runs |
-| offset_pretrim (reported) | none | -118.2 mV (tt, -50 fF), +138.2 mV (fast_hot, +50 fF); trim codes 43 and 18 | channel, scratch runs |
-| supply_current | <= 200 uA | 96.6 uA (tt, -50 fF) | channel, tt, scratch run |
-| gain_ratio | 1.96..2.04 | 2.0057 / 2.0044 / 2.0068 | gain, tt / slow_cold / fast_hot, scratch runs |
-| nonlinearity | <= 0.5 %FS | 0.032 / 0.058 %FS at slow_cold / fast_hot; tt stopped at 491.6 us (open) | linearity, scratch runs |
+| span_tt | 0.97..1.03 V | 1.0022 V at imb -50 fF; imb +50 fF stops at 199.6 us of its calibrated part (open) | channel, tt |
+| span | 0.90..1.10 V | 0.944 to 1.058 V in the five runs that reached their end (open for tt, +50 fF) | channel, three corners, imb +-50 fF |
+| offset_cal | +-25 mV | -3.75 to +9.58 mV in the same five runs (open for tt, +50 fF) | channel, three corners, imb +-50 fF |
+| offset_cal_mismatch | +-25 mV | -1.84 to +3.77 mV in five of eight runs; three stop (open) | channel, tt, 4 samples, imb +-50 fF |
+| offset_pretrim (reported) | none | -124.7 to +138.2 mV; trim codes 18 to 44 | channel |
+| supply_current | <= 200 uA | 96.6 uA at imb -50 fF (open for +50 fF) | channel, tt |
+| gain_ratio | 1.96..2.04 | 2.0057 / 2.0044 / 2.0068 | gain, tt / slow_cold / fast_hot |
+| nonlinearity | <= 0.5 %FS | 0.032 / 0.058 %FS at slow_cold / fast_hot; tt stops at 491.6 us (open) | linearity |
 | pm_integrating | >= 60 deg | 83.9 / 83.0 / 84.3 deg | ota_loop, tt / slow_cold / fast_hot |
 | pm_autozero | >= 60 deg | 79.0 / 77.8 / 79.8 deg | ota_loop, tt / slow_cold / fast_hot |
 | noise (estimate from .noise plus kT/C) | <= 0.5 mg rms | 0.432 / 0.368 / 0.495 mg | noise, tt / slow_cold / fast_hot |
@@ -52,14 +53,14 @@ wanted.
 | ota_current (project) | <= 60 uA | 58.2 / 57.2 / 59.0 uA | ota_dc, tt / slow_cold / fast_hot |
 | sh_gain (project, F1) | -1.00..-0.97 | -0.992 / -0.993 / -0.992 | sh, tt / slow_cold / fast_hot |
 | sensor_charge (known answer) | +-0.1 % | -0.013 % | exc, tt |
-| trim_range_pos / neg | >= 60 / <= -60 fF | +134.3 / -134.3 fF | trim, tt |
+| trim_range_pos / neg | >= 60 / <= -60 fF | +134.3 / -134.3 fF at tt; +122.0 / -122.0 fF at fast_hot | trim |
 | trim_half_step (F3) | -0.55..-0.45 LSB | -0.500 | trim, tt |
-| lsh_delay_f4 (F4 crossing) | <= 20 ns | 3.43 ns worst of 20 samples (first cut) | lsh, slow_cold at AVDD 3.6 V |
+| lsh_delay_f4 (F4 crossing) | <= 20 ns | 3.44 ns worst of 20 samples | lsh, slow_cold at AVDD 3.6 V |
 
 ![Channel at tt, imb -50 fF, schematic](doc/channel_tt_m50.png)
 
-The plot is the calibrated channel run at tt, imb -50 fF (scratch run of the committed deck,
-schematic): the six trials of the search at N = 96 (OUT and the held VOUT - VREFOUT shrink as the
+The plot is the calibrated channel run at tt, imb -50 fF (a scratch run of the committed deck,
+schematic, with the same figures as CI's): the six trials of the search at N = 96 (OUT and the held VOUT - VREFOUT shrink as the
 code settles on 43), then frames at N = 24 at rest (-0.72 mV held at the end of the frame), at
 +2.5 g (+500.1 mV) and at -2.5 g (-502.1 mV), 1.0022 V of span.
 

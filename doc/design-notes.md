@@ -135,29 +135,34 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
   proves nothing about the rate). 10 fF instead of 2 fF on the shifters' latch nodes: the gain
   deck at tt ran to its end, the linearity deck at fast_hot stopped at 454.3 us and the channel
   deck at tt, +50 fF at 586.8 us of its calibrated part.
-- **What remains: stops at control edges, about once in 500 us of conversions.** With every fix
-  above (the committed decks), the scratch runs at one thread each (eight on the machine) gave:
+- **What remains: stops at control edges.** With every fix above, the signoff run of CI on a
+  clean clone (the committed decks; the eight of these runs that were also made as scratch runs
+  gave the same figures and stopped at the same instants) gave, for the 20 channel-level runs:
 
-  | deck | corner | condition | result | CPU |
-  |---|---|---|---|---|
-  | gain | tt | | ratio 2.0057, ran to its end | 577 s |
-  | gain | slow_cold | | ratio 2.0044, ran to its end | 501 s |
-  | gain | fast_hot | | ratio 2.0068, ran to its end | 413 s |
-  | linearity | tt | | stopped at 491.567 us (tick 10, EXP falling, 4.5 ns after the clock edge) | |
-  | linearity | slow_cold | | 0.032 %FS, ran to its end | 909 s |
-  | linearity | fast_hot | | 0.058 %FS, ran to its end | 658 s |
-  | channel | tt | imb +50 fF | stopped at 199.567 us of the calibrated part (tick 10) | |
-  | channel | tt | imb -50 fF | offset -0.72 mV, span 1.0022 V, 96.6 uA, code 43, pre-trim -118.2 mV | 2,491 s |
-  | channel | fast_hot | imb +50 fF | offset -3.75 mV, span 1.0478 V, 98.0 uA, code 18, pre-trim +138.2 mV | 2,405 s |
+  | deck | corner | condition | result |
+  |---|---|---|---|
+  | gain | tt / slow_cold / fast_hot | | ratio 2.0057 / 2.0044 / 2.0068, all to their end |
+  | linearity | tt | | stopped at 491.567 us (tick 10, EXP falling, 4.5 ns after the clock edge) |
+  | linearity | slow_cold / fast_hot | | 0.032 / 0.058 %FS |
+  | channel | tt | imb -50 fF | offset -0.72 mV, span 1.0022 V, 96.6 uA, code 43, pre-trim -118.2 mV |
+  | channel | tt | imb +50 fF | stopped at 199.567 us of the calibrated part (tick 10) |
+  | channel | slow_cold | imb -50 / +50 fF | offset +9.58 / +3.96 mV, span 0.952 / 0.944 V, codes 43 / 21 |
+  | channel | fast_hot | imb -50 / +50 fF | offset -1.85 / -3.75 mV, span 1.058 / 1.048 V, codes 44 / 18 |
+  | channel | tt, samples 1 to 3 | imb -50 fF | offset -0.97 / -1.32 / -1.84 mV, span 1.002 V, code 43 |
+  | channel | tt, sample 4 | imb -50 fF | stopped at 696.818 us of the calibrated part |
+  | channel | tt, samples 1, 2 | imb +50 fF | offset +3.51 / +3.77 mV, span 0.993 / 0.994 V, code 20 |
+  | channel | tt, samples 3, 4 | imb +50 fF | stopped at 829.442 and 867.443 us of the calibrated part |
 
-  Every stop in these runs came 4.5 ns after a rising clock edge at tick 10 (EXP falling, az
-  closed, the exciter's switches changing over), with every node NaN and no retry recovering:
+  Every stop came 4.5 to 5.5 ns after a rising clock edge (the three traced at tick 10: EXP
+  falling, az closed, the exciter's switches changing over), with every node NaN and no retry
+  recovering:
   the kit's PSP has no Newton limiting, and ngspice starts a retried step of an OSDI device from
   its last iterate, so one NaN iterate ends the run. A trap for invalid floating-point operations
   does not locate it: such operations occur in nearly every PSP instance throughout a run.
-  A calibrated channel run takes about 41 minutes of CPU (about 290,000 timepoints and a million
-  Newton iterations, 76 MB), against the 8 minutes wanted; the search's 576 periods at N = 96 are
-  86% of its conversions.
+  A calibrated channel run takes about 41 minutes of CPU (2,491 s at tt, -50 fF in a scratch run:
+  289,000 timepoints and a million Newton iterations, 76 MB), against the 8 minutes wanted; the
+  search's 576 periods at N = 96 are 86% of its conversions. The whole of .ci/run took 65 minutes
+  on 8 cores.
 
 ## Open: where to look next for the channel-level failure
 The stops that remain come at tick 10, while EXP falls with az closed. Not tried yet: a
