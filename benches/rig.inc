@@ -30,7 +30,8 @@ RPACE pace 0 1meg
 * outputs may change. d_cosim cannot step back: without this, an analog step that crossed such an
 * edge and was then cut short left the logic ahead of the analog side ("XSPICE time is behind
 * vtime", about once a period), and each stop of the channel-level decks came right after such an
-* event. With it there are no such events; stops at control edges remain (doc/design-notes.md). Cost: about 4 timepoints a tick where the channel is idle.
+* event. With it there are no such events; stops at control edges remain (doc/design-notes.md).
+* Cost: about 4 timepoints a tick where the channel is idle.
 VBP bpclk 0 PWL(0 0 125n 1) r=0 td=62.5n
 RBP bpclk 0 1meg
 * references through 100 ohm with 100 nF (the bench's decoupled reference sources); each 100 nF

@@ -136,7 +136,7 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
   deck at tt ran to its end, the linearity deck at fast_hot stopped at 454.3 us and the channel
   deck at tt, +50 fF at 586.8 us of its calibrated part.
 - **What remains: stops at control edges.** With every fix above, the signoff run of CI on a
-  clean clone (the committed decks; the eight of these runs that were also made as scratch runs
+  clean clone (the committed decks; the nine of these runs that were also made as scratch runs
   gave the same figures and stopped at the same instants) gave, for the 20 channel-level runs:
 
   | deck | corner | condition | result |
