@@ -1,7 +1,8 @@
 * channel: the whole NOTAC channel on transistors with its logic in d_cosim, at imbalance imb_ff
 *
 * Supplies and references ramp up in 10 us; the logic's rst_n is released at t_rel = 120 us, once
-* the references (100 ohm with 100 nF) have settled within 1e-4. Two transients in one run (the mismatch sample stays the same across them):
+* the references (100 ohm with 100 nF) have settled within 1e-4. Two transients in one run (the
+* mismatch sample stays the same across them):
 *  1. pre-trim: trim_force = 1 and trim_in = 32 (mid-code) held through reset; the search stays
 *     pending and the first frame converts at N = 24 (offset_pretrim_mv).
 *  2. calibrated: trim_force = 0; the search runs after reset (six trials at N = 96, sensor at rest),

@@ -19,8 +19,8 @@ VDVDD dvdd 0 PWL(0 0 10u {dvdd})
 * power-up pacing (a solver measure, not a signal: the source drives only its own resistor). Its
 * corners every 50 ns through the ramp and the first 10 us after it are breakpoints, so the steps
 * stay under 15 ns while every bias node comes up (about 1,700 timepoints). With steps growing to
-* 0.8 us there, the kit's PSP (no Newton limiting) took an iterate to NaN in the OTA's sink XMN2 at
-* 9.2 us of the ramp (linearity deck, tt; doc/design-notes.md). A pulse with no flat top (pw = 0)
+* 0.8 us there, the linearity deck at tt stopped on 'timestep too small' at 9.2 us of the ramp
+* (doc/design-notes.md). A pulse with no flat top (pw = 0)
 * set no breakpoints in ngspice 45: keep pw > 0.
 VPACE pace 0 PULSE(0 1 0 50n 50n 50n 200n 100)
 RPACE pace 0 1meg
@@ -29,8 +29,7 @@ RPACE pace 0 1meg
 * below rises at 62.5 ns + k x 125 ns), so an analog step ends on each edge where the logic's
 * outputs may change. d_cosim cannot step back: without this, an analog step that crossed such an
 * edge and was then cut short left the logic ahead of the analog side ("XSPICE time is behind
-* vtime", about once a period), and each stop of the channel-level decks came right after such an
-* event. With it there are no such events; stops at control edges remain (doc/design-notes.md).
+* vtime", about once a period), and each stop checked came right after such an event. With it there are no such events; stops at control edges remain (doc/design-notes.md).
 * Cost: about 4 timepoints a tick where the channel is idle.
 VBP bpclk 0 PWL(0 0 125n 1) r=0 td=62.5n
 RBP bpclk 0 1meg

@@ -26,8 +26,8 @@ XM10 n clk vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 * estimated wire loads on the regenerating nodes
 Cest_outn outn vss 5f
 Cest_outp outp vss 5f
-* estimated wire loads: tail and the pair's drains p, n (they float in part of each edge: without a
-* load the PSP iterate at the reset edge went to NaN in XM5, doc/design-notes.md)
+* estimated wire loads: tail and the pair's drains p, n (they float in part of each edge; a
+* channel run of the first cut stopped at the comparator's reset edge, doc/design-notes.md)
 Cest_tail tail vss 5f
 Cest_p p vss 5f
 Cest_n n vss 5f
