@@ -5,15 +5,18 @@
 #   make channel    the whole channel at the typical corner (imb -50 fF), and its waveform plot
 #   make trim-sweep every trim code and the half step (result in doc/results/)
 #   make lsh-cross  the level shifter at ss, -40 C, DVDD 1.08 V, AVDD 3.6 V with mismatch (F4)
+#   make crossings  each block bench at the crossings of the ranges (F5, fast-hot 3.0 V, passives
+#                   against MOS), one run at a time; result in doc/results/crossings.md
+#   make layout     the drawn core's GDS from its script (build/layout/notac_core.gds)
 #   make signoff    signoff run signoff/notac.toml (the acceptance check)
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/notac_ctrl.sv
 COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
-.PHONY: all cosim rtl-test test channel trim-sweep lsh-cross signoff clean
+.PHONY: all cosim layout rtl-test test channel trim-sweep lsh-cross crossings signoff clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -42,6 +45,16 @@ trim-sweep:
 
 lsh-cross:
 	signoff sim signoff/notac.toml lsh --corner slow_cold --at vdd=3.6 --samples 20
+
+layout: $(BUILD)/layout/notac_core.gds
+
+$(BUILD)/layout/notac_core.gds: layout/notac_core.py
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/notac_core.py
+	test -f $@
+
+crossings:
+	$(PYTHON) tools/crossings.py --fresh
 
 signoff: cosim
 	signoff run signoff/notac.toml

@@ -15,15 +15,14 @@
 * offset_pretrim_mv, offset_mv, span_v and trim_code; the deck prints iavdd_ua. The sensor model's
 * known answer (charge per edge) is the exc bench's q_err_pct, on the same benches/sensor.inc.
 *
-* Solver: gear integration, reltol = 1e-3, chgtol = 1e-12, cshunt = 1e-14 (in all three
-* channel-level decks). reltol = 1e-4 stops the run on 'timestep too small' at the first control
-* edge after a long idle step; chgtol = 1e-12 halves the timepoints (charge is conserved at every
-* step whatever its size: held values moved by 0.3 mV of 180 mV against the default); without
-* cshunt (10 fF from each of the 328 circuit nodes to ground; ngspice adds none on the devices'
-* internal nodes) runs stopped sooner at random excitation edges; with it they still stop, later
-* (doc/design-notes.md). It adds a load of the order of the estimated wire loads to every node.
-* The power-up pacing and the clock-edge timepoints are in benches/rig.inc, with their reasons.
-.option method=gear reltol=1e-3 chgtol=1e-12 cshunt=1e-14
+* Solver: gear integration, reltol = 1e-3, chgtol = 1e-12 (in all three channel-level decks).
+* reltol = 1e-4 stops the run on 'timestep too small' at the first control edge after a long idle
+* step; chgtol = 1e-12 halves the timepoints (charge is conserved at every step whatever its size:
+* held values moved by 0.3 mV of 180 mV against the default). No cshunt: it put 10 fF on every
+* node, the trim's MIM top plates on X among them, and took 6% off the span (design review R4);
+* the stops it was added against came from steps that had grown too long at the control edges,
+* which the edge-window timepoints of benches/rig.inc now keep short (doc/design-notes.md).
+.option method=gear reltol=1e-3 chgtol=1e-12
 .csparam imb_cs={imb_ff}
 .param force=1 tcode=32 t_rel=120u
 .param t_frame2={t_rel + 2.19306m - 1u}

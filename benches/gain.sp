@@ -5,7 +5,8 @@
 * and nsel move inside that pulse, where the logic is in its conversion-reset state); nsel is
 * registered at the conversion reset as in a frame. The post script (benches/gain_post.py) reads
 * VOUT - VREFOUT 10 us after each drdy and prints ratio = slope(N = 48)/slope(N = 24).
-.option method=gear reltol=1e-3 chgtol=1e-12 cshunt=1e-14
+* solver options as in the channel deck, with their reasons there
+.option method=gear reltol=1e-3 chgtol=1e-12
 .param imb_ff=0 force=1 tcode=32
 * the logic's reset is first released at t_rel, once the references have settled after power-up
 * (100 ohm with 100 nF: 10 us, ramped with the supplies; within 1e-4 some 100 us later)

@@ -2,7 +2,7 @@
 * Method: Tian's two-injection method (voltage then current injection) at the OTA's - input gate,
 * which keeps the DC operating point. The bench instantiates notac_ota, notac_tg and notac_inv with
 * the sizes and capacitors of notac_core (spice/notac_core.sp: az wn=0.6u wp=1.2u, cff wn=1u wp=2u,
-* cfr wn=0.6u wp=1.2u; C1 6 pF with its bottom plate on X, Cf 4.97 pF (the channel's value) with its bottom plate on P,
+* cfr wn=0.6u wp=1.2u; C1 6 pF with its bottom plate on X, Cf 5.28 pF (the channel's value) with its bottom plate on P,
 * Cl 6 pF and the same estimated wire loads), since the loop must be broken between S and the gate.
 * Keep the two in step when the core's sizes change.
 * Integrating: cff closed, az and cfr open; S DC-held at OUT by a 1 GH inductor (open at AC: S only
@@ -38,7 +38,7 @@ cxi xi 0 4.2p
 * DC level of X (held by the bridge model and xrst in the channel); open at AC
 lxi xi vref1 1g
 XC1i si xi cap_cmim w={sqrt(6e-12/1.5e-3)} l={sqrt(6e-12/1.5e-3)}
-XCFi si pfi cap_cmim w={sqrt(4.97e-12/1.5e-3)} l={sqrt(4.97e-12/1.5e-3)}
+XCFi si pfi cap_cmim w={sqrt(5.28e-12/1.5e-3)} l={sqrt(5.28e-12/1.5e-3)}
 XCLi outi 0 cap_cmim w={sqrt(cl/1.5e-3)} l={sqrt(cl/1.5e-3)}
 * S/H input capacitor Cs = 4 pF on OUT
 XCS_shi outi 0 cap_cmim w=51.6u l=51.6u
@@ -65,7 +65,7 @@ iinja 0 sa dc 0 ac 0
 cxa xa 0 4.2p
 lxa xa vref1 1g
 XC1a sa xa cap_cmim w={sqrt(6e-12/1.5e-3)} l={sqrt(6e-12/1.5e-3)}
-XCFa sa pfa cap_cmim w={sqrt(4.97e-12/1.5e-3)} l={sqrt(4.97e-12/1.5e-3)}
+XCFa sa pfa cap_cmim w={sqrt(5.28e-12/1.5e-3)} l={sqrt(5.28e-12/1.5e-3)}
 XCLa outa 0 cap_cmim w={sqrt(cl/1.5e-3)} l={sqrt(cl/1.5e-3)}
 XCS_sha outa 0 cap_cmim w=51.6u l=51.6u
 Cest_bp_c1a xa 0 0.6p

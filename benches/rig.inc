@@ -29,7 +29,7 @@ RPACE pace 0 1meg
 * below rises at 62.5 ns + k x 125 ns), so an analog step ends on each edge where the logic's
 * outputs may change. d_cosim cannot step back: without this, an analog step that crossed such an
 * edge and was then cut short left the logic ahead of the analog side ("XSPICE time is behind
-* vtime", about once a period), and each stop checked came right after such an event. With it there are no such events; stops at control edges remain (doc/design-notes.md).
+* vtime", about once a period), and each stop checked came right after such an event. With it there are no such events; the stops that remained are cured by the edge windows below.
 * Cost: about 4 timepoints a tick where the channel is idle.
 VBP bpclk 0 PWL(0 0 125n 1) r=0 td=62.5n
 RBP bpclk 0 1meg
@@ -91,6 +91,166 @@ AOUT [d_exc d_xrst d_az d_cff d_cfr d_shs d_shb d_shh d_cmp d_half d_t5 d_t4 d_t
 + [ob_exc ob_xrst ob_az ob_cff ob_cfr ob_shs ob_shb ob_shh ob_cmp ob_half ob_t5 ob_t4 ob_t3 ob_t2 ob_t1 ob_t0 drdy busy]
 + outbridge
 .model outbridge dac_bridge out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=0.3n t_fall=0.3n
+
+* edge-window timepoints (a solver measure, not a signal: the sources drive only their own
+* resistors). Each control the logic changes is copied with delays of 0.5, 1.5, 3 and 6 ns into
+* bridges that ramp in 0.5, 0.5, 1.5 and 1.5 ns, so every control edge puts breakpoints at +0.5,
+* +1, +1.5, +2, +3, +4.5, +6 and +7.5 ns, where the kit cells, the shifters, the exciter's delay
+* chains and the trim's shifters switch; a step ends on each, and the next starts short. Without
+* them the step had grown to 1 to 2 ns where those stages switch, Newton failed or diverged on
+* it, and the kit's OSDI models (no limiting; ngspice hands them the last iterate, also on a
+* retry) ran off to NaN: 'timestep too small' (doc/design-notes.md). No breakpoint is added while
+* no control moves, so an idle frame costs nothing more.
+.model ewbridge_f dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n
+.model ewbridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1.5n t_fall=1.5n
+.model ewd0p5 d_buffer rise_delay=0.5n fall_delay=0.5n
+AEW0p5exc d_exc d_ew0p5exc ewd0p5
+AEW0p5xrst d_xrst d_ew0p5xrst ewd0p5
+AEW0p5az d_az d_ew0p5az ewd0p5
+AEW0p5cff d_cff d_ew0p5cff ewd0p5
+AEW0p5cfr d_cfr d_ew0p5cfr ewd0p5
+AEW0p5shs d_shs d_ew0p5shs ewd0p5
+AEW0p5shb d_shb d_ew0p5shb ewd0p5
+AEW0p5shh d_shh d_ew0p5shh ewd0p5
+AEW0p5cmp d_cmp d_ew0p5cmp ewd0p5
+AEW0p5half d_half d_ew0p5half ewd0p5
+AEW0p5t5 d_t5 d_ew0p5t5 ewd0p5
+AEW0p5t4 d_t4 d_ew0p5t4 ewd0p5
+AEW0p5t3 d_t3 d_ew0p5t3 ewd0p5
+AEW0p5t2 d_t2 d_ew0p5t2 ewd0p5
+AEW0p5t1 d_t1 d_ew0p5t1 ewd0p5
+AEW0p5t0 d_t0 d_ew0p5t0 ewd0p5
+AEWB0p5 [d_ew0p5exc d_ew0p5xrst d_ew0p5az d_ew0p5cff d_ew0p5cfr d_ew0p5shs d_ew0p5shb d_ew0p5shh
++ d_ew0p5cmp d_ew0p5half d_ew0p5t5 d_ew0p5t4 d_ew0p5t3 d_ew0p5t2 d_ew0p5t1 d_ew0p5t0]
++ [ew0p5exc ew0p5xrst ew0p5az ew0p5cff ew0p5cfr ew0p5shs ew0p5shb ew0p5shh
++ ew0p5cmp ew0p5half ew0p5t5 ew0p5t4 ew0p5t3 ew0p5t2 ew0p5t1 ew0p5t0] ewbridge_f
+REW0p5exc ew0p5exc 0 1meg
+REW0p5xrst ew0p5xrst 0 1meg
+REW0p5az ew0p5az 0 1meg
+REW0p5cff ew0p5cff 0 1meg
+REW0p5cfr ew0p5cfr 0 1meg
+REW0p5shs ew0p5shs 0 1meg
+REW0p5shb ew0p5shb 0 1meg
+REW0p5shh ew0p5shh 0 1meg
+REW0p5cmp ew0p5cmp 0 1meg
+REW0p5half ew0p5half 0 1meg
+REW0p5t5 ew0p5t5 0 1meg
+REW0p5t4 ew0p5t4 0 1meg
+REW0p5t3 ew0p5t3 0 1meg
+REW0p5t2 ew0p5t2 0 1meg
+REW0p5t1 ew0p5t1 0 1meg
+REW0p5t0 ew0p5t0 0 1meg
+.model ewd1p5 d_buffer rise_delay=1.5n fall_delay=1.5n
+AEW1p5exc d_exc d_ew1p5exc ewd1p5
+AEW1p5xrst d_xrst d_ew1p5xrst ewd1p5
+AEW1p5az d_az d_ew1p5az ewd1p5
+AEW1p5cff d_cff d_ew1p5cff ewd1p5
+AEW1p5cfr d_cfr d_ew1p5cfr ewd1p5
+AEW1p5shs d_shs d_ew1p5shs ewd1p5
+AEW1p5shb d_shb d_ew1p5shb ewd1p5
+AEW1p5shh d_shh d_ew1p5shh ewd1p5
+AEW1p5cmp d_cmp d_ew1p5cmp ewd1p5
+AEW1p5half d_half d_ew1p5half ewd1p5
+AEW1p5t5 d_t5 d_ew1p5t5 ewd1p5
+AEW1p5t4 d_t4 d_ew1p5t4 ewd1p5
+AEW1p5t3 d_t3 d_ew1p5t3 ewd1p5
+AEW1p5t2 d_t2 d_ew1p5t2 ewd1p5
+AEW1p5t1 d_t1 d_ew1p5t1 ewd1p5
+AEW1p5t0 d_t0 d_ew1p5t0 ewd1p5
+AEWB1p5 [d_ew1p5exc d_ew1p5xrst d_ew1p5az d_ew1p5cff d_ew1p5cfr d_ew1p5shs d_ew1p5shb d_ew1p5shh
++ d_ew1p5cmp d_ew1p5half d_ew1p5t5 d_ew1p5t4 d_ew1p5t3 d_ew1p5t2 d_ew1p5t1 d_ew1p5t0]
++ [ew1p5exc ew1p5xrst ew1p5az ew1p5cff ew1p5cfr ew1p5shs ew1p5shb ew1p5shh
++ ew1p5cmp ew1p5half ew1p5t5 ew1p5t4 ew1p5t3 ew1p5t2 ew1p5t1 ew1p5t0] ewbridge_f
+REW1p5exc ew1p5exc 0 1meg
+REW1p5xrst ew1p5xrst 0 1meg
+REW1p5az ew1p5az 0 1meg
+REW1p5cff ew1p5cff 0 1meg
+REW1p5cfr ew1p5cfr 0 1meg
+REW1p5shs ew1p5shs 0 1meg
+REW1p5shb ew1p5shb 0 1meg
+REW1p5shh ew1p5shh 0 1meg
+REW1p5cmp ew1p5cmp 0 1meg
+REW1p5half ew1p5half 0 1meg
+REW1p5t5 ew1p5t5 0 1meg
+REW1p5t4 ew1p5t4 0 1meg
+REW1p5t3 ew1p5t3 0 1meg
+REW1p5t2 ew1p5t2 0 1meg
+REW1p5t1 ew1p5t1 0 1meg
+REW1p5t0 ew1p5t0 0 1meg
+.model ewd3 d_buffer rise_delay=3n fall_delay=3n
+AEW3exc d_exc d_ew3exc ewd3
+AEW3xrst d_xrst d_ew3xrst ewd3
+AEW3az d_az d_ew3az ewd3
+AEW3cff d_cff d_ew3cff ewd3
+AEW3cfr d_cfr d_ew3cfr ewd3
+AEW3shs d_shs d_ew3shs ewd3
+AEW3shb d_shb d_ew3shb ewd3
+AEW3shh d_shh d_ew3shh ewd3
+AEW3cmp d_cmp d_ew3cmp ewd3
+AEW3half d_half d_ew3half ewd3
+AEW3t5 d_t5 d_ew3t5 ewd3
+AEW3t4 d_t4 d_ew3t4 ewd3
+AEW3t3 d_t3 d_ew3t3 ewd3
+AEW3t2 d_t2 d_ew3t2 ewd3
+AEW3t1 d_t1 d_ew3t1 ewd3
+AEW3t0 d_t0 d_ew3t0 ewd3
+AEWB3 [d_ew3exc d_ew3xrst d_ew3az d_ew3cff d_ew3cfr d_ew3shs d_ew3shb d_ew3shh
++ d_ew3cmp d_ew3half d_ew3t5 d_ew3t4 d_ew3t3 d_ew3t2 d_ew3t1 d_ew3t0]
++ [ew3exc ew3xrst ew3az ew3cff ew3cfr ew3shs ew3shb ew3shh
++ ew3cmp ew3half ew3t5 ew3t4 ew3t3 ew3t2 ew3t1 ew3t0] ewbridge
+REW3exc ew3exc 0 1meg
+REW3xrst ew3xrst 0 1meg
+REW3az ew3az 0 1meg
+REW3cff ew3cff 0 1meg
+REW3cfr ew3cfr 0 1meg
+REW3shs ew3shs 0 1meg
+REW3shb ew3shb 0 1meg
+REW3shh ew3shh 0 1meg
+REW3cmp ew3cmp 0 1meg
+REW3half ew3half 0 1meg
+REW3t5 ew3t5 0 1meg
+REW3t4 ew3t4 0 1meg
+REW3t3 ew3t3 0 1meg
+REW3t2 ew3t2 0 1meg
+REW3t1 ew3t1 0 1meg
+REW3t0 ew3t0 0 1meg
+.model ewd6 d_buffer rise_delay=6n fall_delay=6n
+AEW6exc d_exc d_ew6exc ewd6
+AEW6xrst d_xrst d_ew6xrst ewd6
+AEW6az d_az d_ew6az ewd6
+AEW6cff d_cff d_ew6cff ewd6
+AEW6cfr d_cfr d_ew6cfr ewd6
+AEW6shs d_shs d_ew6shs ewd6
+AEW6shb d_shb d_ew6shb ewd6
+AEW6shh d_shh d_ew6shh ewd6
+AEW6cmp d_cmp d_ew6cmp ewd6
+AEW6half d_half d_ew6half ewd6
+AEW6t5 d_t5 d_ew6t5 ewd6
+AEW6t4 d_t4 d_ew6t4 ewd6
+AEW6t3 d_t3 d_ew6t3 ewd6
+AEW6t2 d_t2 d_ew6t2 ewd6
+AEW6t1 d_t1 d_ew6t1 ewd6
+AEW6t0 d_t0 d_ew6t0 ewd6
+AEWB6 [d_ew6exc d_ew6xrst d_ew6az d_ew6cff d_ew6cfr d_ew6shs d_ew6shb d_ew6shh
++ d_ew6cmp d_ew6half d_ew6t5 d_ew6t4 d_ew6t3 d_ew6t2 d_ew6t1 d_ew6t0]
++ [ew6exc ew6xrst ew6az ew6cff ew6cfr ew6shs ew6shb ew6shh
++ ew6cmp ew6half ew6t5 ew6t4 ew6t3 ew6t2 ew6t1 ew6t0] ewbridge
+REW6exc ew6exc 0 1meg
+REW6xrst ew6xrst 0 1meg
+REW6az ew6az 0 1meg
+REW6cff ew6cff 0 1meg
+REW6cfr ew6cfr 0 1meg
+REW6shs ew6shs 0 1meg
+REW6shb ew6shb 0 1meg
+REW6shh ew6shh 0 1meg
+REW6cmp ew6cmp 0 1meg
+REW6half ew6half 0 1meg
+REW6t5 ew6t5 0 1meg
+REW6t4 ew6t4 0 1meg
+REW6t3 ew6t3 0 1meg
+REW6t2 ew6t2 0 1meg
+REW6t1 ew6t1 0 1meg
+REW6t0 ew6t0 0 1meg
 
 * the logic's output stage: 2 kohm with 20 fF into each kit-cell pair (a real source impedance
 * for the kit cells; fed straight from the bridge's ramp, a gain run stopped at its first control

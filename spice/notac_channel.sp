@@ -29,11 +29,14 @@ XTRIM x exp exn t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b c_half c_half_b 
 + notac_trim
 
 * ---- block 2: OTA with C1, Cf, Cl and the az, cff, cfr switches ----
-* cf sets the span: Cf = 24*k*Gsf*Qs(FS)/0.5 V (architecture section 1). With the first value,
-* 5.4 pF, the gain deck gave 0.920 V of span (2 x 0.460 V between +-half scale, N = 24, tt, the
-* channel-level settings before cshunt); Cf = 5.4 pF * 0.920 = 4.97 pF centres it on 1.0 V.
-* In layout: 25 units of 0.199 pF (at most 0.2 pF each, architecture section 1).
-XCORE x s out vref2 ib_ota h_az h_cff h_cfr avdd avss notac_core c1=6p cf=4.97p
+* cf sets the span: Cf = 24*k*Gsf*Qs(FS)/0.5 V (architecture section 1). Qs(FS) = 111.0 fC a pulse
+* and k*Gsf = 0.992 in place (core_span, tt) give 5.28 pF for a 1.0 V span; the gain deck at tt gave
+* 0.20005 V/g at N = 24 with it (1.0003 V from -2.5 to +2.5 g). The earlier 4.97 pF was fitted to
+* channel runs whose cshunt option put 10 fF on every node, the trim's 66 MIM top plates on X
+* among them (design notes, "Span: where the charge goes").
+* In layout: 30 units of 0.178 pF, from the unit C1 is made of (layout/notac_core.py; at most
+* 0.2 pF each, architecture section 1).
+XCORE x s out vref2 ib_ota h_az h_cff h_cfr avdd avss notac_core c1=6p cf=5.28p
 
 * ---- block 4: bottom-plate sample-and-hold with replica reference ----
 XSH out vref2 h_shs h_shb h_shh vout vrefout ib_sh avdd avss notac_sh
@@ -59,4 +62,41 @@ Cest_h_shs h_shs avss 30f
 Cest_h_shb h_shb avss 30f
 Cest_h_shh h_shh avss 30f
 Cest_h_cmp h_cmp avss 30f
+* estimated wire load: each control input from the logic's kit cells to its shifter, a long net
+* from the digital block (about 100 um of Metal2 at 0.2 fF/um). Without it the channel run at
+* fast_hot, imb +50 fF, stopped on 'timestep too small' 1.7 ns after a control edge, in a Newton
+* iterate that put the exciter's kit-cell output at 4 V; with it that run reached its end
+* (doc/design-notes.md)
+Cest_in_c_exc c_exc avss 20f
+Cest_in_c_exc_b c_exc_b avss 20f
+Cest_in_c_xrst c_xrst avss 20f
+Cest_in_c_xrst_b c_xrst_b avss 20f
+Cest_in_c_az c_az avss 20f
+Cest_in_c_az_b c_az_b avss 20f
+Cest_in_c_cff c_cff avss 20f
+Cest_in_c_cff_b c_cff_b avss 20f
+Cest_in_c_cfr c_cfr avss 20f
+Cest_in_c_cfr_b c_cfr_b avss 20f
+Cest_in_c_shs c_shs avss 20f
+Cest_in_c_shs_b c_shs_b avss 20f
+Cest_in_c_shb c_shb avss 20f
+Cest_in_c_shb_b c_shb_b avss 20f
+Cest_in_c_shh c_shh avss 20f
+Cest_in_c_shh_b c_shh_b avss 20f
+Cest_in_c_cmp c_cmp avss 20f
+Cest_in_c_cmp_b c_cmp_b avss 20f
+Cest_in_c_half c_half avss 20f
+Cest_in_c_half_b c_half_b avss 20f
+Cest_in_t0 t0 avss 20f
+Cest_in_t0_b t0_b avss 20f
+Cest_in_t1 t1 avss 20f
+Cest_in_t1_b t1_b avss 20f
+Cest_in_t2 t2 avss 20f
+Cest_in_t2_b t2_b avss 20f
+Cest_in_t3 t3 avss 20f
+Cest_in_t3_b t3_b avss 20f
+Cest_in_t4 t4 avss 20f
+Cest_in_t4_b t4_b avss 20f
+Cest_in_t5 t5 avss 20f
+Cest_in_t5_b t5_b avss 20f
 .ends notac_channel

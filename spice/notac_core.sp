@@ -10,14 +10,16 @@
 * and lowers the feedback factor. Cf's bottom plate is on P, which is driven by OUT (integrate) or
 * VREF2 (reset) and only floats in the auto-zero half, where S returns to the same level so P's
 * charge is kept. Cl's bottom plate is on vss.
-.subckt notac_core x s out vref2 ib c_az c_cff c_cfr vdd vss c1=6p cf=5.4p
+.subckt notac_core x s out vref2 ib c_az c_cff c_cfr vdd vss c1=6p cf=5.28p
 * ---- amplifier: + input on VREF2, - input on S ----
 XOTA vref2 s out ib vdd vss notac_ota
 * ---- capacitors (cap_cmim, 1.5 fF/um2; square plates, side in metres) ----
-* C1 = 6 pF: top plate (PLUS) on S, bottom plate on X (see above). Layout: 30 units of 0.2 pF.
+* C1 = 6 pF: top plate (PLUS) on S, bottom plate on X (see above). Layout (layout/notac_core.py):
+* 34 units of 0.178 pF.
 XC1 s x cap_cmim w={sqrt(c1/1.5e-3)} l={sqrt(c1/1.5e-3)}
-* Cf = 5.4 pF, top plate on S, bottom on P. Drawn here as three equal devices; the layout uses an
-* array of 27 equal units of 0.2 pF (cf/0.2p units) from the same unit as C1, with dummies.
+* Cf = 5.28 pF (the channel's value, set in notac_channel), top plate on S, bottom on P. Drawn
+* here as three equal devices; the layout uses 30 units of 0.178 pF from the same unit as C1, in one
+* 8 x 8 array with C1 and a ring of dummy units.
 XCF1 s p cap_cmim w={sqrt(cf/3/1.5e-3)} l={sqrt(cf/3/1.5e-3)}
 XCF2 s p cap_cmim w={sqrt(cf/3/1.5e-3)} l={sqrt(cf/3/1.5e-3)}
 XCF3 s p cap_cmim w={sqrt(cf/3/1.5e-3)} l={sqrt(cf/3/1.5e-3)}

@@ -117,3 +117,137 @@ def test_garbled_file_raises(tmp_path, text):
     p.write_text(text)
     with pytest.raises(ValueError):
         noise.read_spectrum(p)
+
+
+# ---- the conversion's terms (design review R2) ----
+
+def test_conversion_charge_by_load():
+    # 23 pulses of 0.2 fC with Cl alone and a last one of 0.3 fC: sqrt(23*0.04 + 0.09) fC
+    q = noise.conversion_charge(0.2e-15, 24, 0.3e-15)
+    assert q == pytest.approx(math.sqrt(23 * 0.04 + 0.09) * 1e-15, rel=1e-12)
+    assert noise.conversion_charge(0.2e-15, 24) == pytest.approx(math.sqrt(24) * 0.2e-15)
+    # the last pulse is not one of the others: swapping the two loads changes the answer
+    assert noise.conversion_charge(0.3e-15, 24, 0.2e-15) > q
+    for bad in ((0.2e-15, 0, None), (0.2e-15, 24.0, None), (-0.2e-15, 24, None), (0.2e-15, 24, -1e-16)):
+        with pytest.raises(ValueError):
+            noise.conversion_charge(*bad)
+
+
+def test_out_voltage_to_mg():
+    # 1 mV at OUT against 24 steps of 20 mV (0.48 V = 2500 mg): 5.208 mg
+    assert noise.out_voltage_to_mg(1e-3, 24, 20e-3) == pytest.approx(2500 / 480, rel=1e-12)
+    # the same as a charge on Cf: q/Cf against N*Qs/Cf
+    cf, qs, q = 5e-12, 100e-15, 0.5e-15
+    assert noise.out_voltage_to_mg(q / cf, 24, qs / cf) == pytest.approx(
+        noise.conversion_charge_to_mg(q, 24, qs))
+    with pytest.raises(ValueError):
+        noise.out_voltage_to_mg(1e-3, 24, -20e-3)     # a step of the wrong sign
+
+
+def test_cds_on_a_coarse_log_grid():
+    # one-pole white noise (1 MHz corner) weighted by 1 - cos(2 pi f 1us): on a 20-a-decade grid
+    # the averaged weight keeps the answer of a fine linear grid
+    fp, s0, t = 1e6, 1e-16, 1e-6
+    fine = np.arange(1.0, 2e9, 500.0)
+    exact = np.sum(s0 / (1 + (fine / fp) ** 2) * (1 - np.cos(2 * math.pi * fine * t))) * 500.0
+    f = log_grid(10, 1e9, per_decade=20)
+    d = np.sqrt(s0 / (1 + (f / fp) ** 2))
+    assert noise.sampled_rms(f, d, t) ** 2 == pytest.approx(exact, rel=0.01)
+
+
+def test_sampled_band_white_and_flicker():
+    # white 10 nV/rtHz up to 10 MHz (sharp), read at 1 kS/s, in 100 Hz from 0.1 Hz:
+    # (100 - 0.1)*S + (200/1000)*(1e7 - 500)*S
+    f = log_grid(0.01, 1e7, per_decade=400)
+    s = 1e-16
+    var = noise.sampled_band_variance(f, np.full_like(f, 1e-8), 1000.0, 100.0, 0.1)
+    assert var == pytest.approx(s * (99.9 + 0.2 * (1e7 - 500)), rel=1e-4)
+    # flicker K/f: K ln(100/0.1) + 0.2 K ln(1e7/500)
+    k = 1e-12
+    var = noise.sampled_band_variance(f, np.sqrt(k / f), 1000.0, 100.0, 0.1)
+    assert var == pytest.approx(k * (math.log(1000) + 0.2 * math.log(2e4)), rel=1e-4)
+    with pytest.raises(ValueError):       # the spectrum must reach down to f_low
+        noise.sampled_band_variance(f[f > 1], np.full(np.sum(f > 1), 1e-8), 1000.0, 100.0, 0.1)
+    with pytest.raises(ValueError):
+        noise.sampled_band_variance(f, np.full_like(f, 1e-8), 1000.0, 600.0, 0.1)
+
+
+def test_increment_of_a_floating_plate():
+    # shot noise 2qI of 1 pA into 4 pF (density S_i/(2 pi f C)^2) for 1 ms: sqrt(S_i t / 2)/C
+    si, c, t = 2 * 1.602e-19 * 1e-12, 4e-12, 1e-3
+    f = log_grid(1e-3, 1e9, per_decade=50)
+    d = np.sqrt(si) / (2 * math.pi * f * c)
+    assert noise.increment_rms(f, d, t) == pytest.approx(math.sqrt(si * t / 2) / c, rel=0.01)
+    # twice the time, sqrt(2) more
+    assert noise.increment_rms(f, d, 2 * t) == pytest.approx(math.sqrt(2 * si * t / 2) / c, rel=0.01)
+
+
+RAW = """Title: test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 3
+Variables:
+	0	frequency	frequency
+	1	onoise_spectrum	voltage-density
+	2	onoise_n.xa.m	voltage-density
+	3	onoise_n.xa.m_flicker	voltage-density
+	4	onoise_n.xa.m_idid	voltage-density
+	5	onoise_n.xb.r	voltage-density
+Values:
+0	1e1
+	5e-9
+	4e-9
+	4e-9
+	0
+	3e-9
+1	1e2
+	5e-9
+	4e-9
+	0
+	4e-9
+	3e-9
+2	1e3
+	5e-9
+	4e-9
+	0
+	4e-9
+	3e-9
+"""
+
+
+def test_raw_split(tmp_path):
+    p = tmp_path / "n1.raw"
+    p.write_text(RAW)
+    names, data = noise.read_raw_ascii(p)
+    assert names[1] == "onoise_spectrum" and data.shape == (3, 6)
+    f, total, g = noise.split_contributions(p, [("fl", lambda n: n.endswith("_flicker")),
+                                                 ("b", lambda n: ".xb." in n)])
+    # the device sum onoise_n.xa.m is not counted again; 4 nV flicker at 10 Hz only
+    assert list(g["fl"]) == pytest.approx([4e-9, 0, 0])
+    assert list(g["rest"]) == pytest.approx([0, 4e-9, 4e-9])
+    assert list(g["b"]) == pytest.approx([3e-9] * 3)
+    # a source group that takes the sum as well would not add up: refused
+    q = tmp_path / "bad.raw"
+    q.write_text(RAW.replace("\t5e-9\n\t4e-9\n\t0\n\t4e-9", "\t5e-9\n\t4e-9\n\t0\n\t8e-9", 1))
+    with pytest.raises(ValueError):
+        noise.split_contributions(q, [])
+
+
+@pytest.mark.parametrize("change", [
+    ("No. Points: 3", "No. Points: 4"),        # a point missing
+    ("\t3e-9\n2", "\tx\n2"),                    # not a number
+    ("Variables:\n", ""),                       # no variable list
+    ("Flags: real", "Flags: complex"),          # not a noise plot
+])
+def test_raw_garbled(tmp_path, change):
+    p = tmp_path / "g.raw"
+    p.write_text(RAW.replace(*change, 1))
+    with pytest.raises(ValueError):
+        noise.read_raw_ascii(p)
+
+
+def test_raw_missing(tmp_path):
+    with pytest.raises(OSError):
+        noise.read_raw_ascii(tmp_path / "none.raw")

@@ -135,7 +135,7 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
   proves nothing about the rate). 10 fF instead of 2 fF on the shifters' latch nodes: the gain
   deck at tt ran to its end, the linearity deck at fast_hot stopped at 454.3 us and the channel
   deck at tt, +50 fF at 586.8 us of its calibrated part.
-- **What remains: stops at control edges.** With every fix above, the signoff run of CI on a
+- **What remained: stops at control edges** (cause and fix in the next section). With every fix above, the signoff run of CI on a
   clean clone (the committed decks; the nine of these runs that were also made as scratch runs
   gave the same figures and stopped at the same instants) gave, for the 20 channel-level runs:
 
@@ -164,9 +164,193 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
   search's 576 periods at N = 96 are 86% of its conversions. The whole of .ci/run took 65 minutes
   on 8 cores.
 
-## Open: where to look next for the channel-level failure
-The stops that remain come at tick 10, while EXP falls with az closed. Not tried yet: a
-transient limit on the step only in the first 10 ns after each control edge, the exciter's
-switch sizes and its non-overlap gap (0.55 ns at fast_hot), and ngspice's debug output of the
-matrix at the failing step. A scratch copy of the gain deck with the logic replaced by PWL
-sources stopped the same way in the first cut (at 33.6 us, tt), before the fixes above.
+## The channel-level stops: a Newton retry from a failed iterate (design review R1)
+- **Cause.** A diagnostic preloaded into ngspice (tools/osdiwatch.c) wraps the evaluation of every
+  OSDI model and logs, per Newton iteration, the largest node voltage that the models are handed.
+  In the channel deck at tt, imb +50 fF (calibrated part alone, stop at 161.57 us) the sequence
+  was: a clock edge at 161.5625 us; steps growing after it to 1.1 ns and then 1.97 ns; on that
+  step, 4.9 ns after the edge where the exciter's delayed phases switch, Newton did not converge
+  within its iterations (iterates up to 11.6 V in the exciter's switches XP1B/XP2B); the step was
+  cut to 0.29 ns, and the retry started from the last failed iterate, because ngspice hands OSDI
+  models the previous iterate (CKTrhsOld) rather than a prediction from the accepted points as its
+  built-in models use. From there the iterates ran to 20 V, 56 V, 5,080 V and on to NaN within
+  five iterations, and every smaller retry stayed NaN. The stops in the channel run with its
+  pre-trim part (199.567 us: NaN first in the trim's shifter XL4) and in the linearity deck at tt
+  (491.567 us: the exciter's XP2A) came 5.23 ns after a clock edge, the same event. The kit's PSP
+  has no Newton limiting, so nothing pulls such an iterate back.
+- **Fix.** Keep the step short where the delayed consequences of a control edge come, so that
+  Newton converges on the first attempt: benches/rig.inc copies each control the logic drives
+  through XSPICE delays of 3 and 6 ns into bridges that ramp in 1.5 ns, which puts breakpoints at
+  +3, +4.5, +6 and +7.5 ns after every control edge, and none while no control moves.
+- **Runs** (scratch copies of the committed decks with only that change, tt, one thread each, six
+  to eight runs on the machine): the channel deck at imb +50 fF, which stopped at 199.567 us of its
+  calibrated part, ran to its end (pre-trim +131.2 mV, offset +4.14 mV, span 0.9935 V, 96.57 uA,
+  code 20); at imb -50 fF it gave -118.1 mV, -0.69 mV, 1.0022 V, 96.57 uA, code 43 against -118.2,
+  -0.72, 1.0022, 96.6, 43 before (offset moved by 0.03 mV, within the 0.2 mV allowed for a solver
+  measure). Cost: 84 s and 17,400 timepoints for the pre-trim part, 1,886 s, 314,000 timepoints
+  and 1.03 million Newton iterations for the calibrated part, 82 MB. The linearity deck at tt,
+  which stopped at 491.567 us, ran to its end: 0.0373 %FS, 91,300 timepoints, 535 s. The gain
+  deck at tt: ratio 2.00562 against 2.0057, 61,300 timepoints, 347 s against 577 s: the failed
+  Newton attempts it no longer makes cost more than the added timepoints.
+- **Tried with it and not used:** xtrtol = 7 (coarser steps through regenerative edges): the
+  channel deck at tt, -50 fF stopped at 549.813 us, 0.5 ns after a clock edge.
+- **cshunt removed.** The 10 fF that cshunt put on every node had been added against these stops;
+  it also loaded X with 0.66 pF through the trim's 66 MIM top plates and took 6% off the span
+  (design review R4, below). Without it and with Cf = 5.28 pF, the gain deck at tt ran to its end:
+  0.20005 V/g at N = 24 (1.0003 V of span), ratio 2.00521, 53,000 timepoints, 330 s.
+
+- **A second kind of stop, at fast_hot, 0.5 to 1.7 ns after a clock edge.** With the edge
+  windows, cshunt removed and Cf = 5.28 pF, the channel deck at fast_hot stopped at 804.438 us
+  (imb +50 fF) and 601.813 us (imb -50 fF) of the calibrated part; xtrtol = 7 at tt stopped the
+  same way (549.813 us). Traced (tools/osdiwatch.c, fast_hot, +50 fF): a step of 1 ns from the
+  clock edge and then one of 0.67 ns, on which Newton diverged at its first attempt from a
+  converged point: the exciter's kit-cell output (a DVDD node) went to 3.97 V in the third
+  iterate, the exciter's switches' nodes to 5.7, 8.3, 16.8, 51 V, and on to 1.7e5 V and NaN. The
+  control inputs of the channel (kit-cell outputs into the shifters' input pairs) had no
+  capacitance but gates. Two measures, each tried alone on that run, then both together:
+  - 20 fF of estimated wire load on each of the channel's 32 control inputs (the nets from the
+    logic's cells to the shifters are long): the run reached its end (offset -3.84 mV, span
+    1.0547 V, code 18, 97.9 uA; 269,000 timepoints, 1,590 s). Kept, in notac_channel.
+  - breakpoints also at +0.5, +1.0, +1.5 and +2.0 ns after each control edge: the run reached its
+    end with the same figures within 0.02 mV (-3.82 mV, 1.0546 V; 290,000 timepoints, 1,659 s).
+  - breakpoints at +1 and +2 ns alone: stopped at 848.438 us.
+  - with the input loads, the mismatch run at tt, imb -50 fF, sample 4 stopped at 1,143.69 us in
+    the same way (a 0.63 ns step 1.6 ns after a clock edge; iterates in the exciter's switches to
+    58 V, then 1,217 V and on); with the input loads and the breakpoints at +0.5 to +2.0 ns it ran
+    past that instant. Both measures are kept (benches/rig.inc, notac_channel); the breakpoints
+    cost about 8% more timepoints.
+- **Without the clock-edge timepoints** (and with the edge windows), the channel deck at tt
+  stopped within 140 to 280 us at both imbalances, 0.5 to 1 ns after clock edges: the clock-edge
+  timepoints stay.
+- **Cost at tt now** (edge windows, no cshunt, Cf = 5.28 pF; scratch runs, six to eight runs on
+  the machine): the channel deck at imb +50 / -50 fF took 1,649 / 1,628 s of CPU (pre-trim part
+  80 s and 14,400 timepoints; calibrated part 262,000 timepoints), 82 MB. Of a period's 250
+  timepoints (gain deck, tt), about 210 fall in the three ticks after each EXP edge, where the OTA
+  settles; the other ten ticks cost about 4 each. The 8 minutes that the first issue asked for,
+  and the 15 that the second asks for, are not reached (signoff/pending, channel_runtime).
+
+## OTA: boost loop and cascode bias (design reviews R7, R5)
+
+Figures in [notes-ota.md](notes-ota.md); scratch copies of the decks named, differing only as said.
+
+- **A voltage-only break of the boost loop gave 38 deg at 89 MHz** (1 GH in series, 1 F
+  injection at XMN4's gate; scratch copy of boost_loop, tt). Cause: the injection drives XMN4's
+  large gate from an ideal source, so cnb loses its main load. Fix: Tian's two injections at a 0 V
+  source VBST in the OTA (86.6 deg at 3.31 MHz; a second break at ls gave 85.2 deg).
+- **boost_loop's operating point at OUT = 0.4 V came out with S at -0.92 V** and OUT stuck at
+  0.21 V (tt). Cause: the unbounded DC servo (S = 1.0 + 10(OUT - vset)) drove S below ground,
+  where the open az switch's NMOS turns on and holds OUT: a state of the bench only. Fix: the servo
+  is bounded to VREF2 +- 50 mV (tanh).
+- **Vectors of later `op` plots could not be named** (op3.out_h: no such variable) in
+  boost_loop's control block. Fix: each level's operating point is echoed in its own plot.
+- **R5, decoupling cn alone** (core_tran scratch copies, the tree's core_tran of this date): 2 pF
+  cut cn's move in the auto-zero half from 53/100 mV to 9/16 mV but raised settle_err from
+  25.4/16.9 to 47.7/41.3 uV (tt); the error grows with the pulse count (12.7 uV at pulse 12),
+  since cn then recovers through the diode's 1/gm against 2.5 pF. 0.5 pF halves the move and adds
+  0.7 to 1.9 uV at the three corners; 0.1 pF: 44/82 mV, 25.5/17.0 uV. Not used.
+- **R5, XMN3 60u/1u** (a quarter of the gate, same W/L, to couple less of f1 into cn): cn 35/73 mV,
+  27.2/16.0 uV (tt). Not used.
+- **R5, a stiffer diode paid by the cp branch** (cn 2.5 uA with XMNC 1.3u/2u, cp 1.25 uA with
+  XMNP 7u/8u and XMPP 0.5u/5u; the OTA current stays within the 60 uA row, which leaves 0.98 uA at
+  fast_hot): cn 47/79 mV, cp's move 90 -> 133 mV, 24.4/16.8 uV (tt). Not used.
+- **R5, the bound:** an ideal voltage source on cn at its DC level gave 25.1/15.9, 22.1/17.6 and
+  28.2/12.9 uV (tt, slow_cold, fast_hot) against 25.4/16.9, 23.0/19.3 and 28.4/14.0 uV: cn's
+  movement costs the settling rows at most 1.7 uV, and the worst pulse is the 24th (period N with
+  the S/H tracking). The circuit is left unchanged.
+
+## Block benches on the channel's conditions (design review R3)
+- **sh, sh_droop and core_tran ran conditions the channel does not.** The S/H benches opened shh
+  at tick 10 and closed shs at tick 12 of period N-1 (the logic: shb closes at 11, shh opens at
+  12, shs closes at 13), so sh reported a kick of the old order (70 mV at slow_cold); core_tran
+  used Cf = 5.4 pF and kept a plain 4 pF on OUT in every pulse. Fix: sh and sh_droop switch in the
+  logic's ticks, with OUT loaded by the core's Cl (6.08 pF with wiring); sh prints kick_mv, held by
+  the row sh_kick (3.7 mV; reasoning in the row, S/H figures in the [S/H notes](notes-sh.md)).
+  core_tran has Cf = 4.97 pF, the channel's 30 fF of OUT wiring and notac_sh itself on OUT, driven
+  in the logic's ticks, with period N stretched as the logic does (cff opens at tick 11, az closes
+  at 12, EXP falls at 13), so OUT carries Cs only from tick 13 of period N-1.
+  Figures (core_tran, schematic, tt / slow_cold / fast_hot): step_mv -22.011 / -20.854 / -23.302,
+  step_neg_mv 21.884 / 20.767 / 23.133, out_fs_v -0.528 / -0.501 / -0.559, out_fs_neg_v 0.525 /
+  0.498 / 0.555, inject_mv -1.83 / -1.28 / -2.47, settle_err_uv 25.4 / 23.0 / 28.4 and
+  settle_err_neg_uv 16.9 / 19.3 / 14.0 (rows: 50 uV), kick_out_mv 0.77 / 0.76 / 1.01. The worst
+  pulse is now the 24th: pulses 1 to 23, with Cl alone on OUT, leave at most 1.0 / 0.7 / 1.8 uV;
+  in period N, Cs on OUT slows the loop (S still 28 uV off at tick 8 at tt) and shb and shs open at
+  ticks 8 and 9, two ticks before cff.
+
+## Span: where the charge goes (design review R4)
+The block arithmetic (Qs 111.1 fC, Cf 4.986 pF, k*Gsf 0.992) predicts 1.061 V; the channel gives
+1.0022 V (channel, tt, imb -50 fF, signoff run of CI). Bench core_span (new) runs the channel's
+signal path from the exciter to the held output: the bench sensor driven by notac_exc, notac_trim
+at code 32 (imb 0), the channel's X, OUT and output wire loads, notac_core with cf = 4.97 pF and
+notac_sh, in the logic's ticks, one conversion at N = 24, +FS and -FS side by side. It takes each
+charge from node voltages of one pulse and the capacitors as the kit's cap_cmim makes them
+(1.5 fF/um2 and 40 aF/um). Figures per 100 fF of dC (core_span, schematic, tt), and a scratch copy
+of it with one line added, `.option cshunt=1e-14` as in the channel-level decks:
+
+| step | arithmetic | core_span, tt | scratch + cshunt, tt |
+|---|---|---|---|
+| exciter: EXP and EXN steps | 1.0 V | 0.99990 V | 0.99990 V |
+| sensor: charge on X, X held | 200 fC | 199.98 fC | 199.98 fC |
+| X: capacitance besides C1 (sensor, trim, exciter, wiring, C1's bottom plate) | 4.8 pF | 4.817 pF | 5.467 pF |
+| C1 | 6.0 pF | 6.010 pF | 6.010 pF |
+| charge through C1, pulse 12 | 111.1 fC | 111.005 fC | 104.717 fC |
+| charge into Cf, pulses 1 / 12 / 23 / 24 | 111.1 fC | 111.015 / 111.002 / 111.001 / 111.063 fC | 104.728 / 104.715 / 104.712 / 104.777 fC |
+| charge into Cf, mean of 24 from OUT | | 111.275 fC | 104.968 fC |
+| k*Gsf of the S/H in place | 0.992 | 0.99223 | 0.98729 |
+| span, +-100 fF, N = 24 | 1.061 V | 1.0629 V | 0.9977 V |
+
+- **As drawn, no charge is lost.** The exciter loses 0.01% (VEXC's 100 ohm carries the
+  exciter's mean current), the sensor gives its known answer, X's 4.817 pF is the sum of its
+  parts in the schematic (sensor 4.0 pF, the trim's 66 units and wiring 0.151 pF, C1's bottom
+  plate 0.601 pF, wiring 0.07 pF: 4.822 pF), X divides by C1 as computed, the charge into Cf
+  equals the charge through C1, and the S/H in place keeps k*Gsf (sh bench: 0.9924). The mean
+  over the conversion is 0.25% above the per-pulse charge: 0.27 fC a pulse arrives between cff
+  opening and the next az opening, while P floats, and it differs between +FS and -FS, so it
+  depends on P's level (cff's charge injection onto P, most likely; not traced further).
+- **The 6% is the channel decks' cshunt.** `.option cshunt=1e-14` puts 10 fF from every circuit
+  node to ground, and the internal node of each cap_cmim (between the kit model's 55 mohm series
+  resistor and its capacitor, on the top plate) is such a node. The trim's 66 unit MIMs have their
+  top plates on X: 0.66 pF on X that the design does not have (each unit is 2.13 fF). Cs's top
+  plate on B gets 10 fF, and B its own 10 fF, so k falls by 0.5%. Scratch run: Cx +0.650 pF,
+  Qs -5.7%, k*Gsf -0.5%, span -6.1% (0.9977 V). With imb -50 fF (C+ and X 50 fF smaller) that is
+  1.0020 V against the channel's 1.0022 V. The 104.6 fC signal charge of design review R2, taken
+  from the channel, is the same artefact; the noise bench's 111 fC is the design's.
+- **Corners as drawn** (core_span, schematic): span 1.0066 / 1.0629 / 1.1258 V at slow_cold / tt
+  / fast_hot, charge through C1 115.57 / 111.00 / 105.90 fC (C1 6.610 / 6.010 / 5.410 pF, Cx
+  4.828 / 4.817 / 4.806 pF); fast_hot is above the span row's 1.10 V with Cf = 4.97 pF.
+- **Cf should change, with the decks.** Cf = 4.97 pF was fitted to a channel span that carries the
+  artefact, so it is 6% small for the circuit as drawn. For 1.000 V at tt, Cf should be 5.30 pF
+  as the kit makes it, cf = 5.28p in notac_channel (27 units of 0.196 pF); scaled from the runs
+  above, that gives 0.947 / 1.000 / 1.059 V at slow_cold / tt / fast_hot (imb 0; imb +-50 fF moves
+  it by -+0.5%), inside 0.90 to 1.10 V. This holds only if the channel-level decks stop adding
+  cshunt on the MIMs' internal nodes: with cshunt kept, they would read about 0.94 V at tt with
+  5.28 pF (0.9977 V x 4.986/5.30) while the circuit is centred. Not changed here (spice/ and the
+  channel decks are not this change's files), and not run at the channel level. Extraction of the
+  trim's top-plate net will add a real load on X and move the centre again.
+
+## Noise on the load the logic presents (design review R2)
+Figures in [notes-ota.md](notes-ota.md), "Noise on the load the logic presents".
+- **The noise bench counted a load that the logic does not present, and a constant signal.** It
+  kept Cs on OUT in both halves of every pulse, took Qs and Cf from constants and left out the
+  S/H's output noise. Fix: the bench models each pulse's load, takes Qs and Cf from a step of
+  notac_core at the corner (C1 and Cf read from spice/notac_channel.sp), and adds the S/H's
+  terms; the measurement code is in notac/noise.py, notac/step.py and notac/netlist.py, with
+  tests in tests/test_noise.py and tests/test_noise_step.py. Result (noise, schematic): 0.519 /
+  0.448 / 0.586 mg at tt / slow_cold / fast_hot against the 0.5 mg row: missed at tt and fast_hot.
+- **The auto-zero weight aliased on the 20-a-decade grid.** 1 - cos(2 pi f 1 us) sampled at
+  logarithmic points above 1 MHz read v_az 48.6 uV against 52.5 uV on a fine linear grid (tt).
+  Fix: the cosine averaged over each point's interval (sinc); 52.6 uV.
+- **The S/H's hold noise first read 0.22 mg at fast_hot.** Cause: the shot noise of shb's
+  junction leakage on the floating plate B, integrated as a stationary noise from 0.1 Hz (B held
+  by a 1e15 H inductor in .noise), a random walk over 10 s. B is set anew every frame: such noise
+  counts as its change from shb opening to the end of the frame (948 us): 0.053 mg.
+- **Cl 6 -> 12 pF did not hold the row and failed settling** (scratch copies, schematic). noise:
+  0.469 / 0.406 / 0.527 mg at tt / slow_cold / fast_hot (16 pF: 0.508 at fast_hot). Cause: only the
+  OTA's part of each sampled term falls as 1/Cl; the az switch's charge grows as kT*(C_S series
+  Cl). A scratch copy of core_tran (tt, Cf 5.28 pF, Cl as two 6 pF MIMs, a device may not exceed
+  5625 um2) gave settle_err 78.6 / 78.6 uV (row 50 uV; 23.9 / 15.8 uV with 6 pF): the loop no
+  longer settles the jump of OUT when cff closes (the error grows with the pulse count). Not used.
+- **Open.** No lever inside notac_ota or notac_core gives the row margin at fast_hot (about
+  0.47 mg with a noiseless OTA and Cl unbounded, notes-ota.md); the 0.35 mg stretch at tt is out
+  of reach with the S/H as it is (its terms alone are 0.17 mg at tt). Left for the channel's
+  plan: the S/H output's noise (5 pF read at full bandwidth), C1 against Cx (the signal), the
+  number of switch samples a pulse.

@@ -60,3 +60,118 @@ a 1.0 V square wave through 200 fF into X (4.2 pF to ground), 4 pF on OUT for Cs
 a 4 us reset, three copies (+FS, 0, -FS) in one run (~22 s). settle_err is S 1 ns before cff opens
 minus S 1 ns before az opens (the auto-zeroed level). inject_mv is the per-conversion sum of the
 az/cff switches' injection and offset with dC = 0 (scales with N; trimmed by the channel's search).
+
+## Boost loop and the input cascode's bias (design reviews R7, R5)
+
+Schematic, estimated wire loads; `signoff sim signoff/notac.toml BENCH --corner C` one run at a
+time. The OTA's only change: a 0 V source VBST between the boost output cnb and XMN4's gate
+(now cnbg), the break of benches/boost_loop.sp; a wire for every other bench. An extracted OTA
+has no such source: a drawn OTA needs its own break (two labelled nets) for this bench.
+
+**boost_loop** (R7): Tian's two injections at VBST (voltage in series, current into cnb through
+the flattened node xotai.cnb), the OTA integrating through Cf as in ota_loop, OUT held at 1.0, 0.4
+and 1.6 V by a bounded DC servo through 1 GH; a second copy in auto-zero.
+
+| corner | pm_deg (least of 3 levels) | at OUT 1.0 / 0.4 / 1.6 V | ugf MHz (1.0 V) | T(100 Hz) dB | pm_az_deg | f2 / cnb V |
+|---|---|---|---|---|---|---|
+| tt | 86.6 | 86.7 / 86.9 / 86.6 | 3.31 | 39.1 | 86.6 | 0.256 / 0.945 |
+| slow_cold | 86.0 | 86.1 / 86.2 / 86.0 | 3.81 | 41.0 | 86.0 | 0.214 / 0.988 |
+| fast_hot | 87.1 | 87.2 / 88.6 / 87.1 | 2.93 | 36.0 | 87.1 | 0.303 / 0.905 |
+
+Checks of the method (scratch copies, tt): Tian at a second break (ls to XMBA's gate) gave 85.2
+deg at 3.36 MHz, the same T at 100 Hz; |T| falls monotonically above the crossing (0.33 at 10 MHz),
+so there is one crossing. A voltage-only break (1 GH in series, 1 F injection at XMN4's gate) gave
+38 deg at 89 MHz: it takes XMN4's large gate capacitance off cnb, so it is wrong here. The boost
+loop's crossing (3-4 MHz) lies above the main loop's (1.7-1.9 MHz).
+
+**ota_start** (R7): notac_core powered from zero (AVDD, VREF2, X's level, ib and the switch controls
+ramp together in 10 us; no .ic, .nodeset or uic), in the conversion reset's auto-zero until 100 us,
+then integrating; X steps +80 mV and -160 mV.
+
+| corner | start_ok | f2 / cnb V, auto-zero | OUT - VREF2 mV, 2 us after the ramp / at 100 us | step ratios (1 = -C1/Cf) |
+|---|---|---|---|---|
+| tt | 1 | 0.256 / 0.945 | -4.7 / -1.8 | 0.998 / 0.999 |
+| slow_cold | 1 | 0.214 / 0.988 | -5.1 / -2.5 | 0.998 / 0.999 |
+| fast_hot | 1 | 0.303 / 0.905 | -4.9 / -1.7 | 0.998 / 0.998 |
+
+The bench tells the states apart (scratch copies, tt): with XMBF 40u/1u x2 (weak inversion) f2
+came up at 0.68 V (start_ok 0); with XMBF 40u/1u x2 and XMBA 10u/1u the OTA came up in the second
+state, f2 = 1 mV and OUT railed (start_ok 0). Other power-ups of the present OTA (scratch, three
+corners): ib arriving 10 us after AVDD, a 1 us ramp, AVDD in 1 us with the references in 10 us:
+start_ok 1 each. (An 80 us ramp gave 0 only because VREF2 was still settling at 100 us.)
+
+**Rows of the OTA after the change** (VBST in; ota_loop and ota_dc at tt gave the same figures
+without it):
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ota_loop pm_int_deg / pm_az_deg | 83.9 / 79.0 | 83.0 / 77.8 | 84.3 / 79.8 |
+| ota_dc dc_gain_min_db / iq_ua | 105.4 / 58.22 | 110.1 / 57.18 | 92.1 / 59.02 |
+| core_tran settle_err_uv / settle_err_neg_uv | 25.4 / 16.9 | 23.0 / 19.3 | 28.4 / 14.0 |
+| noise noise_mg | 0.432 | 0.368 | 0.495 |
+| boost_loop pm_deg / pm_az_deg | 86.6 / 86.6 | 86.0 / 86.0 | 87.1 / 87.1 |
+| ota_start start_ok | 1 | 1 | 1 |
+
+core_tran is the version in the tree on this date (with the S/H and the stretched period N; another
+worker's); its worst pulse is the 24th (period N, with the S/H tracking), the first 23 stay at or below 1 uV (tt).
+
+**cn (R5), measured in scratch copies of that core_tran** (cn's largest peak-to-peak inside an
+auto-zero half, +FS / -FS copies; settle_err_uv / settle_err_neg_uv):
+
+| cn | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| present (0.65u/2u diode, 1.25 uA) | 53 / 100 mV; 25.4 / 16.9 uV | 46 / 95 mV; 23.0 / 19.3 uV | 58 / 105 mV; 28.4 / 14.0 uV |
+| ideal source at cn's DC level (bound) | 0 mV; 25.1 / 15.9 uV | 0 mV; 22.1 / 17.6 uV | 0 mV; 28.2 / 12.9 uV |
+| + 0.5 pF to vss | 25 / 45 mV; 26.6 / 18.3 uV | 23 / 45 mV; 23.8 / 20.0 uV | 26 / 46 mV; 30.0 / 15.9 uV |
+| + 2 pF to vss | 9 / 16 mV; 47.7 / 41.3 uV | | |
+
+cn moves because XMN3's gate (120u/2u) follows f1 when the tail steers in a slew; it recovers in
+about 0.1 us (1/gm of the diode against XMN3's gate). Even an ideal source on cn takes at most
+1.7 uV off the settling rows, so the circuit is left as it is (attempts in doc/design-notes.md).
+
+## Noise on the load the logic presents (design review R2)
+
+Bench noise (command, benches/noise/noise_bench.py), schematic, estimated wire loads;
+`signoff sim signoff/notac.toml noise --corner C`, one run at a time. An estimate from .noise
+plus kT/C terms, not a periodic noise analysis; the bench says so in its output. What it counts
+now: OUT carries Cl alone in pulses 1 to N-1 and notac_sh tracking in pulse N; Qs and Cf come
+from a step of notac_core at the corner (three pulses at +FS and -FS with the channel's X network:
+charge through C1 from the current into the core's x port, over the step across Cf); C1 and Cf
+are read from XCORE in spice/notac_channel.sp; C_S is measured (ac at 1 MHz); the S/H is run in
+hold (k*Gsf from a track-and-hold transient of notac_sh; its output noise read once a frame,
+flicker from 0.1 Hz, broadband with what folds into 100 Hz, and the leakage noise on B counted
+over the hold to the end of the frame); the reset's v(S,P) frozen by cfr replaces kT/Cf; the
+pulse-N term is OUT's noise when shb opens (what cff freezes later in pulse N reaches no output).
+The auto-zero weight 1 - cos(2 pi f 1 us) is now averaged over each point of the 20-a-decade grid:
+on the raw grid it aliased and read v_az 7.5% low (48.6 against 52.5 uV on a fine linear grid, tt).
+
+Design as it stands (Cl 6 pF, Cf 5.28 pF, OTA unchanged by this work):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Qs(FS) fC / Cf pF (step) | 111.11 / 5.292 | 115.75 / 5.824 | 106.03 / 4.765 |
+| C_S pF / k*Gsf | 3.368 / 0.9924 | 3.488 / 0.9931 | 3.238 / 0.9916 |
+| v(S) at az opening, Cl / with S/H, uV | 52.6 / 47.6 | 45.2 / 40.9 | 59.8 / 54.0 |
+| v(P,S) at cff opening, Cl, uV | 23.3 | 19.0 | 27.9 |
+| q a pulse (1..N-1) / pulse N, fC | 0.230 / 0.329 | 0.204 / 0.301 | 0.250 / 0.348 |
+| pulses 1..N-1 mg (az / int / exc) | 0.462 (0.357 / 0.248 / 0.160) | 0.395 (0.304 / 0.214 / 0.135) | 0.527 (0.408 / 0.281 / 0.183) |
+| pulse N mg | 0.138 | 0.121 | 0.153 |
+| reset v(S,P) mg | 0.085 | 0.076 | 0.094 |
+| S/H kT/C, both paths, mg | 0.101 | 0.090 | 0.110 |
+| S/H output flicker / broadband / hold leakage, mg | 0.071 / 0.111 / 0.049 | 0.066 / 0.102 / 0.044 | 0.073 / 0.115 / 0.053 |
+| **noise_mg** (row 0.5, stretch 0.35 at tt) | **0.519** | **0.448** | **0.586** |
+
+The row is missed at tt and fast_hot on this accounting. The first cut's 0.432 / 0.368 / 0.495 mg
+(table above) counted Cs on OUT in every pulse, constant Qs, no S/H output noise and the aliased
+weight.
+
+Where the floor is (hand analysis, checked against the per-device .noise output at fast_hot): the
+az switch's noise on S, in a loop whose OTA is a transconductor into Cl, freezes a charge of
+kT*(C_S in series with Cl) whatever the loop's bandwidth; cff's freezes about kT*(Cf*C_o/(Cf + C_o)
+in series with Cl) on Cf (C_o: S's capacitance besides Cf). With the OTA's own part (about 64% of
+each term at Cl = 6 pF: the input pair and the fold sinks about equal, the mirror 8%) going as
+1/Cl, a noiseless OTA with Cl unbounded leaves per pulse kT*(C_S + 1.8 pF) plus the exciter's
+0.085 fC: 0.18 fC at 85 C, about 0.40 mg for the pulses, and with the once-a-conversion and S/H
+terms about 0.47 mg at fast_hot. The levers inside the OTA and the core (Cl, gm within 60 uA, the
+fold's excess, C_S through the pair) cannot give the row margin at fast_hot; the S/H terms alone
+are 0.18 mg there. Attempts: doc/design-notes.md, "Noise on the load the logic presents".
