@@ -219,6 +219,10 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
     58 V, then 1,217 V and on); with the input loads and the breakpoints at +0.5 to +2.0 ns it ran
     past that instant. Both measures are kept (benches/rig.inc, notac_channel); the breakpoints
     cost about 8% more timepoints.
+- **In CI** (clean clone, .ci/run, 71 minutes on 8 cores): all 14 channel runs (three corners,
+  imb +-50 fF, four mismatch samples each at tt), the three linearity and three gain runs reached
+  their end: offsets after calibration -3.81 to +4.09 mV (mismatch -1.87 to +3.75 mV), span 0.943
+  to 1.065 V, 94.9 to 97.9 uA, nonlinearity 0.029 to 0.057 %FS, gain ratio 2.0041 to 2.0064.
 - **Without the clock-edge timepoints** (and with the edge windows), the channel deck at tt
   stopped within 140 to 280 us at both imbalances, 0.5 to 1 ns after clock edges: the clock-edge
   timepoints stay.

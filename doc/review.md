@@ -16,16 +16,16 @@ are from the schematic; the run that gave each is named.
 | F6 | mode changes break a conversion or the search | notac_ctrl: nsel, cal_req, trim_force registered at tick 2 of the conversion reset; 5..7 act as 384; count ends on >= N; each trial has its own reset; trim moves only while xrst holds X | RTL bench (make rtl-test): nsel change at period 100 of 384, nsel 6, cal_req mid-conversion, trim moves only in reset: 32 passed, 0 failed | met (RTL) |
 | F7 | Cs floating through the hold | T tied to VREF2 by shh in hold, so B sees Cs; offset read 1 us before the frame ends | sh_droop: -0.003..0.012 mV (tt), up to 0.51 mV (fast_hot) over 900 us; channel offset_mv at the end of the frame: -3.75 mV at fast_hot, +50 fF (scratch run) | S/H met; channel read at the end of the frame |
 | F8 | the noise budget counted one per-pulse term at 27 C only | noise bench prints q_az, q_int, q_exc, kT/Cf, the OUT sample and both S/H paths; Cl = 6 pF | noise bench: 0.432 / 0.368 / 0.495 mg at tt / slow_cold / fast_hot (tail 20 uA), with Qs(FS) = 111 fC from the capacitances on X | met on the estimate with little margin at fast_hot; the followers' 1/f term and the load of design review R2 are not yet counted (signoff/pending) |
-| F9 | the gain budget overran the span row | C1 = 6 pF (<= 6.5 pF), Cf = 5.28 pF from Qs(FS) = 111.0 fC and k*Gsf = 0.992 (core_span) | span and span_tt on the channel bench: 1.0022 V (tt, -50 fF), 1.0478 V (fast_hot, +50 fF) in scratch runs; gain-deck slopes 0.998 / 0.948 / 1.052 V at tt / slow_cold / fast_hot | within the span rows where the runs reach their end; open elsewhere |
+| F9 | the gain budget overran the span row | C1 = 6 pF (<= 6.5 pF), Cf = 5.28 pF from Qs(FS) = 111.0 fC and k*Gsf = 0.992 (core_span) | span and span_tt on the channel bench (CI): 0.9960 / 1.0053 V at tt, 0.943 to 1.065 V over the three corners | met |
 
 ## Review of the first cut (R1 to R8)
 
 | # | finding | where the design or bench handles it | shown by | status |
 |---|---|---|---|---|
-| R1 | the channel-level transient dies on a NaN | benches/rig.inc: edge-window timepoints at +0.5 to +7.5 ns after each control edge, besides the clock-edge timepoints; notac_channel: estimated wire loads on the 32 control inputs. Cause traced with tools/osdiwatch.c: Newton failing or diverging on a step of 0.6 to 2 ns where the shifters and the exciter switch, and the kit's OSDI models, which have no limiting, handed the failed iterate (design notes, "The channel-level stops") | scratch runs of the committed decks: channel at tt, slow_cold and fast_hot, imb +-50 fF, and the tt mismatch sample that stopped, linearity and gain at tt and fast_hot, all to their end; CI's channel-level runs | met where CI's runs reach their end (signoff/pending keeps the channel rows until then) |
+| R1 | the channel-level transient dies on a NaN | benches/rig.inc: edge-window timepoints at +0.5 to +7.5 ns after each control edge, besides the clock-edge timepoints; notac_channel: estimated wire loads on the 32 control inputs. Cause traced with tools/osdiwatch.c: Newton failing or diverging on a step of 0.6 to 2 ns where the shifters and the exciter switch, and the kit's OSDI models, which have no limiting, handed the failed iterate (design notes, "The channel-level stops") | scratch runs of the committed decks: channel at tt, slow_cold and fast_hot, imb +-50 fF, and the tt mismatch sample that stopped, linearity and gain at tt and fast_hot, all to their end; CI's channel-level runs | met: all 20 channel-level runs of the signoff run of CI on a clean clone reached their end (14 channel, 3 linearity, 3 gain) |
 | R2 | the noise estimate used a load the logic does not present | noise bench: Cl alone in pulses 1..N-1 and the S/H in pulse N, Qs and Cf from a simulated step at each corner, the followers' flicker, broadband and hold-leakage terms, every term printed | noise bench: 0.519 / 0.448 / 0.586 mg at tt / slow_cold / fast_hot | missed at tt and fast_hot: no lever within the blocks gives margin (Cl 12 pF: 0.527 mg at fast_hot and 78.6 uV of settling; design notes); signoff/pending |
 | R3 | block benches ran other conditions than the channel | sh, sh_droop and core_tran switch in the logic's tick order with the channel's Cf and the S/H in place; row sh_kick | sh: kick 0.58 / 0.46 / 0.75 mV (limit 3.7 mV); core_tran settling 25.4 / 23.0 / 28.4 uV (Cf 4.97 pF runs) | met |
-| R4 | 6% of the span lost outside the core | traced: cshunt's 10 fF on every node (0.66 pF on X through the trim's MIM top plates); cshunt removed from the channel-level decks, Cf = 5.28 pF | core_span at tt: 1.0005 V (row core_span); gain deck at tt: 1.0003 V; channel at tt: 0.9960 / 1.0052 V at imb +50 / -50 fF | met at tt; corners in CI |
+| R4 | 6% of the span lost outside the core | traced: cshunt's 10 fF on every node (0.66 pF on X through the trim's MIM top plates); cshunt removed from the channel-level decks, Cf = 5.28 pF | core_span: 1.0005 / 0.9475 / 1.0597 V at tt / slow_cold / fast_hot (row core_span); channel in CI: 0.9960 / 1.0053 V at tt, 0.943 to 1.065 V over the three corners | met |
 | R5 | an undecoupled cascode bias in the OTA | unchanged after three recorded attempts: 2 pF, 0.5 pF and 0.1 pF of decoupling, a shorter cascode, a stiffer diode; with cn replaced by an ideal source the settling error improves by at most 1.7 uV | core_tran (design notes, "OTA: boost loop and cascode bias") | cn is not what limits settling; its move stays (signoff/pending, review_r5) |
 | R6 | power-up with the references before the supplies | references and bias currents ramp with AVDD and DVDD (benches/rig.inc) | every channel-level run's power-up; ota_start (row ota_start) | met |
 | R7 | the boost loop's stability and start-up not shown | benches boost_loop (Tian's injection at a 0 V break inside notac_ota) and ota_start (cold power-up) | boost_pm 86.6 / 86.0 / 87.1 deg, ota_start = 1 at the three corners | met; the break source must leave the schematic for LVS of the drawn core (signoff/pending, core_layout) |
