@@ -58,9 +58,9 @@ bench and gives the same figures. Every channel-level run of that CI run reached
 | ota_current (project) | <= 60 uA | 58.2 / 57.2 / 59.0 uA | ota_dc, tt / slow_cold / fast_hot |
 | sh_gain (project, F1) | -1.00..-0.97 | -0.992 / -0.993 / -0.992 | sh, tt / slow_cold / fast_hot |
 | sh_kick (project, R3) | <= 3.7 mV | 0.58 / 0.46 / 0.75 mV | sh |
-| core_settle (project) | <= 50 uV | 15.8 to 28.4 uV | core_tran |
+| core_settle (project) | <= 50 uV | 12.8 to 26.8 uV | core_tran, three corners |
 | sensor_charge (known answer) | +-0.1 % | -0.013 % | exc, tt |
-| trim_range_pos / neg | >= 60 / <= -60 fF | +134.3 / -134.3 fF at tt; +122.0 / -122.0 fF at fast_hot | trim |
+| trim_range_pos / neg | >= 60 / <= -60 fF | +122.0 to +146.5 / -122.0 to -146.5 fF over the corners | trim |
 | trim_half_step (F3) | -0.55..-0.45 LSB | -0.500 | trim, tt |
 | lsh_delay_f4 (F4 crossing) | <= 20 ns | 3.44 ns worst of 20 samples | lsh, slow_cold at AVDD 3.6 V |
 
