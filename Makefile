@@ -8,15 +8,16 @@
 #   make crossings  each block bench at the crossings of the ranges (F5, fast-hot 3.0 V, passives
 #                   against MOS), one run at a time; result in doc/results/crossings.md
 #   make layout     the drawn core's GDS from its script (build/layout/notac_core.gds)
+#   make lvs-netlist the LVS netlists of the drawn core's cells (build/lvs/, tools/lvs_netlist.py)
 #   make signoff    signoff run signoff/notac.toml (the acceptance check)
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/notac_ctrl.sv
 COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
-.PHONY: all cosim layout rtl-test test channel trim-sweep lsh-cross crossings signoff clean
+.PHONY: all cosim layout lvs-netlist rtl-test test channel trim-sweep lsh-cross crossings signoff clean
 
-all: cosim layout
+all: cosim layout lvs-netlist
 
 cosim: $(COSIM)
 
@@ -52,6 +53,20 @@ $(BUILD)/layout/notac_core.gds: layout/notac_core.py
 	mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/notac_core.py
 	test -f $@
+
+# the drawn core and its subcells, as LVS compares them: each schematic of spice/ without its
+# estimated wire loads, and with the boost-loop break as a wire (tools/lvs_netlist.py);
+# notac_core's file also holds its subcells, so that it stands alone in either configuration
+LVS_LEAVES := notac_tg notac_inv notac_ota
+lvs-netlist: $(LVS_LEAVES:%=$(BUILD)/lvs/%.sp) $(BUILD)/lvs/notac_core.sp
+
+$(BUILD)/lvs/notac_core.sp: $(LVS_LEAVES:%=spice/%.sp) spice/notac_core.sp tools/lvs_netlist.py
+	mkdir -p $(BUILD)/lvs
+	$(PYTHON) tools/lvs_netlist.py $@ $(LVS_LEAVES:%=spice/%.sp) spice/notac_core.sp
+
+$(BUILD)/lvs/%.sp: spice/%.sp tools/lvs_netlist.py
+	mkdir -p $(BUILD)/lvs
+	$(PYTHON) tools/lvs_netlist.py $@ $<
 
 crossings:
 	$(PYTHON) tools/crossings.py --fresh

@@ -33,7 +33,6 @@ VNS1 a_ns1 0 0
 VNS0 a_ns0 0 0
 .include $ROOT/benches/sensor.inc
 .include $ROOT/benches/rig.inc
-.include $ROOT/spice/notac_core.sp
 .include $ROOT/spice/notac_channel.sp
 
 * dC in fF: at rest, then +FS in frame 2 and -FS in frame 3 (each 1.5 us into that frame's reset)

@@ -3,8 +3,8 @@
 * Two copies side by side in one transient, each with its own references and bias:
 *   _p: dC = +100 fF (+FS), _n: dC = -100 fF (-FS); imb = 0, trim at mid code 32 (+Cu a pulse).
 * Each copy is wired as in spice/notac_channel.sp: the bench sensor of benches/sensor.inc driven by
-* notac_exc (c_exc, c_xrst), notac_trim on X at code 32 with c_half = 0, notac_core with
-* c1 = 6 pF and cf = 5.28 pF, notac_sh on OUT, and the channel's estimated wire loads on X (60 fF),
+* notac_exc (c_exc, c_xrst), notac_trim on X at code 32 with c_half = 0, notac_core (under sign-off
+* its extraction: C1 34 and Cf 30 units of 0.178 pF), notac_sh on OUT, and the channel's estimated wire loads on X (60 fF),
 * OUT (30 fF), VOUT and VREFOUT (40 fF each). Not here: the level shifters of the controls and their
 * line loads (controls are AVDD-level sources through 200 ohm, as in benches/core_tran.sp) and the
 * comparator on VOUT/VREFOUT (5 pF loads stand for it and the pins, as in the channel benches).
@@ -33,10 +33,11 @@
 *                 (C+ and C- are the sensor's linear capacitors: 1.1 and 0.9 pF at +FS, swapped at -FS)
 *   cx_pf         X's capacitance to everything but C1 (sensor, trim, exciter, wiring, C1's bottom
 *                 plate): (qe_p - qe_n - C1 d(Vx - Vs))/dVx, differences of the two copies
-*   qc1_fc        charge through C1: C1 * d(Vx - Vs), with C1 as the cap_cmim of c1 = 6 pF makes it
-*                 (6.0101 pF at tt: 1.5 fF/um2 and 40 aF/um of perimeter; c1_pf)
-*   qcf_fc        charge into Cf: Cf * d(Vs - Vp), Cf as three cap_cmim of 5.28/3 pF make it
-*                 (4.9860 pF at tt; cf_pf)
+*   qc1_fc        charge through C1: C1 * d(Vx - Vs), with C1 as the drawn core's 34 cap_cmim units of
+*                 10.83 um make it (6.041 pF at tt: 1.5 fF/um2 and 40 aF/um of perimeter; c1_pf)
+*   qcf_fc        charge into Cf: Cf * d(Vs - Vp), Cf as its 30 units make it (5.330 pF at tt; cf_pf).
+*                 The extraction adds wiring coupling in parallel (about 48 fF S to X and 54 fF S to
+*                 P, notes on the core layout), which these two leave out.
 *   ds_uv         S at tick 8 minus S at tick 0, (_p - _n)/2: what the loop left on S
 *   qs_ratio      qcf_fc over the arithmetic's 111.1 fC
 *   qcf1_fc, qcf23_fc, qcf24_fc  qcf_fc of pulses 1, 23 and 24 (24: tick 0 to cff opening at tick 11)
@@ -49,7 +50,6 @@
 *   span_v        slope_v_per_ff * 200 fF: the channel's span figure
 * The runs and what they show: doc/design-notes.md, "Span: where the charge goes (design review R4)".
 .include $ROOT/benches/sensor.inc
-.include $ROOT/spice/notac_core.sp
 .param t0=4u tper=2u tick=125n
 * the kit's MIM area capacitance at this corner (from its cap corner section), for the bookkeeping
 .csparam carea={cap_carea}
@@ -126,7 +126,7 @@ xsens_p exp_p exn_p x_p dcff_p notac_sensor imb=0
 xexc_p exp_p exn_p x_p vexc_p vref1_p c_exc c_xrst vdd 0 notac_exc
 xtrim_p x_p exp_p exn_p t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b c_half c_half_b dvdd vdd 0
 + notac_trim
-xcore_p x_p s_p out_p vref2_p ibo_p c_az c_cff c_cfr vdd 0 notac_core c1=6p cf=5.28p
+xcore_p x_p s_p out_p vref2_p ibo_p c_az c_cff c_cfr vdd 0 notac_core
 xsh_p out_p vref2_p c_shs c_shb c_shh vout_p vrefout_p ibs_p vdd 0 notac_sh
 * the channel's estimated wire loads (X, OUT, VOUT, VREFOUT) and the 5 pF output loads
 cest_x_p x_p 0 60f
@@ -158,7 +158,7 @@ xsens_n exp_n exn_n x_n dcff_n notac_sensor imb=0
 xexc_n exp_n exn_n x_n vexc_n vref1_n c_exc c_xrst vdd 0 notac_exc
 xtrim_n x_n exp_n exn_n t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b c_half c_half_b dvdd vdd 0
 + notac_trim
-xcore_n x_n s_n out_n vref2_n ibo_n c_az c_cff c_cfr vdd 0 notac_core c1=6p cf=5.28p
+xcore_n x_n s_n out_n vref2_n ibo_n c_az c_cff c_cfr vdd 0 notac_core
 xsh_n out_n vref2_n c_shs c_shb c_shh vout_n vrefout_n ibs_n vdd 0 notac_sh
 cest_x_n x_n 0 60f
 cest_out_n out_n 0 30f
@@ -176,10 +176,9 @@ let cpl = 1.1e-12
 let cmi = 0.9e-12
 * C1 and Cf as the kit's cap_cmim makes them at this corner: cap_carea per um2 (1.5 fF at tt, -10% /
 * +10% at the cap corners) plus 40 aF/um of perimeter (temperature coefficients, below 3e-4, left out)
-let wc1 = sqrt(6e-12/1.5e-3)
-let c1a = carea*1e12*wc1*wc1 + 4*wc1*40e-12
-let wcf = sqrt(5.28e-12/3/1.5e-3)
-let cfa = 3*(carea*1e12*wcf*wcf + 4*wcf*40e-12)
+let wu = 10.83e-6
+let c1a = 34*(carea*1e12*wu*wu + 4*wu*40e-12)
+let cfa = 30*(carea*1e12*wu*wu + 4*wu*40e-12)
 * pulse 12 (k = 11): before az opens (tick 0) and before cff opens (tick 8)
 let ta = 4u + 11*2u - 1n
 let tb = 4u + 11*2u + 8*125n - 1n

@@ -5,7 +5,8 @@
 * 200 fF capacitor (2*dC at full scale) into X, 4.2 pF from X to ground (Cx). dC = -FS drives the same
 * capacitor in antiphase (EXN), dC = 0 has no signal capacitor. X has its DC level from VREF1 through
 * 1 Gohm (the channel's xrst holds it in reset; 1 Gohm leaks < 1 fC over the conversion).
-* Cf = 5.28 pF, the channel's value (spice/notac_channel.sp), and the channel's 30 fF of OUT wiring.
+* The core is the drawn one under sign-off (its extraction: Cf 30 units of 0.178 pF, 5.33 pF at tt, as in
+* the channel), and the channel's 30 fF of OUT wiring.
 * Timing: the logic's (rtl/notac_ctrl.sv; design review R3), tick 125 ns, period 16 ticks = 2 us.
 * Conversion reset 0..4 us with az and cfr closed, cfr opens at tick 28 (3.5 us). Period k (k = 0..23)
 * starts at t0 = 4 us + 2 us*k:
@@ -31,7 +32,6 @@
 *   step_neg_mv, settle_err_neg_uv, out_fs_neg_v: the same at dC = -FS
 *   kick_out_mv   largest excursion of OUT from its level before shs closes (tick 13 of period N-1)
 *                 until az opens in period N, worst of the three copies (no row: the row is sh.kick_mv)
-.include $ROOT/spice/notac_core.sp
 .param t0=4u tper=2u tick=125n
 * start of period N-1 and of period N (the 23rd and 24th periods)
 .param tn1={t0+22*tper} tn={t0+23*tper}
@@ -80,7 +80,7 @@ ribp vdd ib_p 10meg
 csig_p exp x_p 200f
 cx_p x_p 0 4.2p
 rx_p x_p vref1_p 1g
-xcore_p x_p s_p out_p vref2_p ib_p c_az c_cff c_cfr vdd 0 notac_core cf=5.28p
+xcore_p x_p s_p out_p vref2_p ib_p c_az c_cff c_cfr vdd 0 notac_core
 * estimated wire load: OUT from the core to the S/H input (the channel's)
 cest_out_p out_p 0 30f
 * the S/H on OUT, with its own 5 uA bias and 5 pF (plus the channel's 40 fF of wiring) on each output
@@ -101,7 +101,7 @@ iibz vdd ib_z 5u
 ribz vdd ib_z 10meg
 cx_z x_z 0 4.2p
 rx_z x_z vref1_z 1g
-xcore_z x_z s_z out_z vref2_z ib_z c_az c_cff c_cfr vdd 0 notac_core cf=5.28p
+xcore_z x_z s_z out_z vref2_z ib_z c_az c_cff c_cfr vdd 0 notac_core
 * estimated wire load: OUT from the core to the S/H input (the channel's)
 cest_out_z out_z 0 30f
 * the S/H on OUT, with its own 5 uA bias and 5 pF (plus the channel's 40 fF of wiring) on each output
@@ -123,7 +123,7 @@ ribn vdd ib_n 10meg
 csig_n exn x_n 200f
 cx_n x_n 0 4.2p
 rx_n x_n vref1_n 1g
-xcore_n x_n s_n out_n vref2_n ib_n c_az c_cff c_cfr vdd 0 notac_core cf=5.28p
+xcore_n x_n s_n out_n vref2_n ib_n c_az c_cff c_cfr vdd 0 notac_core
 * estimated wire load: OUT from the core to the S/H input (the channel's)
 cest_out_n out_n 0 30f
 * the S/H on OUT, with its own 5 uA bias and 5 pF (plus the channel's 40 fF of wiring) on each output

@@ -21,7 +21,6 @@ VNS1 a_ns1 0 0
 VNS0 a_ns0 0 PWL(0 0 {t_rel+138u} 0 {t_rel+138.002u} {dvdd})
 .include $ROOT/benches/sensor.inc
 .include $ROOT/benches/rig.inc
-.include $ROOT/spice/notac_core.sp
 .include $ROOT/spice/notac_channel.sp
 .control
 set wr_singlescale

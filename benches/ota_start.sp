@@ -1,5 +1,6 @@
 * ota_start: cold power-up of notac_ota in notac_core: the boost loop comes up in its intended state (design review R7)
-* notac_core (C1 6 pF, Cf 5.28 pF as in the channel, Cl 6 pF, real switches) with 4 pF on OUT for Cs.
+* notac_core (under sign-off its extraction: C1 34 and Cf 30 units of 0.178 pF, Cl 6 pF, real switches)
+* with 4 pF on OUT for Cs.
 * Power-up from zero, as benches/rig.inc does for the channel: AVDD, VREF2 (1.0 V), VREF1 (0.5 V),
 * the 5 uA bias current and the switch controls ramp from 0 together in 10 us; the operating point
 * at t = 0 is the trivial one (every source at 0); no .ic, .nodeset or uic helps any node.
@@ -19,7 +20,6 @@
 *   start_ok                      1 if f2 in 0.12..0.45 V, cnb - f2 in 0.4..1.5 V and |OUT - VREF2| < 20 mV
 *                                 in auto-zero, f2 and cnb in the same windows while integrating, and
 *                                 both step ratios within 0.95..1.05; else 0
-.include $ROOT/spice/notac_core.sp
 .param tramp=10u
 * ---- supply, references and bias, ramped together from 0 ----
 vdd vdd 0 PWL(0 0 {tramp} {vdd})
@@ -45,31 +45,31 @@ rcfr ccfr_s c_cfr 200
 vcff ccff_s 0 PWL(0 0 101.125u 0 101.127u {vdd})
 rcff ccff_s c_cff 200
 * ---- the core ----
-xcore x s out vref2 ib c_az c_cff c_cfr vdd 0 notac_core c1=6p cf=5.28p
+xcore x s out vref2 ib c_az c_cff c_cfr vdd 0 notac_core
 * Cs (the S/H input) on OUT
 ccs out 0 4p
-.save v(out) v(s) v(vref2) v(x) v(vdd) v(xcore.xota.f2) v(xcore.xota.cnb) v(xcore.xota.ls) v(xcore.xota.cn)
+.save v(out) v(s) v(vref2) v(x) v(vdd) v(xcore.xota_f2) v(xcore.xota_cnb) v(xcore.xota_ls) v(xcore.xota_cn)
 .control
 tran 2n 113u 0 10n
 meas tran o12 find v(out) at=12u
 meas tran r12 find v(vref2) at=12u
-meas tran f2a find v(xcore.xota.f2) at=99.999u
-meas tran cnba find v(xcore.xota.cnb) at=99.999u
+meas tran f2a find v(xcore.xota_f2) at=99.999u
+meas tran cnba find v(xcore.xota_cnb) at=99.999u
 meas tran oa find v(out) at=99.999u
 meas tran ra find v(vref2) at=99.999u
 meas tran o1 find v(out) at=102.999u
 meas tran o2 find v(out) at=107.999u
 meas tran o3 find v(out) at=112.999u
-meas tran f2i find v(xcore.xota.f2) at=112.999u
-meas tran cnbi find v(xcore.xota.cnb) at=112.999u
+meas tran f2i find v(xcore.xota_f2) at=112.999u
+meas tran cnbi find v(xcore.xota_cnb) at=112.999u
 let out_12us_mv = 1000*(o12 - r12)
 let out_az_mv = 1000*(oa - ra)
 let f2_az_v = f2a
 let cnb_az_v = cnba
 let f2_int_v = f2i
 let cnb_int_v = cnbi
-* expected OUT steps: -C1/Cf times the X steps (+0.08 V, then -0.16 V)
-let g = -6/5.28
+* expected OUT steps: -C1/Cf times the X steps (+0.08 V, then -0.16 V); C1/Cf = 34/30 units
+let g = -34/30
 let step_ratio_pos = (o2 - o1)/(g*0.08)
 let step_ratio_neg = (o3 - o2)/(g*(-0.16))
 let ok = 1

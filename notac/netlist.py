@@ -54,3 +54,61 @@ def instance_value(path, instance, name):
     if name.lower() not in params:
         raise ValueError(f"{path}: {instance} has no parameter {name}")
     return spice_value(params[name.lower()])
+
+
+_MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def subckt_block(text, name):
+    """The '.subckt NAME ... .ends' block of a netlist text, continuation lines joined. Raises
+    ValueError when it is absent or defined more than once."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    heads = [i for i, ln in enumerate(lines)
+             if ln.split()[:2] and ln.split()[0].lower() == ".subckt"
+             and ln.split()[1].lower() == name.lower()]
+    if len(heads) != 1:
+        raise ValueError(f"subcircuit {name} found {len(heads)} times, expected once")
+    for j in range(heads[0] + 1, len(lines)):
+        tok = lines[j].split()
+        if tok and tok[0].lower() == ".subckt":
+            raise ValueError(f"subcircuit {name} is not closed before the next .subckt")
+        if tok and tok[0].lower() == ".ends":
+            return "\n".join(lines[heads[0]:j + 1])
+    raise ValueError(f"subcircuit {name} is not closed")
+
+
+def break_gates(block, new_name, net, gate_net):
+    """A copy of a flat subcircuit block, renamed new_name, in which every MOS gate on `net` is
+    moved to a new port `gate_net` (added after the ports, after `net` itself where that is an
+    internal node); everything else on `net` (wiring
+    capacitance, capacitor plates, switch terminals) stays there. A bench then puts a loop-gain
+    probe between net and gate_net, as Tian's method wants it at the amplifier's gate.
+    Raises ValueError when no MOS gate is on net, or gate_net already exists."""
+    lines = block.splitlines()
+    head = lines[0].split()
+    ports = [t for t in head[2:] if "=" not in t]
+    params = [t for t in head[2:] if "=" in t]
+    body = "\n".join(lines[1:-1])
+    if net not in ports and not re.search(rf"(?<![\w.]){re.escape(net)}(?![\w.])", body):
+        raise ValueError(f"{head[1]} has no node {net}")
+    out, moved = [], 0
+    for ln in lines[1:-1]:
+        tok = ln.split()
+        if any(t == gate_net for t in tok[1:]):
+            raise ValueError(f"{head[1]} already has a node {gate_net}")
+        # a kit MOS instance: name d g s b model ...
+        if len(tok) >= 6 and tok[0][0].lower() == "x" and tok[5].lower() in _MOS_MODELS \
+                and tok[2] == net:
+            tok[2] = gate_net
+            moved += 1
+        out.append(" ".join(tok))
+    if moved == 0:
+        raise ValueError(f"{head[1]}: no MOS gate on {net} (a hierarchical netlist?)")
+    extra = ([] if net in ports else [net]) + [gate_net]
+    return "\n".join([" ".join([".subckt", new_name] + ports + extra + params)] + out +
+                     [f".ends {new_name}"]), moved

@@ -34,9 +34,11 @@ XTRIM x exp exn t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b c_half c_half_b 
 * 0.20005 V/g at N = 24 with it (1.0003 V from -2.5 to +2.5 g). The earlier 4.97 pF was fitted to
 * channel runs whose cshunt option put 10 fF on every node, the trim's 66 MIM top plates on X
 * among them (design notes, "Span: where the charge goes").
-* In layout: 30 units of 0.178 pF, from the unit C1 is made of (layout/notac_core.py; at most
-* 0.2 pF each, architecture section 1).
-XCORE x s out vref2 ib_ota h_az h_cff h_cfr avdd avss notac_core c1=6p cf=5.28p
+* The drawn core (layout/notac_core.py) makes C1 of 34 and Cf of 30 units of 0.178 pF (at most 0.2 pF
+* each, architecture section 1): 6.041 and 5.330 pF as the kit makes them at tt. Under sign-off the
+* instance is the core's extraction, which takes no parameters; the schematic's defaults are the
+* same values (c1 = 6p, cf = 5.28p).
+XCORE x s out vref2 ib_ota h_az h_cff h_cfr avdd avss notac_core
 
 * ---- block 4: bottom-plate sample-and-hold with replica reference ----
 XSH out vref2 h_shs h_shb h_shh vout vrefout ib_sh avdd avss notac_sh

@@ -21,7 +21,7 @@
 * XMN4 is near triode; the boost gain keeps the output resistance: >= 93 dB down to 0.4 V.
 * f2 - 0 must stay positive by design: at f2 = 0, Vsg(XMBF) must not turn XMBA on (else a
 * second stable state with XMN4 off); a weak-inversion follower did exactly that.
-* Shown by benches/boost_loop.sp (loop gain, Tian, >= 86 deg at the three corners) and
+* Shown by the boost_loop bench (loop gain, Tian at XMN4's gates in the drawn core) and
 * benches/ota_start.sp (power-up from zero comes up with XMN4 on) (design review R7).
 * The input-side cascode XMN3 drives the low-impedance mirror diode and needs no boost; its gate
 * is a plain bias cn (sharing cnb with it was tried: gain fell to 61 dB, see doc/notes-ota.md).
@@ -60,8 +60,8 @@ XMN2 f2 ib vss vss sg13_hv_nmos w=126u l=8u ng=9
 * ---- NMOS cascodes ----
 * 12.5 uA, wide (W/L = 60): weak inversion, Vdsat ~0.12 V for the low output swing; L = 2u for gm*ro
 XMN3 m1 cn f1 vss sg13_hv_nmos w=120u l=2u ng=8
-XMN4 out cnbg f2 vss sg13_hv_nmos w=120u l=2u ng=8
-* ---- boost amplifier of XMN4 (output cnb, to XMN4's gate cnbg through VBST) ----
+XMN4 out cnb f2 vss sg13_hv_nmos w=120u l=2u ng=8
+* ---- boost amplifier of XMN4 (output cnb, XMN4's gate) ----
 * level shift up: PMOS source follower from f2, 2.5 uA from a PMOS unit; W/L = 1 like the pb
 * diode (strong inversion, tracks it over corners); body on its source (own n-well): no body effect
 XMBFS ls pb vdd vdd sg13_hv_pmos w=2u l=2u ng=1
@@ -71,11 +71,6 @@ XMBF ls f2 vss ls sg13_hv_pmos w=2u l=2u ng=1
 XMBA cnb ls vss vss sg13_hv_nmos w=0.6u l=5.5u ng=1
 * its load: 2.5 uA from a PMOS unit (L = 2u for ro)
 XMBL cnb pb vdd vdd sg13_hv_pmos w=2u l=2u ng=1
-* boost-loop break for benches/boost_loop.sp (design review R7): 0 V between the boost output cnb
-* and XMN4's gate cnbg, a wire in any other use (no DC or AC value); the bench injects its test
-* voltage here (Tian) and its test current into cnb. An extracted OTA has no such source: the
-* bench then needs a break of its own in the drawn cell (doc/notes-ota.md).
-VBST cnb cnbg dc 0 ac 0
 * ---- PMOS cascode mirror load (low-voltage cascode) ----
 * sources 12.5 uA, W/L = 4, L = 2u: strong inversion keeps their noise (gm) low, long L for ro
 XMP3 t1 m1 vdd vdd sg13_hv_pmos w=8u l=2u ng=2
