@@ -353,6 +353,32 @@ Figures in [notes-ota.md](notes-ota.md), "Noise on the load the logic presents".
   Cl). A scratch copy of core_tran (tt, Cf 5.28 pF, Cl as two 6 pF MIMs, a device may not exceed
   5625 um2) gave settle_err 78.6 / 78.6 uV (row 50 uV; 23.9 / 15.8 uV with 6 pF): the loop no
   longer settles the jump of OUT when cff closes (the error grows with the pulse count). Not used.
+- **Levers on the extracted S load, none kept** (scratch copies with Cest_s = 190 fF, the drawn
+  core's figure; noise and core_tran, schematic; table in the OTA and core notes, "Levers against
+  the floor"). On that load the tree reads 0.531 / 0.458 / 0.600 mg at tt / slow_cold / fast_hot.
+  - A 6 pF MIM switched onto OUT in the auto-zero half only (closed with az, on VREF2 otherwise,
+    so it comes back at the auto-zeroed level and adds nothing to the integrate half's load):
+    0.498 / 0.431 / 0.561 mg, settling 35.0 uV at fast_hot. 12 pF: 0.546 mg at fast_hot, but
+    settle_err_neg 42.0 uV at tt against 15.6 (the auto-zeroed level of S spread over 60 uV from
+    pulse to pulse: the auto-zero half no longer settles the jump back from P's level; fast_hot not
+    run). Cause of the limit: the az switch's own kT*(C_S series C_L) grows as C_L does.
+  - C1 9 and 12 pF (Cf scaled for the span): 0.548 mg at fast_hot either way. Cause: with C1's
+    bottom plate estimated at 10% of C1, Cx and C_S grow with C1 and eat the extra charge. With the
+    bottom plates at the extraction's size (3% of C1, 3.5% of Cf) and C1 12 pF: 0.497 mg.
+  - 5 pF on EXP and on EXN (the exciter's switches' kT/C falls as 0.96/(0.96 + 5) in variance;
+    scaled in a scratch copy of the bench, not simulated): with the 6 pF az load, 0.476 / 0.412 /
+    0.536 mg.
+  - Cs 8 pF on both S/H paths: core_tran settle_err 73.5 uV at tt (row 50 uV): Cs on OUT in period N
+    sets the worst pulse. Not usable until period N settles better.
+  - Bound: 200 pF more on OUT in the .noise decks only, with the exciter's 5 pF and Cs 8 pF:
+    0.355 mg at tt and 0.391 mg at fast_hot; what is left is the switches' kT/C and the S/H's
+    output noise.
+  Cause: the OTA's sampled noise on S in the auto-zero half is about 4.4 kT/(C_L + C_S) at tt,
+  C_L is held by the settling rows (within the 60 uA of ota_current), and the rest is the
+  switches' kT/C. Not tried: a load switched onto OUT in the integrate half only (floating in the
+  auto-zero half, so the noise decks need a DC hold for it), fold sinks of lower gm (the boost's
+  f2 must then be retuned), a larger follower current with an output capacitor for the S/H's
+  broadband term.
 - **Open.** No lever inside notac_ota or notac_core gives the row margin at fast_hot (about
   0.47 mg with a noiseless OTA and Cl unbounded, notes-ota.md); the 0.35 mg stretch at tt is out
   of reach with the S/H as it is (its terms alone are 0.17 mg at tt). Left for the channel's

@@ -175,3 +175,35 @@ each term at Cl = 6 pF: the input pair and the fold sinks about equal, the mirro
 terms about 0.47 mg at fast_hot. The levers inside the OTA and the core (Cl, gm within 60 uA, the
 fold's excess, C_S through the pair) cannot give the row margin at fast_hot; the S/H terms alone
 are 0.18 mg there. Attempts: doc/design-notes.md, "Noise on the load the logic presents".
+
+### Levers against the floor, on the extracted S load (design review R2, second round)
+
+Scratch copies of the tree, schematic, each differing only as said, and every one with Cest_s
+raised from 30 to 190 fF (what the drawn core's extraction puts on S; notac_core's layout notes,
+"Checks"). Bench noise (`signoff sim signoff/notac.toml noise --corner C`), settling from bench
+core_tran at the same copy. No circuit change was kept: none holds the row at fast_hot, and the
+ones that come nearest break the settling rows.
+
+| copy (all with Cest_s = 190 fF) | noise_mg tt / slow_cold / fast_hot | settle_err_uv / _neg_uv |
+|---|---|---|
+| the tree | 0.531 / 0.458 / 0.600 | tt 24.5 / 15.6 |
+| az load: 6 pF MIM switched onto OUT by c_az (held on VREF2 by az_b otherwise) | 0.498 / 0.431 / 0.561 | tt 30.7 / 7.9, fast_hot 35.0 / 2.5 |
+| az load 12 pF | fast_hot 0.546 | tt 25.6 / 42.0 (S's auto-zeroed level spreads by 60 uV) |
+| az load 6 pF, C1 9 pF (Cf 6.07 pF) / C1 12 pF (Cf 6.62 pF) | fast_hot 0.548 / 0.548 | not run |
+| az load 6 pF, bottom plates at 3% of C1 and 3.5% of Cf (the extraction's X and P), C1 6 / 12 pF | fast_hot 0.528 / 0.497 | not run |
+| 5 pF on EXP and on EXN (the exciter's kT/C scaled in the bench, not a circuit run) | fast_hot 0.576 | not run |
+| az load 6 pF and 5 pF on EXP, EXN (as above) | 0.476 / 0.412 / 0.536 | as the az load alone |
+| az load 12 pF, 5 pF on EXP, EXN, Cs 8 pF (both S/H paths) | fast_hot 0.511 | tt 37.9 / 67.8 |
+| az load 6 pF, Cs 8 pF | not run | tt 73.5 / 1.0 |
+| bound: 200 pF more on OUT in the .noise decks only, 5 pF on EXP, EXN, Cs 8 pF | tt 0.355, fast_hot 0.391 | (not a circuit) |
+
+What the runs show (per-source split of the az term from the noise deck's raw output, CDS-weighted,
+the tree with Cest_s = 190 fF at tt): of v(S)'s variance at az opening, the az switch's NMOS gives
+30%, the input pair 30%, the fold sinks 28%, the mirror 9% and the bias branches the rest; the
+integrate term splits alike, with cff's NMOS at 28%. The OTA's part of both terms goes as 1/C_L:
+in the auto-zero half it is about 4.4 kT/(C_L + C_S) (the pair alone about 1.9), so at a fixed
+load the OTA's current buys no noise, only the load that it can settle. A larger C1 gains little
+while C1's bottom plate is estimated at 10% of C1 (Cx, and C_S with it, grow with C1). Cs on OUT
+in period N sets the worst settling pulse, so a larger Cs breaks core_settle_pos. The bound row,
+with the OTA's noise bandwidth made negligible in both halves, keeps the switches' kT/C and the
+S/H's output noise: 0.39 mg at fast_hot.
