@@ -4,7 +4,7 @@
 *   _p: dC = +100 fF (+FS), _n: dC = -100 fF (-FS); imb = 0, trim at mid code 32 (+Cu a pulse).
 * Each copy is wired as in spice/notac_channel.sp: the bench sensor of benches/sensor.inc driven by
 * notac_exc (c_exc, c_xrst), notac_trim on X at code 32 with c_half = 0, notac_core (under sign-off
-* its extraction: C1 34 and Cf 30 units of 0.178 pF), notac_sh on OUT, and the channel's estimated wire loads on X (60 fF),
+* its extraction: C1 34 and Cf 30 units of 0.183 pF), notac_sh on OUT, and the channel's estimated wire loads on X (60 fF),
 * OUT (30 fF), VOUT and VREFOUT (40 fF each). Not here: the level shifters of the controls and their
 * line loads (controls are AVDD-level sources through 200 ohm, as in benches/core_tran.sp) and the
 * comparator on VOUT/VREFOUT (5 pF loads stand for it and the pins, as in the channel benches).
@@ -34,8 +34,8 @@
 *   cx_pf         X's capacitance to everything but C1 (sensor, trim, exciter, wiring, C1's bottom
 *                 plate): (qe_p - qe_n - C1 d(Vx - Vs))/dVx, differences of the two copies
 *   qc1_fc        charge through C1: C1 * d(Vx - Vs), with C1 as the drawn core's 34 cap_cmim units of
-*                 10.83 um make it (6.041 pF at tt: 1.5 fF/um2 and 40 aF/um of perimeter; c1_pf)
-*   qcf_fc        charge into Cf: Cf * d(Vs - Vp), Cf as its 30 units make it (5.330 pF at tt; cf_pf).
+*                 11.0 um make it (6.231 pF at tt: 1.5 fF/um2 and 40 aF/um of perimeter; c1_pf)
+*   qcf_fc        charge into Cf: Cf * d(Vs - Vp), Cf as its 30 units make it (5.498 pF at tt; cf_pf).
 *                 The extraction adds wiring coupling in parallel (about 48 fF S to X and 54 fF S to
 *                 P, notes on the core layout), which these two leave out.
 *   ds_uv         S at tick 8 minus S at tick 0, (_p - _n)/2: what the loop left on S
@@ -176,7 +176,7 @@ let cpl = 1.1e-12
 let cmi = 0.9e-12
 * C1 and Cf as the kit's cap_cmim makes them at this corner: cap_carea per um2 (1.5 fF at tt, -10% /
 * +10% at the cap corners) plus 40 aF/um of perimeter (temperature coefficients, below 3e-4, left out)
-let wu = 10.83e-6
+let wu = 11.0e-6
 let c1a = 34*(carea*1e12*wu*wu + 4*wu*40e-12)
 let cfa = 30*(carea*1e12*wu*wu + 4*wu*40e-12)
 * pulse 12 (k = 11): before az opens (tick 0) and before cff opens (tick 8)

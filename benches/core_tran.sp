@@ -5,7 +5,7 @@
 * 200 fF capacitor (2*dC at full scale) into X, 4.2 pF from X to ground (Cx). dC = -FS drives the same
 * capacitor in antiphase (EXN), dC = 0 has no signal capacitor. X has its DC level from VREF1 through
 * 1 Gohm (the channel's xrst holds it in reset; 1 Gohm leaks < 1 fC over the conversion).
-* The core is the drawn one under sign-off (its extraction: Cf 30 units of 0.178 pF, 5.33 pF at tt, as in
+* The core is the drawn one under sign-off (its extraction: Cf 30 units of 0.183 pF, 5.50 pF at tt, as in
 * the channel), and the channel's 30 fF of OUT wiring.
 * Timing: the logic's (rtl/notac_ctrl.sv; design review R3), tick 125 ns, period 16 ticks = 2 us.
 * Conversion reset 0..4 us with az and cfr closed, cfr opens at tick 28 (3.5 us). Period k (k = 0..23)

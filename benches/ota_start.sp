@@ -1,5 +1,5 @@
 * ota_start: cold power-up of notac_ota in notac_core: the boost loop comes up in its intended state (design review R7)
-* notac_core (under sign-off its extraction: C1 34 and Cf 30 units of 0.178 pF, Cl 6 pF, real switches)
+* notac_core (under sign-off its extraction: C1 34 and Cf 30 units of 0.183 pF, Cl 6 pF, real switches)
 * with 4 pF on OUT for Cs.
 * Power-up from zero, as benches/rig.inc does for the channel: AVDD, VREF2 (1.0 V), VREF1 (0.5 V),
 * the 5 uA bias current and the switch controls ramp from 0 together in 10 us; the operating point

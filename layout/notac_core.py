@@ -292,10 +292,11 @@ for net in ("s", "out", "vref2", "ib", "c_az", "c_cff", "c_cfr"):
     label("M2", net, span[net][0], TRK[net])
 
 # ------------------------------------------------------------------ capacitors
-# Unit MIM 10.83 um square: 117.29 um2, 0.1759 pF of area + 0.0017 pF of perimeter (kit model).
+# Unit MIM 11.0 um square: 121 um2, 0.1815 pF of area + 0.0018 pF of perimeter (kit model); the
+# size centres the span on the extracted core (doc/design-notes.md, "The drawn core in the channel").
 # C1 = 34 units (X, bottom), Cf = 30 units (P, bottom), top plates on S; 8 x 8 with a dummy ring.
-A_U = 10.83
-PITCH = 12.7             # Metal5 plates 0.6 beyond each MIM, 0.67 apart (M5.f 0.6)
+A_U = 11.0
+PITCH = 12.87            # Metal5 plates 0.6 beyond each MIM, 0.67 apart (M5.f 0.6)
 SPINE = 3.5              # MIM to MIM across the centre spine (S on Metal5, 1.0 wide)
 XA = 73.6                # left dummy column's MIM
 YA = 65.2                # bottom dummy row's MIM

@@ -29,15 +29,14 @@ XTRIM x exp exn t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b c_half c_half_b 
 + notac_trim
 
 * ---- block 2: OTA with C1, Cf, Cl and the az, cff, cfr switches ----
-* cf sets the span: Cf = 24*k*Gsf*Qs(FS)/0.5 V (architecture section 1). Qs(FS) = 111.0 fC a pulse
-* and k*Gsf = 0.992 in place (core_span, tt) give 5.28 pF for a 1.0 V span; the gain deck at tt gave
-* 0.20005 V/g at N = 24 with it (1.0003 V from -2.5 to +2.5 g). The earlier 4.97 pF was fitted to
-* channel runs whose cshunt option put 10 fF on every node, the trim's 66 MIM top plates on X
-* among them (design notes, "Span: where the charge goes").
-* The drawn core (layout/notac_core.py) makes C1 of 34 and Cf of 30 units of 0.178 pF (at most 0.2 pF
-* each, architecture section 1): 6.041 and 5.330 pF as the kit makes them at tt. Under sign-off the
-* instance is the core's extraction, which takes no parameters; the schematic's defaults are the
-* same values (c1 = 6p, cf = 5.28p).
+* Cf sets the span: Cf = 24*k*Gsf*Qs(FS)/0.5 V (architecture section 1). The drawn core
+* (layout/notac_core.py) makes C1 of 34 and Cf of 30 units of 0.183 pF (at most 0.2 pF each,
+* architecture section 1): 6.231 and 5.498 pF as the kit makes them at tt. With the extraction's
+* wiring, Qs(FS) = 116.0 fC a pulse and k*Gsf = 0.992 in place give 1.0007 V of span (core_span,
+* tt). Under sign-off the instance is the core's extraction, which takes no parameters; the
+* schematic's defaults are the drawn areas. (The schematic's 5.28 pF with 6.0 pF of C1 read 1.0005 V
+* with its estimated wire loads; on the extraction, whose plate loads are smaller, the same units
+* read 1.019 V, so the unit grew from 10.83 to 11.0 um: design notes, "The drawn core in the channel".)
 XCORE x s out vref2 ib_ota h_az h_cff h_cfr avdd avss notac_core
 
 * ---- block 4: bottom-plate sample-and-hold with replica reference ----

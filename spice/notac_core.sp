@@ -2,24 +2,25 @@
 * x: bridge common node; s: summing node (OTA - input); out: OTA output; vref2: OTA + input and
 * Cf reset level; ib: 5 uA bias into the OTA; c_az, c_cff, c_cfr: controls at AVDD level, high =
 * switch closed. p (Cf's free plate) is internal.
-* Parameters: c1 = decoupling capacitor X to S, cf = feedback capacitor S to P (set in notac_channel
-* from the channel's span).
+* Parameters: c1 = decoupling capacitor X to S, cf = feedback capacitor S to P. Their defaults are
+* the drawn core's areas (34 and 30 units of 11.0 um x 11.0 um, layout/notac_core.py), which LVS
+* compares; under sign-off every deck simulates the extraction instead.
 * Plates: a cap_cmim's bottom plate (MINUS) carries the parasitic to substrate. C1's bottom plate is
 * on X: there it only adds to Cx (~4.2 pF already) and lowers Qs by a few per cent, which the span
 * trim of Cf absorbs; on S it would add to C_S, which raises the sampled OTA noise (q = C_S * v)
 * and lowers the feedback factor. Cf's bottom plate is on P, which is driven by OUT (integrate) or
 * VREF2 (reset) and only floats in the auto-zero half, where S returns to the same level so P's
 * charge is kept. Cl's bottom plate is on vss.
-.subckt notac_core x s out vref2 ib c_az c_cff c_cfr vdd vss c1=6p cf=5.28p
+.subckt notac_core x s out vref2 ib c_az c_cff c_cfr vdd vss c1=6.171p cf=5.445p
 * ---- amplifier: + input on VREF2, - input on S ----
 XOTA vref2 s out ib vdd vss notac_ota
 * ---- capacitors (cap_cmim, 1.5 fF/um2; square plates, side in metres) ----
-* C1 = 6 pF: top plate (PLUS) on S, bottom plate on X (see above). Layout (layout/notac_core.py):
-* 34 units of 0.178 pF.
+* C1 = 6.2 pF: top plate (PLUS) on S, bottom plate on X (see above). Layout (layout/notac_core.py):
+* 34 units of 0.183 pF (6.231 pF as the kit makes them at tt, perimeter included; F9: at most 6.5 pF).
 XC1 s x cap_cmim w={sqrt(c1/1.5e-3)} l={sqrt(c1/1.5e-3)}
-* Cf = 5.28 pF (the channel's value, set in notac_channel), top plate on S, bottom on P. Drawn
-* here as three equal devices; the layout uses 30 units of 0.178 pF from the same unit as C1, in one
-* 8 x 8 array with C1 and a ring of dummy units.
+* Cf = 5.5 pF, the channel's span (1.0 V at tt on the extracted core, doc/design-notes.md), top plate
+* on S, bottom on P. Drawn here as three equal devices; the layout uses 30 units of 0.183 pF from the
+* same unit as C1 (5.498 pF at tt), in one 8 x 8 array with C1 and a ring of dummy units.
 XCF1 s p cap_cmim w={sqrt(cf/3/1.5e-3)} l={sqrt(cf/3/1.5e-3)}
 XCF2 s p cap_cmim w={sqrt(cf/3/1.5e-3)} l={sqrt(cf/3/1.5e-3)}
 XCF3 s p cap_cmim w={sqrt(cf/3/1.5e-3)} l={sqrt(cf/3/1.5e-3)}

@@ -3,16 +3,20 @@
 
 An estimate from ngspice .noise plus kT/C terms, not a periodic noise analysis (ngspice has
 none). It writes three decks into $SIGNOFF_DIR, each including $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST (notac_ota, notac_tg, notac_inv; notac_sh when the bench lists it) and
-spice/notac_core.sp (a level above the leaf cells, as the decks include it). C1 and Cf are the
-channel's, read from XCORE in spice/notac_channel.sp at run time.
+$SIGNOFF_NETLIST (notac_core, under sign-off its extraction from the drawn core, capacitance only;
+notac_tg and notac_inv for the bench's own switches; notac_sh when the bench lists it).
+
+caps.sp (ac at 1 MHz): notac_core with P brought out, every switch open, S held by a 0 V source:
+  the charge into S a volt on X (C1 with the wiring between X and S) and a volt on P (Cf with the
+  wiring between P and S), from that source's current.
 
 step.sp (transient): notac_core in the logic's ticks for three pulses at +FS and at -FS, with
   the channel's X network (bench sensor, the trim's 65 unit top plates, X wiring) and the S/H's
-  tracking load absent (pulses 1..N-1). Per pulse: Qs, the charge through C1, and Cf, that charge
-  over the step across Cf (notac.step). Also notac_sh alone through one track and hold at
+  tracking load absent (pulses 1..N-1). Per pulse: Qs, the charge through C1 (the C1 of caps.sp
+  times the pulse's step of V(X) - V(S)), and Cf, that charge over the step across Cf (notac.step). Also notac_sh alone through one track and hold at
   OUT = VREF2 +- 0.25 V: k*Gsf, the held output over OUT.
-noise.sp (.noise, ac): notac_core with its internal plate P brought out, in its states:
+noise_*.sp (.noise) and cs.sp (ac): notac_core with its internal plate P brought out, in its
+  states, one deck each:
   az_l / az_s : per-pulse auto-zero (az closed, P floating on an ideal noiseless inductor), with
                 Cl alone on OUT (pulses 1..N-1) and with the S/H tracking on OUT (pulse N);
   int_l       : integrate (cff closed), Cl alone; v(P, S) is what cff freezes on Cf;
@@ -48,10 +52,8 @@ import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 sys.path.insert(0, ROOT)
-from notac import netlist, noise, step  # noqa: E402
+from notac import noise, step  # noqa: E402
 
-CHANNEL = os.path.join(ROOT, "spice", "notac_channel.sp")
-CORE = os.path.join(ROOT, "spice", "notac_core.sp")
 SH = os.path.join(ROOT, "spice", "notac_sh.sp")
 
 N_PULSES = 24
@@ -74,7 +76,6 @@ TRIM_UNIT_W = "1.14u"
 
 PREAMBLE = """.include {header}
 .include {netlist}
-.include {core}
 {sh_sub}
 .option sparse itl1=1000 itl6=200
 vdd vdd 0 {{vdd}}
@@ -149,7 +150,7 @@ def xnet(sfx, sensor, ac_ground):
     return "\n".join(out)
 
 
-def step_deck(pre, c1, cf):
+def step_deck(pre, c1):
     """Transient: notac_core at +FS (_p) and -FS (_n), three pulses after the conversion reset, in
     the logic's ticks; notac_sh_nz alone through track and hold at OUT = VREF2 +- SH_STEP."""
     t = [pre, ".param t0=4u tper=2u tick=125n"]
@@ -180,9 +181,7 @@ rib{sfx} vdd ib{sfx} 10meg
 {xnet(sfx, sensor, False)}
 * xrst: X to VREF1 in the reset (notac_exc's switch)
 xxrst{sfx} x{sfx} vref1 c_xrst c_xrst_b vdd 0 notac_tg wn=0.5u wp=1u
-* sense of the current into the core's x port (C1 and its bottom-plate load)
-vsx{sfx} x{sfx} xc{sfx} 0
-xcore{sfx} xc{sfx} s{sfx} out{sfx} vref2{sfx} ib{sfx} c_az c_cff c_cfr vdd 0 notac_core c1={c1:.6e} cf={cf:.6e}
+xcore{sfx} x{sfx} s{sfx} out{sfx} vref2{sfx} ib{sfx} c_az c_cff c_cfr vdd 0 notac_core
 cest_out{sfx} out{sfx} 0 30f""")
     t.append(f"""* ---- notac_sh alone: OUT at VREF2 +- {SH_STEP} V through 100 ohm; track, then hold ----
 * shb closed from the start, shh opens at 1 us, shs closes at 1.125 us; shb opens at 3 us, shs at
@@ -201,7 +200,7 @@ rish{sfx} vdd ibsh{sfx} 10meg
 xsh{sfx} t{sfx} vref2{sfx} cshs cshb cshh vout{sfx} vrefout{sfx} ibsh{sfx} vdd 0 b{sfx} br{sfx} notac_sh_nz
 clv{sfx} vout{sfx} 0 5.04p
 clr{sfx} vrefout{sfx} 0 5.04p""")
-    t.append(""".save v(x_p) v(s_p) v(xcore_p.p) v(out_p) i(vsx_p) v(x_n) v(s_n) v(xcore_n.p) v(out_n) i(vsx_n)
+    t.append(""".save v(x_p) v(s_p) v(xcore_p.p) v(out_p) v(x_n) v(s_n) v(xcore_n.p) v(out_n)
 + v(vout_hp) v(vrefout_hp) v(vout_hn) v(vrefout_hn)
 .control
 set num_threads=1
@@ -209,14 +208,12 @@ tran 1n 10u 0 5n
 * pulse 2 (period k = 1): 1 ns before az opens (tick 0) to 1 ns before cff opens (tick 8)
 let ta = 4u + 2u - 1n
 let tb = 4u + 2u + 8*125n - 1n
-let isx_p = i(vsx_p)
-let isx_n = i(vsx_n)
-meas tran qi_p integ isx_p from=$&ta to=$&tb
-meas tran qi_n integ isx_n from=$&ta to=$&tb
-meas tran xa_p find v(x_p) at=$&ta
-meas tran xb_p find v(x_p) at=$&tb
-meas tran xa_n find v(x_n) at=$&ta
-meas tran xb_n find v(x_n) at=$&tb
+let dxs_p_v = v(x_p) - v(s_p)
+let dxs_n_v = v(x_n) - v(s_n)
+meas tran xsa_p find dxs_p_v at=$&ta
+meas tran xsb_p find dxs_p_v at=$&tb
+meas tran xsa_n find dxs_n_v at=$&ta
+meas tran xsb_n find dxs_n_v at=$&tb
 let dsp_p_v = v(s_p) - v(xcore_p.p)
 let dsp_n_v = v(s_n) - v(xcore_n.p)
 meas tran spa_p find dsp_p_v at=$&ta
@@ -231,9 +228,9 @@ let dh_p = v(vout_hp) - v(vrefout_hp)
 let dh_n = v(vout_hn) - v(vrefout_hn)
 meas tran h_p find dh_p at=5u
 meas tran h_n find dh_n at=5u
-* the charge through C1: into the x port less C1's bottom-plate load (Cest_bp_c1 = 0.1*c1)
-let q_pos = qi_p - {c1bp}*(xb_p - xa_p)
-let q_neg = qi_n - {c1bp}*(xb_n - xa_n)
+* the charge through C1 (with the wiring between X and S): C1 of caps.sp times the step of V(X) - V(S)
+let q_pos = {c1}*(xsb_p - xsa_p)
+let q_neg = {c1}*(xsb_n - xsa_n)
 let dsp_pos = spb_p - spa_p
 let dsp_neg = spb_n - spa_n
 let dout_pos = ob_p - oa_p
@@ -248,11 +245,11 @@ echo "dout_neg = $&dout_neg"
 echo "ksf = $&ksf"
 .endc
 .end
-""".replace("{c1bp}", f"{0.1 * c1:.6e}").replace("{sh_step}", f"{SH_STEP}"))
+""".replace("{c1}", f"{c1:.6e}").replace("{sh_step}", f"{SH_STEP}"))
     return "* notac noise bench: step of the core and gain of the S/H\n" + "\n".join(t)
 
 
-def core_copy(sfx, c1, cf, az, cff, cfr, load_sh, hold_p, hold_s):
+def core_copy(sfx, az, cff, cfr, load_sh, hold_p, hold_s):
     """notac_core_nz (P brought out) in one state, with its own VREF2 network and bias, the X
     network to ground, X's DC from VREF1 through 1 GH; OUT loaded by Cl (inside the core), the
     channel's 30 fF of OUT wiring and, when load_sh, notac_sh tracking (shs, shb closed, shh open)
@@ -264,7 +261,7 @@ iib{sfx} vdd ib{sfx} 5u
 rib{sfx} vdd ib{sfx} 10meg
 {xnet(sfx, (1e-12, 1e-12), True)}
 lx{sfx} x{sfx} vref1 1g
-xcore{sfx} x{sfx} s{sfx} out{sfx} vref2 ib{sfx} {lv[az]} {lv[cff]} {lv[cfr]} vdd 0 p{sfx} notac_core_nz c1={c1:.6e} cf={cf:.6e}
+xcore{sfx} x{sfx} s{sfx} out{sfx} vref2 ib{sfx} {lv[az]} {lv[cff]} {lv[cfr]} vdd 0 p{sfx} notac_core_nz
 cest_out{sfx} out{sfx} 0 30f"""]
     if hold_p:
         t.append(f"lp{sfx} p{sfx} vref2 1g")
@@ -279,28 +276,68 @@ clr{sfx} vrefout{sfx} 0 5.04p""")
     return "\n".join(t)
 
 
-def noise_deck(pre, c1, cf, d):
-    t = ["* notac noise bench: the core's states", pre,
+# the core's states, one deck each (a deck with all six copies took 3.5 minutes a .noise analysis
+# on the extracted core, whose fingers are devices of their own): (name, copy's suffix, its
+# switches az, cff, cfr, S/H on OUT, P held, S held, the output)
+STATES = [("az_l", "_azl", True, False, False, False, True, False, "v(s_azl)"),
+          ("az_s", "_azs", True, False, False, True, True, False, "v(s_azs)"),
+          ("int_l", "_intl", False, True, False, False, False, True, "v(p_intl,s_intl)"),
+          ("out_s", "_ints", False, True, False, True, False, True, "v(out_ints)"),
+          ("rst", "_rst", True, False, True, False, False, False, "v(s_rst,p_rst)")]
+
+
+def noise_deck(pre, d, state):
+    """.noise of one of the core's states (STATES)."""
+    name, sfx, az, cff, cfr, load_sh, hold_p, hold_s, node = state
+    t = [f"* notac noise bench: the core in state {name}", pre,
          "vref vref_s 0 dc 1.0 ac 1", "rref vref_s vref2 100", "cref vref2 0 100n",
-         ".nodeset v(s_azl)=1.0 v(s_azs)=1.0 v(s_intl)=1.0 v(s_ints)=1.0 v(s_rst)=1.0 v(s_cs)=1.0",
-         ".nodeset v(out_azl)=1.0 v(out_azs)=1.0 v(out_intl)=1.0 v(out_ints)=1.0 v(out_rst)=1.0 v(out_cs)=1.0",
-         core_copy("_azl", c1, cf, True, False, False, False, True, False),
-         core_copy("_azs", c1, cf, True, False, False, True, True, False),
-         core_copy("_intl", c1, cf, False, True, False, False, False, True),
-         core_copy("_ints", c1, cf, False, True, False, True, False, True),
-         core_copy("_rst", c1, cf, True, False, True, False, False, False),
-         core_copy("_cs", c1, cf, False, False, False, False, True, True),
-         "icin 0 s_cs dc 0 ac 0"]
-    outs = [("az_l", "v(s_azl)"), ("az_s", "v(s_azs)"), ("int_l", "v(p_intl,s_intl)"),
-            ("out_s", "v(out_ints)"), ("rst", "v(s_rst,p_rst)")]
-    ctl = [".control", "set num_threads=1", "op"]
-    for k, (name, node) in enumerate(outs):
-        ctl += [f"noise {node} vref dec 20 10 1g 1", f"setplot noise{2 * k + 1}",
-                f"wrdata {d}/{name}.dat onoise_spectrum", f"setplot noise{2 * k + 2}",
-                f"print all > {d}/{name}_dev.txt"]
-    ctl += ["alter vref acmag=0", "alter icin acmag=1", "ac lin 1 1meg 1meg",
-            "let c_s = 1/(2*pi*1e6*abs(v(s_cs)))", 'echo "c_s_f = $&c_s"', ".endc", ".end"]
-    return "\n".join(t + ctl) + "\n"
+         f".nodeset v(s{sfx})=1.0 v(out{sfx})=1.0",
+         core_copy(sfx, az, cff, cfr, load_sh, hold_p, hold_s),
+         ".control", "set num_threads=1", "op",
+         f"noise {node} vref dec 20 10 1g 1", "setplot noise1",
+         f"wrdata {d}/{name}.dat onoise_spectrum", "setplot noise2",
+         f"print all > {d}/{name}_dev.txt", ".endc", ".end"]
+    return "\n".join(t) + "\n"
+
+
+def cs_deck(pre):
+    """ac at 1 MHz: S's capacitance once az opens (C_S), from a current into S."""
+    t = ["* notac noise bench: C_S", pre,
+         "vref vref_s 0 dc 1.0 ac 0", "rref vref_s vref2 100", "cref vref2 0 100n",
+         ".nodeset v(s_cs)=1.0 v(out_cs)=1.0",
+         core_copy("_cs", False, False, False, False, True, True),
+         "icin 0 s_cs dc 0 ac 1",
+         ".control", "set num_threads=1", "op", "ac lin 1 1meg 1meg",
+         "let c_s = 1/(2*pi*1e6*abs(v(s_cs)))", 'echo "c_s_f = $&c_s"', ".endc", ".end"]
+    return "\n".join(t) + "\n"
+
+
+def caps_deck(pre):
+    """ac at 1 MHz: the charge into S a volt on X and a volt on P, with S held (every switch open)."""
+    return f"""* notac noise bench: C1 and Cf of the core as it is netlisted (with its wiring)
+{pre}
+vref vref2 0 1.0
+iib vdd ib 5u
+rib vdd ib 10meg
+vx x 0 dc 0.5 ac 0
+vp p 0 dc 1.0 ac 0
+vs s 0 dc 1.0 ac 0
+xcore x s out vref2 ib off off off vdd 0 p notac_core_nz
+.control
+set num_threads=1
+op
+alter vx acmag=1
+ac lin 1 1meg 1meg
+let c1x = abs(i(vs))/(2*pi*1e6)
+echo "c1_f = $&c1x"
+alter vx acmag=0
+alter vp acmag=1
+ac lin 1 1meg 1meg
+let cfp = abs(i(vs))/(2*pi*1e6)
+echo "cf_ac_f = $&cfp"
+.endc
+.end
+"""
 
 
 def sh_deck(pre, d):
@@ -384,9 +421,9 @@ def main():
     temp_c = float(temp)
     spiceinit(d)
     try:
-        c1 = netlist.instance_value(CHANNEL, "XCORE", "c1")
-        cf_param = netlist.instance_value(CHANNEL, "XCORE", "cf")
-        core_sub = subckt_text(CORE, "notac_core")
+        core_sub = subckt_text(net, "notac_core")
+        if core_sub is None:
+            raise ValueError("notac_core is not in the bench's netlist (list it in the bench's cell)")
         sh_sub = subckt_text(net, "notac_sh")
         sh_from = "the bench's netlist"
         if sh_sub is None:
@@ -398,12 +435,21 @@ def main():
             exposed(sh_sub, "notac_sh", "notac_sh_nz", ["b", "br"])
     except (OSError, ValueError) as exc:
         fail(str(exc))
-    print(f"note: C1 = {c1 * 1e12:g} pF and Cf = {cf_param * 1e12:g} pF (parameters of XCORE in "
-          f"spice/notac_channel.sp); notac_sh from {sh_from}")
-    pre = PREAMBLE.format(header=header, netlist=net, core=CORE, sh_sub=subs)
+    print(f"note: notac_core as the bench's netlist holds it; notac_sh from {sh_from}")
+    pre = PREAMBLE.format(header=header, netlist=net, sh_sub=subs)
+
+    # ---- C1 and Cf of the core, with its wiring ----
+    log = run(d, "caps", caps_deck(pre))
+    try:
+        c1 = echo_value(log, "c1_f")
+        cf_ac = echo_value(log, "cf_ac_f")
+    except step.StepError as exc:
+        fail(f"caps run: {exc}")
+    if not (1e-12 < c1 < 20e-12 and 1e-12 < cf_ac < 20e-12):
+        fail(f"caps run: C1 = {c1:g} F, Cf = {cf_ac:g} F: not the core's capacitors")
 
     # ---- the step: Qs, Cf, and the S/H's gain ----
-    log = run(d, "step", step_deck(pre, c1, cf_param))
+    log = run(d, "step", step_deck(pre, c1))
     try:
         fig = step.read_figures(log, ["q_pos", "q_neg", "dsp_pos", "dsp_neg", "dout_pos",
                                       "dout_neg", "ksf"])
@@ -418,7 +464,9 @@ def main():
     out_step = 0.5 * (fig["dout_neg"] - fig["dout_pos"])   # P's step (P is OUT from cff closing)
 
     # ---- the core's states ----
-    log = run(d, "noise", noise_deck(pre, c1, cf_param, d))
+    for state in STATES:
+        run(d, "noise_" + state[0], noise_deck(pre, d, state))
+    log = run(d, "cs", cs_deck(pre))
     try:
         c_s = echo_value(log, "c_s_f")
         spec = {k: noise.read_spectrum(os.path.join(d, k + ".dat"))
@@ -483,7 +531,7 @@ def main():
           "Qs and Cf come from a step of notac_core at this corner; the S/H output's noise is read "
           f"once a frame, its flicker from {F_LOW:g} Hz")
     figs = {
-        "c1_param_pf": c1 * 1e12, "cf_param_pf": cf_param * 1e12,
+        "c1_pf": c1 * 1e12, "cf_ac_pf": cf_ac * 1e12,
         "qs_fs_fc": qs * 1e15, "cf_pf": cf * 1e12, "out_step_mv": v_step * 1e3,
         "out_step_seen_mv": out_step * 1e3, "ksf": ksf, "c_s_pf": c_s * 1e12, "c_b_pf": c_b * 1e12,
         "v_az_l_uv": v_az_l * 1e6, "v_az_s_uv": v_az_s * 1e6, "v_cf_l_uv": v_cf_l * 1e6,
