@@ -8,13 +8,15 @@
 #   make crossings  each block bench at the crossings of the ranges (F5, fast-hot 3.0 V, passives
 #                   against MOS), one run at a time; result in doc/results/crossings.md
 #   make layout     the drawn core's GDS from its script (build/layout/notac_core.gds)
+#   make flow       the logic through the kit's stock OpenROAD flow and OpenSTA at its slow and
+#                   fast corners (flow/run.sh; outputs in build/flow, two threads)
 #   make signoff    signoff run signoff/notac.toml (the acceptance check)
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/notac_ctrl.sv
 COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
-.PHONY: all cosim layout rtl-test test channel trim-sweep lsh-cross crossings signoff clean
+.PHONY: all cosim layout flow rtl-test test channel trim-sweep lsh-cross crossings signoff clean
 
 all: cosim layout
 
@@ -52,6 +54,9 @@ $(BUILD)/layout/notac_core.gds: layout/notac_core.py
 	mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/notac_core.py
 	test -f $@
+
+flow:
+	NUM_CORES=2 sh flow/run.sh
 
 crossings:
 	$(PYTHON) tools/crossings.py --fresh

@@ -1,0 +1,4 @@
+# Global routing of the NOTAC logic block (FASTROUTE_TCL): signals on Metal2 to Metal5, with 30%
+# of each layer's capacity held back so that the detailed router finds room near the pins.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -358,3 +358,34 @@ Figures in [notes-ota.md](notes-ota.md), "Noise on the load the logic presents".
   of reach with the S/H as it is (its terms alone are 0.17 mg at tt). Left for the channel's
   plan: the S/H output's noise (5 pF read at full bandwidth), C1 against Cx (the signal), the
   number of switch samples a pulse.
+
+## Logic through the stock OpenROAD flow (bench flow)
+Run: `signoff sim signoff/notac.toml flow --corner tt --out build/signoff/flow` (the corner does
+not bear on it), which runs flow/run.sh afresh: rtl/notac_ctrl.sv read by yosys' built-in
+read_slang, the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 to the routed and filled
+design (`make finish`, two threads; `make lvs` not run, it fails as installed), then OpenSTA on the
+routed netlist with the flow's extraction (6_final.spef), one session for the slow Liberty
+(1.08 V, 125 C) and one for the fast (1.32 V, -40 C), each alone, clocks propagated, the SDC's
+5% early and late derate on cell and net delays (read back from OpenSTA's own SDC writer).
+- **Figures** (that run; the routed layout, not the schematic): route_violations 0 (the detailed
+  router went 242, 66, 55, 1, 1, 0 over its iterations; 0 antenna nets); setup slack 12.101 ns
+  slow, 12.339 ns fast; hold slack 0.364 ns slow, 0.096 ns fast; derate 5%. All six flow rows
+  are met. The worst setup is the 12.5 ns bound on the asynchronous rst_n and cal_req to their
+  synchronisers; of the clocked paths, the worst is trim_force (half a tick in) at 59.6 / 61.3 ns,
+  and the worst output c_exc at 95.7 / 96.4 ns. The worst hold is a register's own enable loop
+  (c_cmp), at the 0.1 ns margin that the flow repaired to at both corners at once (42 hold
+  buffers at clock-tree time); the flow's own last figure, both corners in one session, was
+  0.091 ns. 88 flip-flops, 568 cells after synthesis, 10,469 um2 of cells in a 208 um square die.
+- **Run time:** 114 s for the flow and both timing runs (115 s under signoff sim, 144 s of user
+  CPU), on a machine shared with other runs; a second run, after changes to the SDC's comments
+  only, gave the same figures in 102 s (103 s under signoff sim).
+- **Constraints** (flow/notac_ctrl.sdc, each number's source beside it): 125 ns clock;
+  controls and trim out with 20 ns for the level shifter (row lsh_delay), c_exc 28 ns with the
+  exciter's edge; comp in at 40 ns (rows lsh_delay and comp_decide); the settings registered at
+  tick 2 at half a tick; 25 fF on each output (a kit buffer and inverter and the bench's 20 fF
+  wire estimate). The ports count from the clock at its pin, so the SDC does not need the tree's
+  arrival and is not sourced again after clock-tree synthesis.
+- **Failures:** none in this run; the first complete run met every row. Not done: parasitics at
+  a slow and a fast RC corner (the platform has one OpenRCX rule set, used at both Liberty
+  corners), and electrical limits in the sign-off sessions (the flow's own final report has no
+  slew, capacitance or fanout violation).
