@@ -127,6 +127,8 @@ xexc_p exp_p exn_p x_p vexc_p vref1_p c_exc c_xrst vdd 0 notac_exc
 xtrim_p x_p exp_p exn_p t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b c_half c_half_b dvdd vdd 0
 + notac_trim
 xcore_p x_p s_p out_p vref2_p ibo_p c_az c_cff c_cfr vdd 0 notac_core
+* the channel's auto-zero load on OUT (spice/notac_azl.sp)
+xazl_p out_p vref2_p c_az vdd 0 notac_azl
 xsh_p out_p vref2_p c_shs c_shb c_shh vout_p vrefout_p ibs_p vdd 0 notac_sh
 * the channel's estimated wire loads (X, OUT, VOUT, VREFOUT) and the 5 pF output loads
 cest_x_p x_p 0 60f
@@ -159,6 +161,8 @@ xexc_n exp_n exn_n x_n vexc_n vref1_n c_exc c_xrst vdd 0 notac_exc
 xtrim_n x_n exp_n exn_n t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b c_half c_half_b dvdd vdd 0
 + notac_trim
 xcore_n x_n s_n out_n vref2_n ibo_n c_az c_cff c_cfr vdd 0 notac_core
+* the channel's auto-zero load on OUT (spice/notac_azl.sp)
+xazl_n out_n vref2_n c_az vdd 0 notac_azl
 xsh_n out_n vref2_n c_shs c_shb c_shh vout_n vrefout_n ibs_n vdd 0 notac_sh
 cest_x_n x_n 0 60f
 cest_out_n out_n 0 30f

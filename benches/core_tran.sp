@@ -81,6 +81,8 @@ csig_p exp x_p 200f
 cx_p x_p 0 4.2p
 rx_p x_p vref1_p 1g
 xcore_p x_p s_p out_p vref2_p ib_p c_az c_cff c_cfr vdd 0 notac_core
+* the channel's auto-zero load on OUT (spice/notac_azl.sp)
+xazl_p out_p vref2_p c_az vdd 0 notac_azl
 * estimated wire load: OUT from the core to the S/H input (the channel's)
 cest_out_p out_p 0 30f
 * the S/H on OUT, with its own 5 uA bias and 5 pF (plus the channel's 40 fF of wiring) on each output
@@ -102,6 +104,8 @@ ribz vdd ib_z 10meg
 cx_z x_z 0 4.2p
 rx_z x_z vref1_z 1g
 xcore_z x_z s_z out_z vref2_z ib_z c_az c_cff c_cfr vdd 0 notac_core
+* the channel's auto-zero load on OUT (spice/notac_azl.sp)
+xazl_z out_z vref2_z c_az vdd 0 notac_azl
 * estimated wire load: OUT from the core to the S/H input (the channel's)
 cest_out_z out_z 0 30f
 * the S/H on OUT, with its own 5 uA bias and 5 pF (plus the channel's 40 fF of wiring) on each output
@@ -124,6 +128,8 @@ csig_n exn x_n 200f
 cx_n x_n 0 4.2p
 rx_n x_n vref1_n 1g
 xcore_n x_n s_n out_n vref2_n ib_n c_az c_cff c_cfr vdd 0 notac_core
+* the channel's auto-zero load on OUT (spice/notac_azl.sp)
+xazl_n out_n vref2_n c_az vdd 0 notac_azl
 * estimated wire load: OUT from the core to the S/H input (the channel's)
 cest_out_n out_n 0 30f
 * the S/H on OUT, with its own 5 uA bias and 5 pF (plus the channel's 40 fF of wiring) on each output

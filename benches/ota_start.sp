@@ -46,6 +46,8 @@ vcff ccff_s 0 PWL(0 0 101.125u 0 101.127u {vdd})
 rcff ccff_s c_cff 200
 * ---- the core ----
 xcore x s out vref2 ib c_az c_cff c_cfr vdd 0 notac_core
+* the channel's auto-zero load on OUT (spice/notac_azl.sp)
+xazl out vref2 c_az vdd 0 notac_azl
 * Cs (the S/H input) on OUT
 ccs out 0 4p
 .save v(out) v(s) v(vref2) v(x) v(vdd) v(xcore.xota_f2) v(xcore.xota_cnb) v(xcore.xota_ls) v(xcore.xota_cn)

@@ -144,14 +144,19 @@ def series(c_a, c_b):
     return c_a * c_b / (c_a + c_b)
 
 
-def excitation_charge(temp_c, c_node, c_rest, c1):
+def excitation_charge(temp_c, c_node, c_rest, c1, c_dec=0.0):
     """Charge reaching S from one excitation switch's kT/C, sampled once: the switch drives
     c_node (its bridge capacitor and trim share) in series with c_rest (everything else on X,
-    including C1 to the virtual ground S); the sampled charge sqrt(kT*Ceff) splits at X and
-    the share c1/c_rest reaches S."""
+    including C1 to the virtual ground S), and c_dec from its node to ground (decoupling) in
+    parallel with that branch. The node's noise is kT/(c_dec + Cser), Cser = c_node in series
+    with c_rest; the branch passes Cser times it, sqrt(kT*Cser) * sqrt(Cser/(Cser + c_dec)),
+    which splits at X and the share c1/c_rest reaches S."""
     if not (c_node > 0.0 and c_rest > 0.0 and 0.0 < c1 <= c_rest):
         raise ValueError("capacitances must be positive and c1 part of c_rest")
-    return ktc_charge(temp_c, series(c_node, c_rest)) * c1 / c_rest
+    if not c_dec >= 0.0:
+        raise ValueError("decoupling capacitance must not be negative")
+    cser = series(c_node, c_rest)
+    return ktc_charge(temp_c, cser) * math.sqrt(cser / (cser + c_dec)) * c1 / c_rest
 
 
 def qs_full_scale(vexc, dc_fs, c1, cx):

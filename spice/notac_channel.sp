@@ -38,6 +38,8 @@ XTRIM x exp exn t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b c_half c_half_b 
 * with its estimated wire loads; on the extraction, whose plate loads are smaller, the same units
 * read 1.019 V, so the unit grew from 10.83 to 11.0 um: design notes, "The drawn core in the channel".)
 XCORE x s out vref2 ib_ota h_az h_cff h_cfr avdd avss notac_core
+* the auto-zero load on OUT, switched with az (design review R2; spice/notac_azl.sp)
+XAZL out vref2 h_az avdd avss notac_azl
 
 * ---- block 4: bottom-plate sample-and-hold with replica reference ----
 XSH out vref2 h_shs h_shb h_shh vout vrefout ib_sh avdd avss notac_sh

@@ -13,10 +13,9 @@
 *   to AVSS: notac_tg wn=4u wp=1u: 0.35 k tt, 0.31 k slow_cold, 0.38 k fast_hot (the NMOS has
 *     Vgs = AVDD; the PMOS is kept minimal: near 0 V it does not conduct).
 *   xrst: notac_tg wn=0.5u wp=1u: 3.5 k tt, 3.1 k slow_cold, 3.6 k fast_hot at 0.5 V.
-*   EXP and EXN each see C+ or C- (about 1.1 pF) plus the trim plates (up to 0.13 pF) and the
-*     switch junctions: tau about 0.6 ns (0.5 k x 1.2 pF); 1e-4 settling takes 8.2 to 8.5 ns
-*     after the c_exc edge (gap and gate delays included; benches/exc.sp settle_ns), well
-*     within 375 ns.
+*   EXP and EXN each see C+ or C- (about 1.1 pF) plus the trim plates (up to 0.13 pF), the
+*     switch junctions and their 5 pF decoupling capacitor: tau about 3 ns (0.5 k x 6.2 pF),
+*     well within the 750 ns from the edge to the sample (benches/exc.sp settle_ns).
 * Noise: the switches' thermal noise is sampled on X as kT/C through the bridge caps; it does
 *   not depend on the on-resistance (which only sets its bandwidth, here >> the OTA's).
 *   Hand estimate (doc/notes-exc.md): about 0.075 fC rms a pulse at S at 27 C.
@@ -90,5 +89,14 @@ Cest_p2b p2b vss 5f
 Cest_xrstb xrstb vss 3f
 Cest_exp exp vss 20f
 Cest_exn exn vss 20f
+* ---- decoupling of EXP and EXN (design review R2) ----
+* The switches' thermal noise on EXP reaches X through C+ (and on EXN through C-): the charge it
+* leaves there goes as sqrt(kT*Cser) with Cser = C+ in series with the rest of X (about 0.8 pF);
+* a capacitor CD from the node to vss divides it by sqrt(1 + CD/Cser): 5 pF cuts the excitation
+* term to 0.37 of itself (noise bench). VEXC then delivers 6.2 pF x 1 V an edge (6 uA at 500 kHz,
+* 0.6 mV across the reference's 100 ohm: a fixed gain, the same at every edge). 57.7 um square
+* (4.99 pF as the kit makes it at tt, 1.5 fF/um2 and 40 aF/um), bottom plate on vss.
+XCDP exp vss cap_cmim w=57.7u l=57.7u
+XCDN exn vss cap_cmim w=57.7u l=57.7u
 Cest_x x vss 10f
 .ends notac_exc

@@ -60,6 +60,17 @@ def test_excitation_charge_share():
         noise.excitation_charge(27, 1e-12, 5e-12, 6e-12)   # C1 can't exceed what holds it
 
 
+def test_excitation_charge_decoupled():
+    # Cser = 0.9 pF; 2.7 pF of decoupling on the switch's node: the charge halves
+    q0 = noise.excitation_charge(27, 1e-12, 9e-12, 6e-12)
+    q = noise.excitation_charge(27, 1e-12, 9e-12, 6e-12, c_dec=2.7e-12)
+    assert q == pytest.approx(q0 / 2, rel=1e-9)
+    # a decoupling capacitor on the node never adds charge; a negative one is refused
+    assert noise.excitation_charge(27, 1e-12, 9e-12, 6e-12, c_dec=0.0) == pytest.approx(q0, rel=1e-12)
+    with pytest.raises(ValueError):
+        noise.excitation_charge(27, 1e-12, 9e-12, 6e-12, c_dec=-1e-12)
+
+
 def test_charge_to_mg_architecture_example():
     # architecture section 5: q = 0.19 fC a pulse, Qs(FS) = 118 fC, N = 24 -> 0.82 mg a sample,
     # 0.37 mg in 100 Hz at 1 kS/s

@@ -12,7 +12,8 @@ negative feedback; pm = 180 + phase(T) at |T| = 1.
 (The schematic's check of the method, in doc/notes-ota.md: a second break, ls to XMBA's gate,
 agreed within 1.5 deg; a voltage-only break, 1 GH + 1 F at XMN4's gate, did not.)
 
-The core sits in the channel's integrating configuration (cff closed, az and cfr open, 4.2 pF on
+The core, with the channel's auto-zero load on OUT (notac_azl, switched with az), sits in the
+channel's integrating configuration (cff closed, az and cfr open, 4.2 pF on
 X held at VREF1 by 1 GH, Cs = 4 pF on OUT besides the core's Cl), the main loop closed as in use,
 S held through 1 GH by a servo that puts OUT at 1.0 V (VREF2), then at the swing's ends 0.4 and
 1.6 V (F5: XMN4 and XMP6 have the least headroom there). A second copy sits in the conversion
@@ -34,6 +35,7 @@ FIGURES = ["pm_deg", "ugf_mhz", "dc_gain_db", "f2_int_v", "cnb_int_v", "pm_az_de
 
 DECK = """* boost_loop: written by benches/boost_loop/boost_loop_bench.py
 .include {header}
+.include {netlist}
 {core}
 .option sparse
 vdd vdd 0 {{vdd}}
@@ -53,6 +55,7 @@ voff off 0 0
 iib_i vdd ib_i 5u
 rib_i vdd ib_i 10meg
 xcore_i x_i s_i out_i vref2 ib_i off on off vdd 0 cnb_i cnbg_i notac_core_bst
+xazl_i out_i vref2 off vdd 0 notac_azl
 vinj_i cnb_i cnbg_i dc 0 ac 0
 iinj_i 0 cnb_i dc 0 ac 0
 cx_i x_i 0 4.2p
@@ -69,6 +72,7 @@ lhold fb s_i 1g
 iib_a vdd ib_a 5u
 rib_a vdd ib_a 10meg
 xcore_a x_a s_a out_a vref2 ib_a on off on vdd 0 cnb_a cnbg_a notac_core_bst
+xazl_a out_a vref2 on vdd 0 notac_azl
 vinj_a cnb_a cnbg_a dc 0 ac 0
 iinj_a 0 cnb_a dc 0 ac 0
 cx_a x_a 0 4.2p
@@ -160,8 +164,8 @@ def main():
         levels = "".join(LEVEL.format(v=v, k=k, a=a, b=a + 1)
                          for v, k, a in ((1.0, "m", 1), (0.4, "l", 3), (1.6, "h", 5)))
         spicerun.spiceinit(d)
-        vals = spicerun.run(d, "boost_loop", DECK.format(header=header, core=core, levels=levels),
-                            FIGURES)
+        deck = DECK.format(header=header, netlist=net, core=core, levels=levels)
+        vals = spicerun.run(d, "boost_loop", deck, FIGURES)
     except (OSError, ValueError, spicerun.RunError) as exc:
         fail(str(exc))
     print(f"gates moved to the probe: {moved} MOS on xota_cnb")

@@ -4,7 +4,8 @@
 An estimate from ngspice .noise plus kT/C terms, not a periodic noise analysis (ngspice has
 none). It writes three decks into $SIGNOFF_DIR, each including $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (notac_core, under sign-off its extraction from the drawn core, capacitance only;
-notac_tg and notac_inv for the bench's own switches; notac_sh when the bench lists it).
+notac_azl, the auto-zero load that the channel puts on OUT, switched with az, in every copy of the
+core; notac_tg and notac_inv for the bench's own switches; notac_sh when the bench lists it).
 
 caps.sp (ac at 1 MHz): notac_core with P brought out, every switch open, S held by a 0 V source:
   the charge into S a volt on X (C1 with the wiring between X and S) and a volt on P (Cf with the
@@ -13,8 +14,9 @@ caps.sp (ac at 1 MHz): notac_core with P brought out, every switch open, S held 
 step.sp (transient): notac_core in the logic's ticks for three pulses at +FS and at -FS, with
   the channel's X network (bench sensor, the trim's 65 unit top plates, X wiring) and the S/H's
   tracking load absent (pulses 1..N-1). Per pulse: Qs, the charge through C1 (the C1 of caps.sp
-  times the pulse's step of V(X) - V(S)), and Cf, that charge over the step across Cf (notac.step). Also notac_sh alone through one track and hold at
-  OUT = VREF2 +- 0.25 V: k*Gsf, the held output over OUT.
+  times the pulse's step of V(X) - V(S)), and Cf, that charge over the step across Cf
+  (notac.step). Also notac_sh alone through one track and hold at OUT = VREF2 +- 0.25 V: k*Gsf,
+  the held output over OUT.
 noise_*.sp (.noise) and cs.sp (ac): notac_core with its internal plate P brought out, in its
   states, one deck each:
   az_l / az_s : per-pulse auto-zero (az closed, P floating on an ideal noiseless inductor), with
@@ -32,7 +34,8 @@ sh.sp (.noise, ac): notac_sh in hold, B and B' brought out and held at VREF2 by 
 Terms, each referred to OUT (one pulse's OUT step is Qs/Cf, full scale after N pulses N*Qs/Cf):
   per pulse 1..N-1: q_az = C_S*v(S) frozen when az opens, q_int = Cf*v(P,S) frozen when cff opens
     (both weighted by the per-pulse auto-zero 1 us earlier), q_exc = four excitation-switch kT/C
-    samples reaching S through C1;
+    samples reaching S through C1, each divided by the exciter's decoupling capacitor on its node
+    (XCDP in spice/notac_exc.sp);
   pulse N: q_az with the S/H on OUT, q_exc, and OUT's noise when shb opens (the held sample; what
     cff freezes later in pulse N reaches no output);
   once a conversion: v(S,P) frozen by cfr at the end of the reset (against the sample 47.5 us
@@ -52,9 +55,10 @@ import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 sys.path.insert(0, ROOT)
-from notac import noise, step  # noqa: E402
+from notac import netlist, noise, step  # noqa: E402
 
 SH = os.path.join(ROOT, "spice", "notac_sh.sp")
+EXC = os.path.join(ROOT, "spice", "notac_exc.sp")
 
 N_PULSES = 24
 TICK = 125e-9
@@ -70,6 +74,10 @@ SH_STEP = 0.25             # OUT - VREF2 of the S/H gain run (V)
 C_BRIDGE = 1.0e-12
 C_TRIM_SHARE = 66e-15
 CX = 4.8e-12               # X besides C1: sensor 4 pF, trim top plates, wiring, C1's bottom plate
+# the kit's cap_cmim at its nominal: 1.5 fF/um2 and 40 aF/um of perimeter (the exciter's
+# decoupling capacitor XCDP, read from spice/notac_exc.sp, for the excitation term)
+MIM_AREA = 1.5e-3
+MIM_PERIM = 40e-12
 # the trim array's unit (notac_trim): 65 top plates on X, their far sides on driven nodes
 TRIM_UNITS = 65
 TRIM_UNIT_W = "1.14u"
@@ -182,6 +190,7 @@ rib{sfx} vdd ib{sfx} 10meg
 * xrst: X to VREF1 in the reset (notac_exc's switch)
 xxrst{sfx} x{sfx} vref1 c_xrst c_xrst_b vdd 0 notac_tg wn=0.5u wp=1u
 xcore{sfx} x{sfx} s{sfx} out{sfx} vref2{sfx} ib{sfx} c_az c_cff c_cfr vdd 0 notac_core
+xazl{sfx} out{sfx} vref2{sfx} c_az vdd 0 notac_azl
 cest_out{sfx} out{sfx} 0 30f""")
     t.append(f"""* ---- notac_sh alone: OUT at VREF2 +- {SH_STEP} V through 100 ohm; track, then hold ----
 * shb closed from the start, shh opens at 1 us, shs closes at 1.125 us; shb opens at 3 us, shs at
@@ -262,6 +271,7 @@ rib{sfx} vdd ib{sfx} 10meg
 {xnet(sfx, (1e-12, 1e-12), True)}
 lx{sfx} x{sfx} vref1 1g
 xcore{sfx} x{sfx} s{sfx} out{sfx} vref2 ib{sfx} {lv[az]} {lv[cff]} {lv[cfr]} vdd 0 p{sfx} notac_core_nz
+xazl{sfx} out{sfx} vref2 {lv[az]} vdd 0 notac_azl
 cest_out{sfx} out{sfx} 0 30f"""]
     if hold_p:
         t.append(f"lp{sfx} p{sfx} vref2 1g")
@@ -438,6 +448,14 @@ def main():
     print(f"note: notac_core as the bench's netlist holds it; notac_sh from {sh_from}")
     pre = PREAMBLE.format(header=header, netlist=net, sh_sub=subs)
 
+    # ---- the exciter's decoupling capacitor on EXP (and EXN) ----
+    try:
+        w = netlist.instance_value(EXC, "XCDP", "w")
+        ln = netlist.instance_value(EXC, "XCDP", "l")
+    except (OSError, ValueError) as exc:
+        fail(str(exc))
+    c_dec = MIM_AREA * w * ln + MIM_PERIM * 2 * (w + ln)
+
     # ---- C1 and Cf of the core, with its wiring ----
     log = run(d, "caps", caps_deck(pre))
     try:
@@ -500,7 +518,7 @@ def main():
     # ---- terms, referred to OUT ----
     c_node = C_BRIDGE + C_TRIM_SHARE
     c_rest = CX + c1 - c_node
-    q_exc = 2.0 * noise.excitation_charge(temp_c, c_node, c_rest, c1)   # 4 samples: sqrt(4)
+    q_exc = 2.0 * noise.excitation_charge(temp_c, c_node, c_rest, c1, c_dec)   # 4 samples: sqrt(4)
     q_az_l, q_az_s, q_int_l = c_s * v_az_l, c_s * v_az_s, cf * v_cf_l
     q_pulse = noise.rss(q_az_l, q_int_l, q_exc)                 # pulses 1..N-1
     q_last = noise.rss(q_az_s, q_exc, cf * v_out_s)             # pulse N: shb samples OUT
@@ -531,7 +549,7 @@ def main():
           "Qs and Cf come from a step of notac_core at this corner; the S/H output's noise is read "
           f"once a frame, its flicker from {F_LOW:g} Hz")
     figs = {
-        "c1_pf": c1 * 1e12, "cf_ac_pf": cf_ac * 1e12,
+        "c1_pf": c1 * 1e12, "cf_ac_pf": cf_ac * 1e12, "c_dec_exc_pf": c_dec * 1e12,
         "qs_fs_fc": qs * 1e15, "cf_pf": cf * 1e12, "out_step_mv": v_step * 1e3,
         "out_step_seen_mv": out_step * 1e3, "ksf": ksf, "c_s_pf": c_s * 1e12, "c_b_pf": c_b * 1e12,
         "v_az_l_uv": v_az_l * 1e6, "v_az_s_uv": v_az_s * 1e6, "v_cf_l_uv": v_cf_l * 1e6,

@@ -16,7 +16,7 @@ Configurations (two copies of the core, each with its own bias), the channel's c
                frequency used), as after an auto-zero;
   auto-zero:   az and cfr closed, cff open (the conversion reset's, the heavier one on S: Cf
                from S to VREF2).
-Both: X on 4.2 pF (sensor, parasitics, trim; the bench model of benches/core_tran.sp) held at
+Both: the channel's auto-zero load on OUT (notac_azl, switched with az), X on 4.2 pF (sensor, parasitics, trim; the bench model of benches/core_tran.sp) held at
 VREF1 by 1 GH, OUT loaded by the core's Cl and the S/H's Cs = 4 pF (a cap_cmim, as in the channel),
 VREF2 and VREF1 through 100 ohm with 100 nF, 5 uA into ib with 10 Mohm.
 Prints pm_int_deg, pm_az_deg, ugf_int_mhz, ugf_az_mhz, loop_gain_1khz_int_db. Exits non-zero
@@ -34,6 +34,7 @@ FIGURES = ["pm_int_deg", "pm_az_deg", "ugf_int_mhz", "ugf_az_mhz", "loop_gain_1k
 
 DECK = """* ota_loop: written by benches/ota_loop/ota_loop_bench.py
 .include {header}
+.include {netlist}
 {core}
 .option sparse
 vdd vdd 0 {{vdd}}
@@ -89,6 +90,7 @@ COPY = """* ---- {what} ----
 iib_{s} vdd ib_{s} 5u
 rib_{s} vdd ib_{s} 10meg
 xcore_{s} x_{s} s_{s} out_{s} vref2 ib_{s} {az} {cff} {cfr} vdd 0 g_{s} notac_core_brk
+xazl_{s} out_{s} vref2 {az} vdd 0 notac_azl
 vinj_{s} s_{s} g_{s} dc 0 ac 0
 iinj_{s} 0 s_{s} dc 0 ac 0
 cx_{s} x_{s} 0 4.2p
@@ -114,8 +116,8 @@ def main():
         copies += COPY.format(what="auto-zero: az and cfr closed, cff open", s="a", az="on",
                               cff="off", cfr="on")
         spicerun.spiceinit(d)
-        vals = spicerun.run(d, "ota_loop", DECK.format(header=header, core=core, copies=copies),
-                            FIGURES)
+        deck = DECK.format(header=header, netlist=net, core=core, copies=copies)
+        vals = spicerun.run(d, "ota_loop", deck, FIGURES)
     except (OSError, ValueError, spicerun.RunError) as exc:
         fail(str(exc))
     print(f"gates moved to the probe: {moved} MOS on s")

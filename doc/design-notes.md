@@ -331,6 +331,41 @@ of it with one line added, `.option cshunt=1e-14` as in the channel-level decks:
   channel decks are not this change's files), and not run at the channel level. Extraction of the
   trim's top-plate net will add a real load on X and move the centre again.
 
+## The drawn core in the channel (issue of the drawn core: LVS, and simulation from extraction)
+- **LVS refused the schematic's estimated wire loads.** Cause: the schematics in spice/ are what
+  the benches simulate before a block is drawn, so notac_core, notac_ota and notac_inv carried
+  Cest_* capacitors, and notac_ota the 0 V boost-loop break VBST, which the match counts as
+  ideal elements. Fix: tools/lvs_netlist.py writes the LVS netlists (build/lvs/, `make
+  lvs-netlist`) from the same files with every Cest_* left out, as a schematic tool's LVS
+  netlisting leaves out elements so marked; VBST left notac_ota (XMN4's gate is on cnb), and the
+  boost-loop bench breaks the extracted core instead (below). signoff/notac_core.toml: LVS
+  matched, DRC clean, SIGNOFF PASS (`signoff run signoff/notac_core.toml`).
+- **Every deck that holds notac_core now simulates its extraction** (notac_core has its layout
+  key in signoff/notac.toml; the decks no longer include spice/notac_core.sp, and the instances
+  take no parameters). The loop-gain benches need a break inside the flat extracted cell: they
+  became command benches (benches/ota_loop, benches/boost_loop) that copy the extracted
+  notac_core with every MOS gate on the broken net moved to a new port (notac.netlist.break_gates,
+  with tests), and inject Tian's voltage and current there: at the input pair's - gates
+  (ota_loop), at XMN4's gates (boost_loop). On the extraction at tt: pm_integrating 83.9 deg
+  (schematic 83.7), pm_autozero 79.7 deg (79.3), boost_pm 86.0 / 86.0 deg (86.6). core_tran: 22.3
+  / 17.2 uV (schematic 23.9 / 15.8). The noise bench takes C1 and Cf of the drawn cell from an ac
+  run (the charge into S a volt on X, and on P) instead of the channel's instance parameters.
+- **The noise bench on the extraction timed out** (900 s): its one deck with six copies of the
+  core took 3.5 minutes a .noise analysis (the extraction has every finger as a device of its
+  own, about 4,700 noise contributions a copy, and each analysis counts every copy's). Fix: one
+  deck a state. The whole bench then took 26 s at tt.
+- **The span moved by +1.9% on the extraction.** Channel at tt, imb -50 fF, the first run on the
+  extraction with units of 10.83 um (scratch run of the committed deck, about 25 minutes of CPU):
+  span 1.0238 V (schematic in CI: 1.0053 V), offset after calibration -5.31 mV, pre-trim -136.2
+  mV, code 44, 96.5 uA; the run reached its end. core_span on the extraction: 1.0187 V (schematic
+  1.0005 V). Cause: the extraction's plate and wiring loads on X are smaller than the schematic's
+  estimates (X besides C1: 4.513 pF against 4.817 pF; the estimate had C1's bottom plate at 10%
+  of C1), so more of the bridge's charge reaches S (114.5 against 111.0 fC), and the drawn Cf is
+  5.330 pF against the schematic's 5.296. That left 0.6% to span_tt's 1.03 V at imb -50 fF. Fix:
+  the unit capacitor grew from 10.83 to 11.0 um (C1 6.231 pF, at most 6.5 pF by F9; Cf 5.498 pF at
+  tt), which scales span by about -0.57 x 3.2%: core_span 1.0007 V. The array keeps its 34 and 30
+  units and its pitch's gaps (pitch 12.87 um); DRC clean and LVS matched again.
+
 ## Noise on the load the logic presents (design review R2)
 Figures in [notes-ota.md](notes-ota.md), "Noise on the load the logic presents".
 - **The noise bench counted a load that the logic does not present, and a constant signal.** It
@@ -379,11 +414,23 @@ Figures in [notes-ota.md](notes-ota.md), "Noise on the load the logic presents".
   auto-zero half, so the noise decks need a DC hold for it), fold sinks of lower gm (the boost's
   f2 must then be retuned), a larger follower current with an output capacitor for the S/H's
   broadband term.
-- **Open.** No lever inside notac_ota or notac_core gives the row margin at fast_hot (about
-  0.47 mg with a noiseless OTA and Cl unbounded, notes-ota.md); the 0.35 mg stretch at tt is out
-  of reach with the S/H as it is (its terms alone are 0.17 mg at tt). Left for the channel's
-  plan: the S/H output's noise (5 pF read at full bandwidth), C1 against Cx (the signal), the
-  number of switch samples a pulse.
+- **On the extracted core the row misses at fast_hot only; two levers of the list above close
+  it.** Once the noise bench simulated the drawn core's extraction (section "The drawn core in the
+  channel"), whose plate and wiring loads are smaller than the schematic's estimates (C_S 2.83
+  against 3.37 pF, Qs(FS) 117.0 against 111.1 fC at tt), it read 0.474 mg at tt and 0.530 mg at
+  fast_hot (noise bench, unit 11.0 um, before the two levers). Kept, each run on the bench at
+  fast_hot on the extraction:
+  - the auto-zero load (new block notac_azl, on OUT in the channel and in every bench that holds
+    the core): 6 pF switched onto OUT with az, on VREF2 otherwise: 0.530 -> 0.501 mg;
+  - 5 pF of decoupling on EXP and on EXN in notac_exc (the bench reads its size from the
+    schematic and divides the excitation term by sqrt(1 + CD/Cser), notac.noise): 0.501 ->
+    0.477 mg.
+  Result (noise bench on the extraction with both): 0.427 / 0.372 / 0.477 mg at tt / slow_cold /
+  fast_hot: the row is met at the three corners, with 4.6% of margin at fast_hot. The 0.35 mg
+  stretch at tt stays missed (signoff/pending): the S/H's terms alone are about 0.17 mg there.
+  Cost, block benches at tt with both: core settling 28.0 / 9.5 uV (was 22.3 / 17.2), pm_autozero
+  81.6 deg (was 79.7), pm_integrating 83.8, boost_pm 86.0 / 86.0 deg, exc settling 30.6 ns, the
+  sensor's known charge -0.035% (row +-0.1%), core_span 1.0004 V.
 
 ## Logic through the stock OpenROAD flow (bench flow)
 Run: `signoff sim signoff/notac.toml flow --corner tt --out build/signoff/flow` (the corner does

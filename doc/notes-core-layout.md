@@ -3,7 +3,7 @@
 The drawn core of the architecture (section 2, notac_core; section 6, layout): notac_ota with
 C1, Cf, Cl and the az, cff and cfr switches. `layout/notac_core.py` builds it from the kit's
 PCells (SG13_dev: nmosHV, pmosHV, cmim) and hand-placed wires, and writes
-build/layout/notac_core.gds. 264 x 196 um (51,753 um2).
+build/layout/notac_core.gds. 264 x 197 um (52,203 um2). Picture: `make layout-png` (tools/plot_layout.py).
 
 ![notac_core layout](notac_core_layout.png)
 
@@ -33,14 +33,16 @@ tail with its own ntap strip. Sources on tail, drains on f1 (A) and f2 (B), each
 
 ## Unit capacitor, array and dummies
 
-- **Unit**: cmim 10.83 x 10.83 um, 117.29 um2. The kit's model makes 0.1759 pF of area and
-  1.7 fF of perimeter: 0.1777 pF a unit at tt (MIM +-10% at the cap corners).
-- **Why 34 and 30 units**: C1/Cf = 6/5.28 = 25/22. With units of at most 0.2 pF, 27 units give
-  Cf = 5.28 pF but C1 would need 30.7 units; 30 and 34 units keep Cf exact and C1 0.3% low in
-  area, inside the match's 1%. C1 = 34 units = 3987.8 um2, 6.041 pF as the kit makes it (the
-  schematic's single square: 6.010 pF); Cf = 30 units = 3518.7 um2, 5.330 pF (the schematic's
-  three squares at cf = 5.28p: 5.296 pF). The perimeter of the small units makes the drawn Cf
-  0.6% larger than the schematic's at the same area; the span goes as 1/Cf.
+- **Unit**: cmim 11.0 x 11.0 um, 121 um2, on a 12.87 um pitch. The kit's model makes 0.1815 pF
+  of area and 1.8 fF of perimeter: 0.1833 pF a unit at tt (MIM +-10% at the cap corners). The
+  first cut's 10.83 um unit gave 1.9% too much span on the extraction (design notes, "The drawn
+  core in the channel"); 11.0 um centres it.
+- **Why 34 and 30 units**: C1 and Cf from one unit of at most 0.2 pF, in the ratio that centres
+  the span with C1 at most 6.5 pF (F9). C1 = 34 units = 4114 um2, 6.231 pF as the kit makes it;
+  Cf = 30 units = 3630 um2, 5.498 pF. The schematic's defaults (c1 = 6.171p, cf = 5.445p) are
+  these areas, which the match compares; its squares have less perimeter than the units, so the
+  drawn capacitors are about 0.8% larger than the schematic's at the same area. Every deck
+  simulates the extraction.
 - **Array**: 8 x 8 active units, rows X P P X X P P X from the bottom (C1's bottom plate on X,
   Cf's on P), with the units at (row 1, column 0) and (row 6, column 7) moved from P to X: the
   pattern is symmetric about the array's centre. Top plates of all 64 are S (TopMetal1 bar along
@@ -52,33 +54,28 @@ tail with its own ntap strip. Sources on tail, drains on f1 (A) and f2 (B), each
   bottom plate through a TopVia1 outside the MIM; their Metal5 is one piece, joined to Cl's bottom
   plate, so the ring sits on vss. The match drops them (both plates on one net).
 
-## Checks (run: `signoff run signoff/notac_core.toml -j 1`, folder build/signoff/notac_core)
+## Checks (run: `signoff run signoff/notac_core.toml`, folder build/signoff/notac_core)
 
 - **DRC**: pass, no violation in the kit's KLayout decks (main and maximal, one thread). Density
   and antenna rules are not run for this cell.
-- **LVS**: fail, not compared: the schematic holds ideal elements (XOTA/VBST and 20 estimated wire
-  loads Cest_* in notac_core, notac_ota and the three notac_inv). A scratch comparison in the
-  build folder, against a copy of the four schematics with those 21 elements taken out, VBST as a
-  wire (XMN4's gate on cnb) and cf = 5.28p, matched. With cf = 5.4p (notac_core's default) the
-  same comparison fails on Cf: 3600 um2 in the schematic against 3518.7 um2 drawn; with 5.0p, 3333
-  um2. So the schematic needs: no Cest_* loads once drawn (the extraction gives them), no VBST
-  (the boost-loop bench then needs a break of its own), and its default cf at the value the
-  channel sets (5.28p).
-- **pex**: 1,074 fF of wiring. S carries 190 fF (48 fF to X and 54 fF to P, in parallel with C1
-  and Cf, from the spine and the S band line; the schematic's estimate was 30 fF), OUT 60 fF, P
-  204 fF (70 fF of it to X, from the Metal4 buses crossing rows of the other net), X 218 fF, ib
-  292 fF (its track and the long NMOS gate bars).
-- **spec**: core_pm_integrating pass on the extracted core: 85.04 / 84.09 / 85.55 deg at tt /
-  slow_cold / fast_hot (at least 60), loop gain unity at 1.97 / 2.15 / 1.86 MHz, 65.9 / 66.7 /
-  65.4 dB at 1 kHz. The bench is `benches/ota_loop_core.sp`: the extracted core has no point
-  between S and the OTA's gate at which ota_loop could break the loop, so the deck drives the +
-  input and takes T = H/(1 - H) from H = v(s)/v(vref2). On the schematic at tt it gave 84.9 deg
-  against ota_loop's 83.7 deg (Tian at the gate, with Cf 5.28 against 5.4 pF).
+- **LVS**: match, against the LVS netlists that tools/lvs_netlist.py writes from the schematics
+  of notac_core, notac_ota, notac_tg and notac_inv (`make lvs-netlist`, build/lvs/): the same
+  files with their estimated wire loads (Cest_*) left out, which the drawn wiring replaces. The
+  boost-loop break VBST left notac_ota's schematic; the boost_loop bench breaks the extracted
+  core at XMN4's gates instead.
+- **pex** (figures of the 10.83 um unit; the 11.0 um unit moves the array's wiring by 1.7 um):
+  1,074 fF of wiring. S carries 190 fF (48 fF to X and 54 fF to P, in parallel with C1 and Cf,
+  from the spine and the S band line; the schematic's estimate was 30 fF), OUT 60 fF, P 204 fF
+  (70 fF of it to X, from the Metal4 buses crossing rows of the other net), X 218 fF, ib 292 fF
+  (its track and the long NMOS gate bars). This netlist is what every deck of
+  signoff/notac.toml that holds notac_core simulates.
+- **spec**: core_pm_integrating from the extracted core, by the channel's ota_loop bench (a
+  command bench: it moves the input pair's - gates of the extracted cell to a port of their own
+  and puts Tian's injection between S and them; notac.netlist.break_gates). Figures: README and
+  doc/review.md, from CI's run.
 
 ## What is left
 
-- LVS: the schematic changes above (not made here; the spice sources are not this change's files).
-- The auto-zero phase margin on the extracted core (this injection does not hold with cfr closed).
 - Wire loads: S's 190 fF is six times the estimate; the s band line runs 135 um under the array
   to the spine. A riser under the spine, and X and P buses that cross only their own rows, would
   cut S-X, S-P and X-P coupling.
