@@ -12,13 +12,18 @@
 #   make lvs-netlist the LVS netlists of the drawn core's cells (build/lvs/, tools/lvs_netlist.py)
 #   make flow       the logic through the kit's stock OpenROAD flow and OpenSTA at its slow and
 #                   fast corners (flow/run.sh; outputs in build/flow, two threads)
+#   make model      the real-number model (model/notac_model.sv) with the logic in Icarus
+#   make sine       full-scale sine records on the model at each N, SNDR/THD (doc/results/)
+#   make noise-sweep the model's noise against N (doc/results/)
 #   make signoff    signoff run signoff/notac.toml (the acceptance check)
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/notac_ctrl.sv
 COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
-.PHONY: all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff clean
+MODEL_TB := $(BUILD)/model/notac_model_tb
+
+.PHONY: model sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff clean
 
 all: cosim layout lvs-netlist
 
@@ -30,6 +35,12 @@ $(COSIM): rtl/notac_ctrl_cosim.v $(RTL)
 	  ../../rtl/notac_ctrl_cosim.v ../../rtl/notac_ctrl.sv > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	test -f $@
+
+model: $(MODEL_TB)
+
+$(MODEL_TB): model/notac_model.sv $(RTL) benches/model/notac_model_tb.sv
+	mkdir -p $(BUILD)/model
+	iverilog -g2012 -Wall -o $@ model/notac_model.sv $(RTL) benches/model/notac_model_tb.sv
 
 rtl-test:
 	mkdir -p $(BUILD)/tb
