@@ -4,7 +4,8 @@ The project's one review document. One row for each finding F1 to F9 of the plan
 ("NOTAC design review of the plan"), one for each finding R1 to R8 of its review of the first cut
 ("Review of the first cut"), and the cases of a second reading of the plan that held: the
 finding, where the design handles it, the test or run that shows it, and its status now. Figures
-are from the schematic; the run that gave each is named.
+are from the schematic, except where a row says that they come from the drawn core's extraction
+(every bench that holds notac_core simulates it); the run that gave each is named.
 
 | # | finding | where the design handles it | shown by | status |
 |---|---|---|---|---|
@@ -15,20 +16,20 @@ are from the schematic; the run that gave each is named.
 | F5 | output swing and finite gain at ss, -40 C, 3.0 V, cap bcs | notac_ota: regulated output cascode, >= 93 dB over OUT = 0.4..1.6 V | row ota_dc_gain: 107.7 dB tt, 113.2 slow_cold, 93.6 fast_hot (ota_dc) | met at the three corners; the cap-bcs crossing run is open |
 | F6 | mode changes break a conversion or the search | notac_ctrl: nsel, cal_req, trim_force registered at tick 2 of the conversion reset; 5..7 act as 384; count ends on >= N; each trial has its own reset; trim moves only while xrst holds X | RTL bench (make rtl-test): nsel change at period 100 of 384, nsel 6, cal_req mid-conversion, trim moves only in reset: 32 passed, 0 failed | met (RTL) |
 | F7 | Cs floating through the hold | T tied to VREF2 by shh in hold, so B sees Cs; offset read 1 us before the frame ends | sh_droop: -0.003..0.012 mV (tt), up to 0.51 mV (fast_hot) over 900 us; channel offset_mv at the end of the frame: -3.75 mV at fast_hot, +50 fF (scratch run) | S/H met; channel read at the end of the frame |
-| F8 | the noise budget counted one per-pulse term at 27 C only | noise bench prints q_az, q_int, q_exc, kT/Cf, the OUT sample and both S/H paths; Cl = 6 pF | noise bench: 0.432 / 0.368 / 0.495 mg at tt / slow_cold / fast_hot (tail 20 uA), with Qs(FS) = 111 fC from the capacitances on X | met on the estimate with little margin at fast_hot; the followers' 1/f term and the load of design review R2 are not yet counted (signoff/pending) |
-| F9 | the gain budget overran the span row | C1 = 6 pF (<= 6.5 pF), Cf = 5.28 pF from Qs(FS) = 111.0 fC and k*Gsf = 0.992 (core_span) | span and span_tt on the channel bench (CI): 0.9960 / 1.0053 V at tt, 0.943 to 1.065 V over the three corners | met |
+| F8 | the noise budget counted one per-pulse term at 27 C only | noise bench prints q_az, q_int, q_exc, kT/Cf, the OUT sample and both S/H paths; Cl = 6 pF | noise bench: 0.432 / 0.368 / 0.495 mg at tt / slow_cold / fast_hot (tail 20 uA), with Qs(FS) = 111 fC from the capacitances on X | superseded by R2 (the load the logic presents, the S/H's terms, the extracted core) |
+| F9 | the gain budget overran the span row | C1 = 34 and Cf = 30 units of 0.183 pF in the drawn core (6.231 / 5.498 pF at tt, C1 <= 6.5 pF): the unit chosen for 1.0 V of span on the extraction (core_span 1.0007 V at tt) | core_span on the extraction: 1.0004 V at tt with the auto-zero load and the exciter's decoupling; channel rows span and span_tt: README, from CI's run | met |
 
 ## Review of the first cut (R1 to R8)
 
 | # | finding | where the design or bench handles it | shown by | status |
 |---|---|---|---|---|
 | R1 | the channel-level transient dies on a NaN | benches/rig.inc: edge-window timepoints at +0.5 to +7.5 ns after each control edge, besides the clock-edge timepoints; notac_channel: estimated wire loads on the 32 control inputs. Cause traced with tools/osdiwatch.c: Newton failing or diverging on a step of 0.6 to 2 ns where the shifters and the exciter switch, and the kit's OSDI models, which have no limiting, handed the failed iterate (design notes, "The channel-level stops") | scratch runs of the committed decks: channel at tt, slow_cold and fast_hot, imb +-50 fF, and the tt mismatch sample that stopped, linearity and gain at tt and fast_hot, all to their end; CI's channel-level runs | met: all 20 channel-level runs of the signoff run of CI on a clean clone reached their end (14 channel, 3 linearity, 3 gain) |
-| R2 | the noise estimate used a load the logic does not present | noise bench: Cl alone in pulses 1..N-1 and the S/H in pulse N, Qs and Cf from a simulated step at each corner, the followers' flicker, broadband and hold-leakage terms, every term printed | noise bench: 0.519 / 0.448 / 0.586 mg at tt / slow_cold / fast_hot | missed at tt and fast_hot: no lever within the blocks gives margin (Cl 12 pF: 0.527 mg at fast_hot and 78.6 uV of settling; design notes); signoff/pending |
+| R2 | the noise estimate used a load the logic does not present | noise bench: Cl alone in pulses 1..N-1 and the S/H in pulse N, Qs and Cf from a simulated step at each corner, C1 and Cf of the drawn core from an ac run, the followers' flicker, broadband and hold-leakage terms, every term printed; design: the auto-zero load notac_azl (6 pF on OUT with az only) and 5 pF of decoupling on EXP and EXN | noise bench on the extracted core: 0.427 / 0.372 / 0.477 mg at tt / slow_cold / fast_hot (before the two levers: 0.474 / - / 0.530 mg; on the schematic 0.519 / 0.448 / 0.586 mg); the attempts that failed are in the design notes | met at the three corners; the 0.35 mg stretch at tt is missed (the S/H's terms alone are about 0.17 mg) |
 | R3 | block benches ran other conditions than the channel | sh, sh_droop and core_tran switch in the logic's tick order with the channel's Cf and the S/H in place; row sh_kick | sh: kick 0.58 / 0.46 / 0.75 mV (limit 3.7 mV); core_tran settling 25.4 / 23.0 / 28.4 uV (Cf 4.97 pF runs) | met |
 | R4 | 6% of the span lost outside the core | traced: cshunt's 10 fF on every node (0.66 pF on X through the trim's MIM top plates); cshunt removed from the channel-level decks, Cf = 5.28 pF | core_span: 1.0005 / 0.9475 / 1.0597 V at tt / slow_cold / fast_hot (row core_span); channel in CI: 0.9960 / 1.0053 V at tt, 0.943 to 1.065 V over the three corners | met |
 | R5 | an undecoupled cascode bias in the OTA | unchanged after three recorded attempts: 2 pF, 0.5 pF and 0.1 pF of decoupling, a shorter cascode, a stiffer diode; with cn replaced by an ideal source the settling error improves by at most 1.7 uV | core_tran (design notes, "OTA: boost loop and cascode bias") | cn is not what limits settling; its move stays (signoff/pending, review_r5) |
 | R6 | power-up with the references before the supplies | references and bias currents ramp with AVDD and DVDD (benches/rig.inc) | every channel-level run's power-up; ota_start (row ota_start) | met |
-| R7 | the boost loop's stability and start-up not shown | benches boost_loop (Tian's injection at a 0 V break inside notac_ota) and ota_start (cold power-up) | boost_pm 86.6 / 86.0 / 87.1 deg, ota_start = 1 at the three corners | met; the break source must leave the schematic for LVS of the drawn core (signoff/pending, core_layout) |
+| R7 | the boost loop's stability and start-up not shown | benches boost_loop (Tian's injection at XMN4's gates of the extracted core, moved to a port of their own by notac.netlist.break_gates) and ota_start (cold power-up) | boost_pm on the extraction: 86.0 / 86.0 deg at tt (integrating / auto-zero); on the schematic 86.6 / 86.0 / 87.1 deg; ota_start = 1 at the three corners; CI's figures in README | met; the 0 V break VBST left notac_ota's schematic, and the drawn core's LVS matches |
 | R8 | the calibrated channel run saves every node | save list issued again after every reset, esave none | channel run peak memory 82 MB (scratch run, tt) | met |
 
 ## A case of a second reading of the plan that held: a search while trim_force is set
