@@ -1,6 +1,8 @@
 # NOTAC: build and run targets. `make` builds everything that the benches need from source.
 #   make cosim      the logic as a d_cosim library (Verilator through ngspice's vlnggen)
 #   make rtl-test   the controller's own self-checking Icarus bench (timing, search, modes)
+#   make logic      the logic's bench around the model and its reset test in Icarus (notac/logic.py:
+#                   failures, checks, reset_unknowns; logs in build/logic)
 #   make test       pytest of the Python product code
 #   make channel    the whole channel at the typical corner (imb -50 fF), and its waveform plot
 #   make trim-sweep every trim code and the half step (result in doc/results/)
@@ -23,7 +25,7 @@ COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
 MODEL_TB := $(BUILD)/model/notac_model_tb
 
-.PHONY: model sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff clean
+.PHONY: logic model sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff clean
 
 all: cosim layout lvs-netlist
 
@@ -47,6 +49,9 @@ rtl-test:
 	iverilog -g2012 -Wall -o $(BUILD)/tb/notac_ctrl_tb rtl/notac_ctrl.sv tests/rtl/notac_ctrl_tb.sv
 	cd $(BUILD)/tb && vvp -n notac_ctrl_tb | tee notac_ctrl_tb.log
 	grep -q "^rtl: [0-9]* passed, 0 failed" $(BUILD)/tb/notac_ctrl_tb.log
+
+logic:
+	$(PYTHON) -m notac.logic $(BUILD)/logic
 
 test:
 	$(PYTHON) -m pytest tests -q
