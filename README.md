@@ -97,7 +97,8 @@ Pass the tests (the Python measurements, with pytest):
 
     make test
 
-`make rtl-test` runs the controller's self-checking Icarus bench, `make layout` draws the core,
+`make rtl-test` runs the controller's self-checking Icarus bench, `make logic` its bench around
+the real-number model and its reset test (the sign-off's bench logic), `make layout` draws the core,
 and `.ci/run` does all of it and then `signoff run` on signoff/notac.toml and
 signoff/notac_core.toml.
 

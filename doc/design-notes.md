@@ -462,3 +462,64 @@ routed netlist with the flow's extraction (6_final.spef), one session for the sl
   a slow and a fast RC corner (the platform has one OpenRCX rule set, used at both Liberty
   corners), and electrical limits in the sign-off sessions (the flow's own final report has no
   slew, capacitance or fanout violation).
+
+## Logic bench around the model (bench logic)
+Run: `signoff sim signoff/notac.toml logic --corner tt --out build/signoff/logic_tt` (the corner
+does not bear on it), or `make logic`. Both run `python3 -m notac.logic`, which compiles and runs
+in Icarus (iverilog -g2012) the self-checking bench tests/rtl/notac_logic_tb.sv (rtl/notac_ctrl.sv
+driving model/notac_model.sv, whose comparator the logic reads) and the reset test
+tests/rtl/notac_reset_tb.sv, reads both logs strictly (notac/logic.py, tests in
+tests/test_logic.py) and prints `failures`, `checks` and `reset_unknowns`. A compile error, a
+non-zero exit of vvp, a time-out (240 s and 60 s), a missing or garbled figure line, or a count of
+FAIL lines that differs from the printed figure stops it with exit 1 and no figure.
+- **What the bench checks.** Every tick of every conversion and search trial against the schedule
+  of the logic's header (reset ticks, the six edges of each period, tracking in period N-1, the
+  stretched last period, the comparator clock, frame and trial lengths, drdy, cal_busy, trim and
+  the half step); the header's order rules, independent of tick numbers (az and cff never closed
+  together; EXP rises only with az open, cff closed and X free, and falls only with az closed and
+  cff open; reset with az closed, cff open and EXP low; cff never with cfr; shs never with shh; shb
+  opens only with shs and cff closed; the comparator clocked only on a held output; trim moves
+  only with X on VREF1; one switch edge a tick); the pulse count (the logic's EXP edges and the
+  model's integrated pulses); the held output and the comparator's decision against the model's
+  equations, typed into the bench: held = KSF*N*(GAIN*VEXC*(2dC + imb + Ctrim)*C1/(C1 + CX)/CF -
+  V_INJ) + V_PED, within 6 sigma of the model's noise (sigma^2 = KSF^2*N*(Q_NOISE/CF)^2 +
+  V_NOISE_HOLD^2). The model runs with its default parameters except V_INJ = 20 uV, V_PED = -1.5 mV
+  and VOS_CMP = 3 mV (seed 7), so that the bench's signs meet the model's.
+- **The search.** Each trial's code must follow from the model comparator's answers, and the
+  latched code must be floor(32 + (R_TH - imb)/(2*CU)) clamped to 0..63, with R_TH = (KSF*96*V_INJ
+  - V_PED - VOS_CMP)/(KSF*96*GAIN*VEXC*C1/(C1 + CX)/CF) (0.04 fF here). Where that argument lies
+  within 0.049 codes of an integer K (6 sigma of the held noise at N = 96 over one code's 41.6 mV),
+  K - 1 and K are both accepted: the one-LSB ambiguity at a code boundary. Imbalances searched
+  (fF) and codes latched: -250, -140, -134 give 63; -100: 55; -61.7: 46; -30: 39; -12.3: 34; 0: 31
+  (the argument is 32.0097, on a boundary: the noise decided); 8.9: 29; 33.3: 24; 47: 20; 77.7: 13;
+  120: 3; 134, 140, 250 give 0; -34.039 (set on the boundary of 40): 39.
+- **Modes.** Conversions at nsel 0 to 7 (5 to 7 as 384), two sensor values each; trim_force held
+  through reset (conversions on trim_in, a cal_req left pending), trim_in changed mid-conversion,
+  then trim_force released mid-conversion (the search runs at the next reset); nsel changed near
+  period 100 of a 384-pulse conversion (that one keeps 384, the next has 24); cal_req and a new
+  imbalance mid-conversion (the conversion ends on its own terms, the search follows).
+- **Reset test.** Power-up with every flip-flop unknown, rst_n falling between clock edges with
+  every input unknown, the search and a conversion, then rst_n falling again in the integrate half
+  of a conversion and the search and a conversion once more; all 18 output bits looked at on each
+  falling clock edge and right after each assertion (27,649 instants).
+- **Figures** (that run; the RTL with the real-number model, not the schematic): failures 0,
+  checks 1035 (43 conversions, 17 searches, 62 ms simulated), reset_unknowns 0. 24 s of wall
+  clock and of CPU under signoff sim (21 s the bench, 1 s the reset test); the same figures from
+  `make logic`.
+- **The planted fault** (tests/faults/logic_az_cff_order.patch, [[fault]] logic_az_cff_order,
+  fails = "spec:logic_bench"): az closes at tick 8 and cff opens at tick 9 in every period but the
+  last. On a copy (a git worktree with the patch applied), `signoff sim ... logic` gave failures
+  290 and missed row logic_bench; without the patch 0. Only the schedule and order checks fail:
+  the model does not short Cf through az, so its held output and comparator did not move. Seven
+  other slips, each on a scratch copy of the logic, were caught too (failures): cff closing before
+  az opens 290, the search's bit test inverted 353, trim_force ignored by the search 97, the count
+  ending on > N 741, the half step left on 107, nsel 5 to 7 giving 192 24, nsel taken mid-conversion 3.
+- **Failures:** vvp (Icarus 13.0) crashed with a segmentation fault when the reset test's first
+  cut called an automatic function holding an initialised unpacked array of strings (it names the
+  unknown bit); a case statement replaced it. A string set from a conditional of two $sformatf
+  calls came out empty in Icarus, so the bench's messages named no conversion; an if/else
+  replaced it.
+- **Not run:** `signoff run signoff/notac.toml --only faults` first runs every row on a clean copy
+  (the channel and the flow among them, eight at a time), so it was stopped after a minute and a
+  half; the fault was shown with signoff sim on a patched copy instead. The bench reads the
+  model's pulse count n_pulse by its hierarchical name.
