@@ -523,3 +523,30 @@ FAIL lines that differs from the printed figure stops it with exit 1 and no figu
   (the channel and the flow among them, eight at a time), so it was stopped after a minute and a
   half; the fault was shown with signoff sim on a patched copy instead. The bench reads the
   model's pulse count n_pulse by its hierarchical name.
+
+## Planted faults (the project's issue of the model, the logic's bench and the faults)
+Four slips, each a patch in tests/faults/ that the sign-off run applies to a copy of the project
+(its first lines say that it is a deliberate test bug), each a [[fault]] aimed at one short row.
+Each was shown on a scratch copy of the project with the patch applied (`patch -p1`), one run
+each, against the same bench on the unpatched tree:
+- **trim_bit3_seven_units** (signoff/notac.toml, fails spec:trim_dnl): bit 3 of notac_trim built
+  from seven unit capacitors, one repeated instance left out. The step from code 7 to 8 is lost:
+  `signoff sim ... trim --corner tt` on the copy gave dnl_lsb_max 1.03 steps (row: at most 0.5;
+  the trim's capacitance a code, a parameter of the channel's model, moves with it). 52 s of CPU.
+- **sh_cs_width_slip** (signoff/notac.toml, fails spec:sh_gain): the signal path's Cs drawn 5.15
+  um wide instead of 51.5 um. `signoff sim ... sh --corner tt` on the copy: gain -0.935 (row
+  -1.00 to -0.97; k 0.936, Gsf 0.999), k*Gsf being the model's held gain. 14 s of CPU.
+- **core_dummy_ring_on_s** (signoff/notac_core.toml, fails lvs, build `make -B layout`): the dummy
+  ring's bottom row of Metal5 drawn in one piece across the S spine, as its top row is. The
+  match reports s and vss shorted. `signoff run signoff/notac_core.toml --only faults` caught it
+  (13 s).
+- **logic_az_cff_order** (signoff/notac.toml, fails spec:logic_bench): see "The logic's bench
+  around the model" above.
+Two slips that were tried first and not kept, because they did not make a passing row fail:
+- The EXP-to-VEXC switch's PMOS gate on p1 instead of p1b: the exc bench read the same charge
+  (-0.035%) and settling (30.6 ns). Cause: that PMOS, with its source near VEXC = 1 V and its
+  body on AVDD, does not turn on with 1 V of |Vgs|; the NMOS carries the switch.
+- The EXN-to-VEXC switch on phase p1: EXN floats while c_exc is low, and the exc bench's settling
+  measure found no crossing, so the bench gave no figure: a failed run is no catch.
+Not run: `signoff run signoff/notac.toml --only faults` (it runs every row on a clean copy first,
+the channel among them); CI's whole run judges the three faults of signoff/notac.toml.
