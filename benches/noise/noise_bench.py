@@ -139,8 +139,11 @@ def run(d, name, text, timeout=900):
     log = r.stdout + r.stderr
     with open(os.path.join(d, name + "_ngspice.log"), "w") as fh:
         fh.write(log)
-    if r.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I) or "fatal" in log.lower() \
-            or "failed" in log.lower():
+    # gmin stepping that fails and hands over to source stepping is ngspice's own fallback for a
+    # hard operating point, not a failure: a point that no method finds ends in an Error line
+    judged = re.sub(r"^Warning: (Dynamic|True) gmin stepping failed\s*$", "", log, flags=re.M)
+    if r.returncode != 0 or re.search(r"^\s*Error", judged, re.M | re.I) or "fatal" in judged.lower() \
+            or "failed" in judged.lower():
         fail(f"ngspice failed on {name}.sp (exit {r.returncode}); see {d}/{name}_ngspice.log")
     return log
 

@@ -550,3 +550,11 @@ Two slips that were tried first and not kept, because they did not make a passin
   measure found no crossing, so the bench gave no figure: a failed run is no catch.
 Not run: `signoff run signoff/notac.toml --only faults` (it runs every row on a clean copy first,
 the channel among them); CI's whole run judges the three faults of signoff/notac.toml.
+
+## Crossing runs after the drawn core (make crossings, outside CI)
+- **The noise bench gave no figure at fast_hot with AVDD 3.0 V.** Its C_S deck's operating point
+  needed ngspice's source stepping after gmin stepping failed, and the bench read the word
+  "failed" in those warnings as a failed run, though the point was found and C_S printed. Fix: the
+  two gmin-stepping warnings are left out of what the bench judges; a point that no method finds
+  still ends in an Error line, which fails the run. `signoff sim ... noise --corner fast_hot --at
+  vdd=3.0` (extracted core): 0.479 mg.
