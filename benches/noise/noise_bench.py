@@ -139,9 +139,11 @@ def run(d, name, text, timeout=900):
     log = r.stdout + r.stderr
     with open(os.path.join(d, name + "_ngspice.log"), "w") as fh:
         fh.write(log)
-    # gmin stepping that fails and hands over to source stepping is ngspice's own fallback for a
-    # hard operating point, not a failure: a point that no method finds ends in an Error line
-    judged = re.sub(r"^Warning: (Dynamic|True) gmin stepping failed\s*$", "", log, flags=re.M)
+    # gmin or source stepping that fails and hands over to the next method (the last for a
+    # transient being its own 'Transient op') is ngspice's own fallback for a hard operating
+    # point, not a failure: a point that no method finds ends in an Error line
+    judged = re.sub(r"^Warning: (Dynamic gmin|True gmin|source) stepping failed\s*$", "", log,
+                    flags=re.M)
     if r.returncode != 0 or re.search(r"^\s*Error", judged, re.M | re.I) or "fatal" in judged.lower() \
             or "failed" in judged.lower():
         fail(f"ngspice failed on {name}.sp (exit {r.returncode}); see {d}/{name}_ngspice.log")
@@ -192,6 +194,9 @@ rib{sfx} vdd ib{sfx} 10meg
 {xnet(sfx, sensor, False)}
 * xrst: X to VREF1 in the reset (notac_exc's switch)
 xxrst{sfx} x{sfx} vref1 c_xrst c_xrst_b vdd 0 notac_tg wn=0.5u wp=1u
+* the auto-zeroed level, as a hint to the operating point (as in the .noise decks): without it
+* one copy settled on another point at ss, 85 C, passives bcs (design notes, crossing runs)
+.nodeset v(s{sfx})=1.0 v(out{sfx})=1.0
 xcore{sfx} x{sfx} s{sfx} out{sfx} vref2{sfx} ib{sfx} c_az c_cff c_cfr vdd 0 notac_core
 xazl{sfx} out{sfx} vref2{sfx} c_az vdd 0 notac_azl
 cest_out{sfx} out{sfx} 0 30f""")

@@ -558,3 +558,13 @@ the channel among them); CI's whole run judges the three faults of signoff/notac
   two gmin-stepping warnings are left out of what the bench judges; a point that no method finds
   still ends in an Error line, which fails the run. `signoff sim ... noise --corner fast_hot --at
   vdd=3.0` (extracted core): 0.479 mg.
+- **The noise bench's step deck settled on another operating point at ss, 85 C, passives bcs**
+  (and at its base, slow_cold at 85 C): gmin and source stepping failed, the transient's own
+  operating point was found, and the +FS and -FS copies of the core then differed by 46 fC
+  against a signal of 112 fC, which the bench rejects. Fix: .nodeset of S and OUT at the
+  auto-zeroed level in each copy, as the bench's .noise decks already had; the operating point
+  then comes from gmin stepping, q_pos/q_neg +112.1/-112.1 fC, noise 0.481 mg there, and 0.427 mg
+  at tt as before (`signoff sim ... noise --corner tt`).
+- **core_tran misses its settling rows at fast MOS and -40 C** (ff_cold_rc_wcs, and its base,
+  fast_hot at -40 C): settle_err 23.7 mV, OUT's auto-zeroed level 0.75 V instead of VREF2's 1.0 V.
+  The OTA's own benches hold there (ota_dc 97.9 dB, ota_loop 83.7 deg). See the next note.
