@@ -139,10 +139,30 @@ xsh_n out_n vref2_n c_shs c_shb c_shh vout_n vrefout_n ibsh_n vdd 0 notac_sh
 clv_n vout_n 0 5.04p
 clr_n vrefout_n 0 5.04p
 
-.save v(s_p) v(out_p) v(vref2_p) v(s_z) v(out_z) v(vref2_z) v(s_n) v(out_n) v(vref2_n) v(c_az) v(c_cff) v(exp)
+.save v(s_p) v(out_p) v(vref2_p) v(s_z) v(out_z) v(vref2_z) v(s_n) v(out_n) v(vref2_n) v(c_az) v(c_cff) v(exp) v(vref1_p) v(vref1_z) v(vref1_n)
 + v(vout_p) v(vrefout_p) v(vout_n) v(vrefout_n) v(c_shs) v(c_shb) v(c_shh)
 .control
+* Start: the operating point. Where Newton, gmin and source stepping all fail (fast MOS at -40 C:
+* the three copies together, doc/design-notes.md), ngspice falls back on a transient from the
+* sources switched on, 10 us long by default: one time constant of the references' 100 ohm / 100 nF,
+* which left VREF1 and VREF2 at 63% and still rising through the conversion. 150 us is 15 time
+* constants (0.1 uV left); the other settings are ngspice's defaults.
+optran 1 1 1 100n 150u 0
 tran 1n 52.1u 0 5n
+* guard: each copy's references at their sources' values when the conversion reset ends (a start
+* that left them moving shows as settling error and injection, not as a failed run)
+meas tran g2p find v(vref2_p) at=3.999u
+meas tran g2z find v(vref2_z) at=3.999u
+meas tran g2n find v(vref2_n) at=3.999u
+meas tran g1p find v(vref1_p) at=3.999u
+meas tran g1z find v(vref1_z) at=3.999u
+meas tran g1n find v(vref1_n) at=3.999u
+let ref_err_uv = 1e6*max(max(max(abs(g2p - 1.0), abs(g2z - 1.0)), abs(g2n - 1.0)), max(max(abs(g1p - 0.5), abs(g1z - 0.5)), abs(g1n - 0.5)))
+echo "reference error at the conversion start: $&ref_err_uv uV"
+if ref_err_uv > 10
+  echo "ERROR: the references are not settled at the conversion start (operating point)"
+  quit 1
+end
 * loop variables are made in the const plot (they survive plot changes); measures run in tran1
 setplot const
 let sep = 0

@@ -279,6 +279,32 @@ Figures in [notes-ota.md](notes-ota.md); scratch copies of the decks named, diff
   pulse is now the 24th: pulses 1 to 23, with Cl alone on OUT, leave at most 1.0 / 0.7 / 1.8 uV;
   in period N, Cs on OUT slows the loop (S still 28 uV off at tick 8 at tt) and shb and shs open at
   ticks 8 and 9, two ticks before cff.
+- **core_tran failed at fast MOS and -40 C: the references were still rising** (crossings of
+  fast_hot at -40 C, and the same with rppd and MIM at wcs: signoff's run folder copied with those
+  sections swapped, as make crossings does; extracted core). settle_err_uv 23,689
+  (row: 50), inject_mv 77.8, out_fs_v -0.446, with S = OUT = 0.749 V at 3.9 us. Cause: the bench's
+  start, not the core. At that condition ngspice's operating point fails for the three copies
+  together (Newton; gmin stepping stalls at 1.14 uS; source stepping), while one copy alone, or the
+  deck without notac_azl or without the S/H, converges (scratch copies, op only). ngspice then
+  falls back on a transient from the sources switched on, 10 us long: one time constant of the
+  references' 100 ohm and 100 nF. VREF2's node began the run at 0.634 V and VREF1's at 0.317 V
+  (63%), and both rose through the conversion: VREF2 was 0.752 V at 3.9 us, and OUT and S sat
+  3 mV below it, where the OTA's offset puts them. The OTA auto-zeroed correctly onto a moving
+  reference. VREF2's rise over one 1 us half (23.4 mV by its exponential) is the settling error,
+  and P, left on VREF2's level when cfr opened at 3.5 us, gave the injection. .ic and .nodeset on
+  the references, S and OUT, and itl1 = 1000, did not help: the fallback ignores .ic. Fix in the
+  deck: the fallback runs 150 us (optran 1 1 1 100n 150u 0: 15 time constants, 0.3 uV left), and
+  the deck stops (quit 1) when a reference is more than 10 uV from its source at the end of the
+  conversion reset. After the fallback OUT = 0.9978721 V, and the converged operating point of one
+  copy gives 0.9978725 V: the same state. Figures (core_tran, extracted core, fast_hot at -40 C /
+  the same with R and C at wcs / tt): settle_err_uv 18.7 / 24.5 / 28.0, settle_err_neg_uv 16.0 /
+  14.0 / 9.5, step_mv -21.22 / -19.01 / -20.12, step_neg_mv 22.55 / 20.11 / 21.20, out_fs_v -0.509
+  / -0.456 / -0.482, out_fs_neg_v 0.542 / 0.483 / 0.509, inject_mv 16.6 / 13.8 / 13.4,
+  kick_out_mv 0.97 / 0.83 / 0.71. At tt the operating point converges and the fallback is not
+  used. Cost where it is used: the start takes 6,602 instead of 3,802 Newton iterations (43 s
+  instead of 25 s), against 42,627 in the transient itself (16,360 timepoints, 277 s at fast_hot
+  at -40 C). The other benches with 100 nF references did not fall back in the crossing runs and
+  have no such guard.
 
 ## Span: where the charge goes (design review R4)
 The block arithmetic (Qs 111.1 fC, Cf 4.986 pF, k*Gsf 0.992) predicts 1.061 V; the channel gives
