@@ -593,4 +593,7 @@ the channel among them); CI's whole run judges the three faults of signoff/notac
   at tt as before (`signoff sim ... noise --corner tt`).
 - **core_tran misses its settling rows at fast MOS and -40 C** (ff_cold_rc_wcs, and its base,
   fast_hot at -40 C): settle_err 23.7 mV, OUT's auto-zeroed level 0.75 V instead of VREF2's 1.0 V.
-  The OTA's own benches hold there (ota_dc 97.9 dB, ota_loop 83.7 deg). See the next note.
+  The OTA's own benches hold there (ota_dc 97.9 dB, ota_loop 83.7 deg). Cause and fix: the
+  bench's start (section "Block benches on the channel's conditions"). After the fix, the
+  crossing run again: settle_err 24.5 / 14.0 uV, inject 13.8 mV; every crossing run holds every
+  row it prints (doc/results/crossings.md, the crossing report).

@@ -13,6 +13,8 @@ Runs again of noise at ff_hot_3v0 (after the bench's first mend): started 2026-1
 
 Runs again of noise at ss_hot_rc_bcs (after both mends): started 2026-12-23T21:45 from commit b47be5e; sources changed since that commit, and simulated as they stood: benches/noise/noise_bench.py.
 
+Runs again of core_tran at ff_cold_rc_wcs: started 2026-12-23T21:59 from commit a1da8e1; sources changed since that commit, and simulated as they stood: none.
+
 ## How each crossing was run
 
 `signoff sim signoff/notac.toml BENCH --corner BASE [--at vdd=|temp=] --samples 0 -j 1 --out build/crossings/BENCH/...` builds and runs the deck at the base condition. signoff
@@ -39,8 +41,7 @@ leakage onto the capacitors and the lowest mobility.
 
 ## Missed rows and failed runs
 
-- core_tran at ff_cold_rc_wcs: settle_err_uv = 2.379e+04 against at most 50 uV (core_settle_pos)
-- core_tran at ff_cold_rc_wcs: settle_err_neg_uv = 2.379e+04 against at most 50 uV (core_settle_neg)
+- no row missed
 - every run finished and printed every figure of its base run
 
 Rows met with less than 5% to spare (of the window between two limits, or of a single limit):
@@ -507,14 +508,14 @@ samples, is not judged on one nominal run.
 | core_tran | ff_hot_rc_wcs | settle_err_neg_uv | 14.4 | 5.1 | at most 50 uV (core_settle_neg) | met |
 | core_tran | ff_hot_rc_wcs | out_fs_neg_v | 0.4827 | 0.5415 | no row | reported |
 | core_tran | ff_hot_rc_wcs | kick_out_mv | 0.8402 | 0.9413 | no row | reported |
-| core_tran | ff_cold_rc_wcs | step_mv | -6.892 | -8.864 | no row | reported |
-| core_tran | ff_cold_rc_wcs | settle_err_uv | 2.379e+04 | 2.369e+04 | at most 50 uV (core_settle_pos) | **missed** |
-| core_tran | ff_cold_rc_wcs | out_fs_v | -0.3985 | -0.4457 | no row | reported |
-| core_tran | ff_cold_rc_wcs | inject_mv | 69.33 | 77.81 | no row | reported |
-| core_tran | ff_cold_rc_wcs | step_neg_mv | 32.24 | 34.92 | no row | reported |
-| core_tran | ff_cold_rc_wcs | settle_err_neg_uv | 2.379e+04 | 2.369e+04 | at most 50 uV (core_settle_neg) | **missed** |
-| core_tran | ff_cold_rc_wcs | out_fs_neg_v | 0.5406 | 0.6051 | no row | reported |
-| core_tran | ff_cold_rc_wcs | kick_out_mv | 0.8332 | 0.9736 | no row | reported |
+| core_tran | ff_cold_rc_wcs | step_mv | -19.01 | -21.22 | no row | reported |
+| core_tran | ff_cold_rc_wcs | settle_err_uv | 24.5 | 18.7 | at most 50 uV (core_settle_pos) | met |
+| core_tran | ff_cold_rc_wcs | out_fs_v | -0.4556 | -0.5085 | no row | reported |
+| core_tran | ff_cold_rc_wcs | inject_mv | 13.76 | 16.57 | no row | reported |
+| core_tran | ff_cold_rc_wcs | step_neg_mv | 20.11 | 22.55 | no row | reported |
+| core_tran | ff_cold_rc_wcs | settle_err_neg_uv | 14 | 16 | at most 50 uV (core_settle_neg) | met |
+| core_tran | ff_cold_rc_wcs | out_fs_neg_v | 0.4834 | 0.5421 | no row | reported |
+| core_tran | ff_cold_rc_wcs | kick_out_mv | 0.8332 | 0.9723 | no row | reported |
 | core_tran | ss_cold_rc_bcs | step_mv | -21.33 | -19.1 | no row | reported |
 | core_tran | ss_cold_rc_bcs | settle_err_uv | 19.7 | 26 | at most 50 uV (core_settle_pos) | met |
 | core_tran | ss_cold_rc_bcs | out_fs_v | -0.5112 | -0.4579 | no row | reported |
@@ -665,7 +666,7 @@ samples, is not judged on one nominal run.
 | core_tran | ss_cold_3v0_capbcs | 237.4 | build/crossings/core_tran/ss_cold_3v0_capbcs |
 | core_tran | ff_hot_3v0 | 229.9 | build/crossings/core_tran/fast_hot_vdd3.0/spec/core_tran/fast_hot_vdd_3.0 |
 | core_tran | ff_hot_rc_wcs | 229.2 | build/crossings/core_tran/ff_hot_rc_wcs |
-| core_tran | ff_cold_rc_wcs | 323.2 | build/crossings/core_tran/ff_cold_rc_wcs |
+| core_tran | ff_cold_rc_wcs | 288.5 | build/crossings/core_tran/ff_cold_rc_wcs |
 | core_tran | ss_cold_rc_bcs | 276.9 | build/crossings/core_tran/ss_cold_rc_bcs |
 | core_tran | ss_hot_rc_bcs | 214.6 | build/crossings/core_tran/ss_hot_rc_bcs |
 | comp | ss_cold_3v0_capbcs | 54.4 | build/crossings/comp/ss_cold_3v0_capbcs |
