@@ -18,6 +18,11 @@
 #   make sine       full-scale sine records on the model at each N, SNDR/THD (doc/results/)
 #   make noise-sweep the model's noise against N (doc/results/)
 #   make signoff    signoff run signoff/notac.toml (the acceptance check)
+#   make datasheet  the generated parts of doc/datasheet.md (row table at each corner, plot captions),
+#                   its PNGs in doc/ and README's results table, from a sign-off run's output folders
+#                   copied to build/datasheet/ (notac and notac_core of .ci/run) and the crossing
+#                   runs' build/crossings/results.json (tools/datasheet.py; DS_PARTIAL=--partial for a
+#                   run that has not finished)
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/notac_ctrl.sv
@@ -25,7 +30,7 @@ COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
 MODEL_TB := $(BUILD)/model/notac_model_tb
 
-.PHONY: logic model sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff clean
+.PHONY: logic model sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff datasheet clean
 
 all: cosim layout lvs-netlist
 
@@ -99,6 +104,15 @@ crossings:
 
 signoff: cosim
 	signoff run signoff/notac.toml
+
+DS_RUN ?= $(BUILD)/datasheet/notac
+DS_CORE ?= $(BUILD)/datasheet/notac_core
+DS_CROSSINGS ?= $(BUILD)/crossings/results.json
+DS_NAME ?= sign-off run of the committed decks on a clean clone, 2026-12-23
+DS_PARTIAL ?=
+datasheet:
+	$(PYTHON) tools/datasheet.py $(DS_PARTIAL) --run $(DS_RUN) --core $(DS_CORE) \
+	  --crossings $(DS_CROSSINGS) --name "$(DS_NAME)"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,175 @@
+# NOTAC datasheet
+
+NOTAC is a self-calibrating capacitive readout channel on IHP SG13G2. It reads a MEMS comb-finger
+half-bridge and gives a held +-0.5 V at +-2.5 g, by multi-pulse charge integration: a 1.0 V,
+500 kHz square wave drives the bridge, and the charge of each rising edge passes through a
+decoupling capacitor C1 into a feedback capacitor Cf, with an auto-zero of the OTA between pulses.
+The pulse count N (24, 48, 96, 192 or 384) sets the gain; full scale is defined at N = 24 and the
+output rate is 1 kS/s. After reset the logic searches a 6-bit trim code at N = 96 with the
+channel's own comparator and latches it. The analog blocks are sg13_hv transistors at AVDD 3.0 to
+3.6 V with cap_cmim and rppd; the logic is SystemVerilog for sg13g2_stdcell at DVDD 1.08 to 1.32 V.
+
+The figures below come from simulation only: nothing here has been measured on silicon. Each
+figure names its run and its netlist. The OTA with C1, Cf, its load and its switches (the cell
+notac_core) is drawn from the kit's device generators, and every bench that holds that cell
+simulates its extraction (capacitance only); every other block is simulated from its schematic
+with estimated wire loads. No figure comes from the real-number model, which is not built yet.
+
+## Contents
+
+- [Block diagram](#block-diagram)
+- [Pins](#pins)
+- [Operation](#operation)
+- [Operating conditions](#operating-conditions)
+- [Specification at each corner](#specification-at-each-corner)
+- [Plots](#plots)
+- [What was run and what was not](#what-was-run-and-what-was-not)
+
+## Block diagram
+
+```
+ VEXC ─┐                      notac_trim: 6 x 2^k Cu to EXP or EXN, + half-step Cu (search only)
+ AVSS ─┤ notac_exc              │
+       ├─ EXP ─┤C+├──┐          │     C1            Cf (P)       ┌─ cff ─┐
+       └─ EXN ─┤C-├──┼── X ─────┴───┤├──── S ─┬─────┤├───────────┤       │
+                     │  xrst: X→VREF1         ├─(-)╲ notac_ota   cfr: P→VREF2
+              Cp 2pF ╪                 VREF2 ─┴─(+)╱─────────────── OUT ─┴── Cl
+                     ⏚                        az: S↔OUT (unity gain)
+ notac_sh:  OUT ─shs─ T ─┤Cs├─ B ─► PMOS follower ─ VOUT        (shb: B→VREF2, shh: T→VREF2)
+           VREF2 ─rs─ T'─┤Cs├─ B'─► PMOS follower ─ VREFOUT     (replica, same switches)
+ notac_comp (StrongARM): VOUT vs VREFOUT → comp → notac_ctrl (timing, frames, trim search)
+ every control: logic → kit cells on DVDD (pair) → notac_lsh → block
+```
+
+The five blocks of the specification ("NOTAC specification", section "What it is"), one SPICE
+subcircuit each under spice/:
+
+| block | subcircuit | job |
+|---|---|---|
+| excitation and reference switches | notac_exc | transmission gates drive EXP and EXN in antiphase between AVSS and VEXC; xrst ties the bridge node X to VREF1 in the conversion reset |
+| OTA, auto-zeroed | notac_ota in notac_core | PMOS-input folded cascode with a gain-boosted output cascode, 5 uA bias into ib; with C1 (34 units), Cf (30 units of 0.183 pF) and the az, cff and cfr switches it is the drawn core notac_core; notac_azl adds the auto-zero load on OUT |
+| trim array | notac_trim | 6-bit binary-weighted cap_cmim to EXP or EXN, (2 code - 63) Cu, and a half-step Cu used during the search only; seven level shifters inside |
+| sample-and-hold | notac_sh | inverting bottom-plate S/H on Cs; PMOS source followers with their bodies on their sources; a replica path on VREF2 gives VREFOUT |
+| comparator | notac_comp | StrongARM, NMOS input, decision latched at the DVDD level; used by the trim search |
+
+Around them: one level shifter notac_lsh per control (DVDD to AVDD), and the controller
+notac_ctrl (rtl/notac_ctrl.sv), which in simulation runs in ngspice through d_cosim and Verilator
+and reaches the channel through kit cells on DVDD. The top level is the subcircuit notac_channel
+(spice/notac_channel.sp). The plan behind the sizes is in "NOTAC architecture", sections 1 and 2.
+
+## Pins
+
+The ports of notac_channel (spice/notac_channel.sp; "NOTAC architecture", section 2, top ports):
+
+| pin | direction | level | function |
+|---|---|---|---|
+| avdd | supply | 3.0 to 3.6 V | analog supply (sg13_hv devices) |
+| dvdd | supply | 1.08 to 1.32 V | control inputs' kit cells, the comparator's latch |
+| avss | supply | 0 V | ground of both |
+| vexc | input | 1.0 V | excitation level of EXP and EXN |
+| vref1 | input | 0.5 V | bridge node X in the conversion reset |
+| vref2 | input | 1.0 V | OTA + input, Cf's free plate in reset, S/H reference |
+| ib_ota | input | 5 uA into the pin | OTA bias |
+| ib_sh | input | 5 uA into the pin | S/H followers' bias |
+| exp, exn | output | AVSS to VEXC | drive of the bridge's two capacitors, in antiphase |
+| x | input | about VREF1 | the bridge's common node (C1's input plate) |
+| vout | output | VREFOUT +- 0.5 V at +-2.5 g | held output, valid while drdy is high |
+| vrefout | output | about 1.83 V at tt (VREF2 plus a follower's gate-source voltage) | replica reference output; the output signal is VOUT - VREFOUT |
+| c_exc, c_xrst, c_az, c_cff, c_cfr, c_shs, c_shb, c_shh, c_cmp, c_half, each with its _b | input | DVDD logic | switch controls as true and complement pairs from kit cells; one notac_lsh each |
+| t0 to t5, t0_b to t5_b | input | DVDD logic | trim code, true and complement |
+| comp | output | DVDD logic | comparator decision: 1 when VOUT > VREFOUT |
+
+The controller notac_ctrl takes clk (8 MHz), rst_n, nsel[2:0] (0 to 4 give N = 24 to 384; 5 to 7
+act as 384), cal_req, trim_force, trim_in[5:0] and comp, and gives the ten controls, trim[5:0],
+drdy (held output valid) and cal_busy (trim search running).
+
+## Operation
+
+- **Period** (2 us, 16 ticks of 125 ns): az opens at tick 0, cff closes at 1, EXP rises at 2 (the
+  integrated edge), cff opens at 8, az closes at 9, EXP falls at 10. The OTA's offset and 1/f
+  noise are sampled on S in every auto-zero half and cancel pulse by pulse.
+- **Conversion**: a 4 us reset (X on VREF1, Cf's free plate on VREF2, az closed), N periods, the
+  last one stretched while the S/H takes OUT (shb opens, shs, then shh ties T to VREF2). The held
+  value VOUT - VREFOUT = k Gsf N Qs / Cf is valid from drdy on. A conversion lasts 48 us at
+  N = 24 and 768 us at N = 384.
+- **Frame**: 8000 ticks (1 ms, 1 kS/s): one conversion, then idle with az closed and EXP low, the
+  S/H holding.
+- **Calibration**: after reset and on cal_req, with the sensor at rest and the half-step
+  capacitor on, six trials at N = 96, each with its own reset, sample and comparison; the code is
+  latched and frames at the selected N follow. With trim_force high, conversions use trim_in and
+  the search waits.
+
+The timing is that of rtl/notac_ctrl.sv and "NOTAC architecture", section 3.
+
+## Operating conditions
+
+| condition | range or value | source |
+|---|---|---|
+| AVDD | 3.0 to 3.6 V | "NOTAC specification", section "What it is" |
+| DVDD | 1.08 to 1.32 V | the same |
+| temperature | -40 to 85 C | the same |
+| VEXC, VREF1, VREF2 | 1.0 V, 0.5 V, 1.0 V, each through 100 ohm with 100 nF in the benches | "NOTAC architecture", section 4 |
+| ib_ota, ib_sh | 5 uA each, 10 Mohm in parallel in the benches | the same |
+| clock | 8 MHz, 2 ns edges, through a kit buffer | the same |
+| load | 5 pF on VOUT and on VREFOUT | the same |
+| sensor | C+ = 1 pF + dC + imb, C- = 1 pF - dC, 2 pF on X; full scale dC = +-100 fF (40 fF/g); imbalance imb up to +-50 fF | "NOTAC specification", section "What it is" |
+| excitation | 1.0 V, 500 kHz square wave | the same |
+| pulse count | N = 24 (full scale +-2.5 g), 48, 96, 192, 384 | the same |
+
+The sign-off corners (the specification's locked limits; the same three for the drawn core):
+
+| corner | MOS | AVDD | DVDD | temperature | rppd, MIM |
+|---|---|---|---|---|---|
+| tt | typical | 3.3 V | 1.2 V | 27 C | typical |
+| slow_cold | ss | 3.0 V | 1.08 V | -40 C | wcs (largest R and C) |
+| fast_hot | ff | 3.6 V | 1.32 V | 85 C | bcs (smallest R and C) |
+
+The block benches were also run once at the crossings of these ranges that the corners skip
+(slow and cold at 3.0 V with the MIM at bcs, fast and hot at 3.0 V, passives against
+transistors): see the plot against temperature and supply below and doc/results/crossings.md.
+
+## Specification at each corner
+
+Every row of the specification's locked limits (at N = 24 on transistors unless the row says
+otherwise), then the project's own rows of the block budgets and of the design reviews, then the
+drawn core's own row. A stretch row is printed and gates nothing. Rows on the real-number model and
+the logic's locked bench are not built yet; they carry the reason listed in signoff/pending.
+
+<!-- datasheet:rows begin: generated by tools/datasheet.py (make datasheet); do not edit -->
+<!-- datasheet:rows end -->
+
+The noise rows are an estimate, not a simulation of noise in a transient (ngspice has no
+periodic noise analysis and its devices are silent in transient): .noise on the extracted core in
+both the integrating and the auto-zero configuration, plus the kT/C terms of the switches and the
+S/H, each term printed by the noise bench (design notes, "Noise on the load the logic presents").
+
+## Plots
+
+<!-- datasheet:figures begin: generated by tools/datasheet.py (make datasheet); do not edit -->
+<!-- datasheet:figures end -->
+
+![notac_core layout](notac_core_layout.png)
+
+The drawn core notac_core (layout/notac_core.py, the kit's device generators, 264 x 196 um):
+the OTA with a common-centroid input pair, C1 and Cf from one 11.0 um unit with dummies, and the
+az, cff and cfr switches beside the summing node. Its DRC and LVS are judged by
+`signoff run signoff/notac_core.toml` (the notes on the core layout).
+
+## What was run and what was not
+
+- Run: `signoff run` on signoff/notac.toml and signoff/notac_core.toml, whole, from a clean clone
+  (the run named above the table): every bench at tt, slow_cold and fast_hot, with the fixed-seed
+  mismatch samples of the rows that ask for them, the channel with its logic in d_cosim at both
+  imbalances. The tables and plots are generated from that run's output folders; nothing in them is
+  typed in.
+- Run once, outside CI: the block benches at the crossings (`make crossings`).
+- Not run: the channel, linearity and gain benches at the crossings; any N other than 24, 48 and
+  96 on transistors; the real-number model and its rows (model_agreement, model_sqrt_n), the locked
+  logic bench around it, and the planted faults (signoff/pending). The model's noise against N
+  comes from `make noise-sweep` into [doc/results/](results/) once the model is built.
+- Not simulated: noise in a transient (see the note under the table), the extracted wiring
+  outside notac_core (the other blocks carry estimated wire loads), inductance, and any package or
+  pad.
+
+To regenerate: copy a sign-off run's output folders (build/signoff/notac and
+build/signoff/notac_core of `.ci/run`) to build/datasheet/, and `make datasheet`.
