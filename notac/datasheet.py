@@ -295,3 +295,51 @@ def replace_between(text, begin, end, new):
     if b < a:
         raise DatasheetError(f"marker {end!r} comes before {begin!r}")
     return text[:a] + "\n" + new.rstrip("\n") + "\n" + text[b:]
+
+
+# ---- a run not yet finished: figures from the records of the runs that have ----
+
+def parse_run_folder(name, corners, keys):
+    """A run folder's name as signoff makes it, 'tt_imb_ff_-50_sample_1' or 'slow_cold_vdd_3.0',
+    back into (corner, at, note), given the configuration's corner names and the `at` keys that
+    can appear. Raises DatasheetError on a name that does not parse."""
+    corner = max((c for c in corners if name == c or name.startswith(c + "_")), key=len, default=None)
+    if corner is None:
+        raise DatasheetError(f"run folder {name!r} starts with no corner of {corners}")
+    rest = name[len(corner):]
+    at, note = [], ""
+    while rest:
+        m = re.match(r"_sample_(\d+)$", rest)
+        if m:
+            note = f"sample {m.group(1)}"
+            break
+        key = max((k for k in keys if rest.startswith(f"_{k}_")), key=len, default=None)
+        if key is None:
+            raise DatasheetError(f"run folder {name!r}: cannot read {rest!r}")
+        m = re.match(rf"_{re.escape(key)}_(-?[0-9.]+(?:e-?[0-9]+)?)", rest)
+        if not m:
+            raise DatasheetError(f"run folder {name!r}: no value after {key}")
+        at.append((key, m.group(1)))
+        rest = rest[m.end():]
+    return corner, tuple(at), note
+
+
+def read_printed(text):
+    """{name: value} from the lines 'name = number' that a bench or its post script prints. Raises
+    DatasheetError on a repeated name or a value that is not a finite number."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if not m:
+            continue
+        name, text_v = m.groups()
+        try:
+            v = float(text_v)
+        except ValueError as exc:
+            raise DatasheetError(f"{name} = {text_v!r} is not a number") from exc
+        if not math.isfinite(v):
+            raise DatasheetError(f"{name} = {text_v!r} is not finite")
+        if name in out:
+            raise DatasheetError(f"{name} printed twice")
+        out[name] = v
+    return out

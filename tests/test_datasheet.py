@@ -138,3 +138,23 @@ def test_replace_between_markers():
     for bad in ["a\n<!-- B -->\nold\n", "<!-- E -->\n<!-- B -->\n", "<!-- B --><!-- B --><!-- E -->"]:
         with pytest.raises(ds.DatasheetError):
             ds.replace_between(bad, "<!-- B -->", "<!-- E -->", "new")
+
+
+def test_run_folder_names():
+    corners = ["tt", "slow_cold", "fast_hot"]
+    keys = ["imb_ff", "vdd"]
+    assert ds.parse_run_folder("tt_imb_ff_-50_sample_1", corners, keys) == ("tt", (("imb_ff", "-50"),), "sample 1")
+    assert ds.parse_run_folder("slow_cold_imb_ff_50", corners, keys) == ("slow_cold", (("imb_ff", "50"),), "")
+    assert ds.parse_run_folder("slow_cold_vdd_3.0", corners, keys) == ("slow_cold", (("vdd", "3.0"),), "")
+    assert ds.parse_run_folder("fast_hot", corners, keys) == ("fast_hot", (), "")
+    for bad in ["nokit_imb_ff_50", "tt_temp_85", "tt_imb_ff_", "ttx"]:
+        with pytest.raises(ds.DatasheetError):
+            ds.parse_run_folder(bad, corners, keys)
+
+
+def test_printed_figures():
+    text = "offset_mv = -0.7512\nnoise line\nspan_v = 1.00531\n  trim_code = 43\n"
+    assert ds.read_printed(text) == {"offset_mv": -0.7512, "span_v": 1.00531, "trim_code": 43.0}
+    for bad in ["span_v = 1.0\nspan_v = 1.1\n", "span_v = x1\n", "span_v = nan\n"]:
+        with pytest.raises(ds.DatasheetError):
+            ds.read_printed(bad)
