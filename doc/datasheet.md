@@ -126,7 +126,8 @@ The sign-off corners (the specification's locked limits; the same three for the 
 
 The block benches were also run once at the crossings of these ranges that the corners skip
 (slow and cold at 3.0 V with the MIM at bcs, fast and hot at 3.0 V, passives against
-transistors): see the plot against temperature and supply below and doc/results/crossings.md.
+transistors): see the plot against temperature and supply below, and "Block benches at the
+crossings of the specification's ranges" (doc/results/, `make crossings`).
 
 ## Specification at each corner
 
@@ -157,11 +158,13 @@ az, cff and cfr switches beside the summing node. Its DRC and LVS are judged by
 
 ## What was run and what was not
 
-- Run: `signoff run` on signoff/notac.toml and signoff/notac_core.toml, whole, from a clean clone
-  (the run named above the table): every bench at tt, slow_cold and fast_hot, with the fixed-seed
-  mismatch samples of the rows that ask for them, the channel with its logic in d_cosim at both
-  imbalances. The tables and plots are generated from that run's output folders; nothing in them is
-  typed in.
+- The run named above the table: `.ci/run` on a clean clone, which builds everything and runs
+  `signoff run` on signoff/notac.toml and then on signoff/notac_core.toml, whole: every bench at
+  tt, slow_cold and fast_hot, the fixed-seed mismatch samples of the rows that ask for them, the
+  channel with its logic in d_cosim at both imbalances. The tables and plots are generated from
+  that run's output folders; nothing in them is typed in. Where the run had not finished when
+  they were generated, the note above the table says so and names the runs that had no complete
+  record; a plot without its record says why it is not drawn.
 - Run once, outside CI: the block benches at the crossings (`make crossings`).
 - Not run: the channel, linearity and gain benches at the crossings; any N other than 24, 48 and
   96 on transistors; the real-number model and its rows (model_agreement, model_sqrt_n), the locked
