@@ -343,3 +343,39 @@ def read_printed(text):
             raise DatasheetError(f"{name} printed twice")
         out[name] = v
     return out
+
+
+# ---- the crossing runs (tools/crossings.py, build/crossings/results.json) ----
+
+def crossing_points(results, corners, bench, figure):
+    """Points of one block figure over the crossing runs: [(kind, cond, values)], kind 'crossing'
+    for a crossing run and 'base' for the corner run it started from (each base once), cond a
+    dict with process, vdd and temp. A base run's condition is its corner's with its --at values.
+    `corners` is the configuration's list of corner dicts. Runs without the figure are left out;
+    a run that names an unknown corner or an --at that is not KEY=VALUE raises DatasheetError."""
+    by_name = {c["name"]: c for c in corners}
+    out, seen = [], set()
+    for key, r in results.items():
+        if r.get("bench") != bench:
+            continue
+        vals = (r.get("figures") or {}).get(figure)
+        if r.get("rc") == 0 and vals:
+            c = r["cond"]
+            out.append(("crossing", {k: c[k] for k in ("process", "vdd", "temp")}, list(vals)))
+        base = r.get("base") or {}
+        bvals = (base.get("figures") or {}).get(figure)
+        if not bvals or base.get("key") in seen:
+            continue
+        seen.add(base.get("key"))
+        m = re.search(r"--corner\s+(\S+)", base.get("command", ""))
+        if not m or m.group(1) not in by_name:
+            raise DatasheetError(f"crossing {key}: base run names no known corner: {base.get('command')!r}")
+        c = by_name[m.group(1)]
+        cond = {"process": c["process"], "vdd": float(c["vdd"]), "temp": float(c["temp"])}
+        for at in re.findall(r"--at\s+(\S+)", base["command"]):
+            k, eq, v = at.partition("=")
+            if not eq or k not in ("vdd", "temp"):
+                raise DatasheetError(f"crossing {key}: base run's --at {at!r} is not vdd= or temp=")
+            cond[k] = float(v)
+        out.append(("base", cond, list(bvals)))
+    return out

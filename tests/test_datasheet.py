@@ -158,3 +158,33 @@ def test_printed_figures():
     for bad in ["span_v = 1.0\nspan_v = 1.1\n", "span_v = x1\n", "span_v = nan\n"]:
         with pytest.raises(ds.DatasheetError):
             ds.read_printed(bad)
+
+
+def test_crossing_points():
+    corners = conf()["corners"]
+    results = {
+        "noise/a": {"bench": "noise", "rc": 0, "cond": {"process": "ss", "vdd": 3.0, "temp": -40, "cap": "bcs"},
+                    "figures": {"noise_mg": [0.38]},
+                    "base": {"key": "slow_cold_vdd3.0", "figures": {"noise_mg": [0.37]},
+                             "command": "signoff sim x noise --corner slow_cold --samples 0 --at vdd=3.0"}},
+        "noise/b": {"bench": "noise", "rc": 1, "cond": {"process": "ss", "vdd": 3.0, "temp": 85},
+                    "figures": {},
+                    "base": {"key": "slow_cold_vdd3.0", "figures": {"noise_mg": [0.37]},
+                             "command": "signoff sim x noise --corner slow_cold --samples 0 --at vdd=3.0"}},
+        "noise/c": {"bench": "noise", "rc": 0, "cond": {"process": "tt", "vdd": 3.3, "temp": 85},
+                    "figures": {"noise_mg": [0.45]},
+                    "base": {"key": "tt_temp85", "figures": {"noise_mg": [0.44]},
+                             "command": "signoff sim x noise --corner tt --at temp=85"}},
+        "ota_dc/a": {"bench": "ota_dc", "rc": 0, "cond": {"process": "ss", "vdd": 3.0, "temp": -40},
+                     "figures": {"iq_ua": [57.0]}},
+    }
+    pts = ds.crossing_points(results, corners, "noise", "noise_mg")
+    assert pts == [("crossing", {"process": "ss", "vdd": 3.0, "temp": -40}, [0.38]),
+                   ("base", {"process": "ss", "vdd": 3.0, "temp": -40.0}, [0.37]),
+                   ("crossing", {"process": "tt", "vdd": 3.3, "temp": 85}, [0.45]),
+                   ("base", {"process": "tt", "vdd": 3.3, "temp": 85.0}, [0.44])]
+    assert ds.crossing_points(results, corners, "ota_dc", "dc_gain_min_db") == []
+    bad = {"noise/x": dict(results["noise/a"], base={"key": "k", "figures": {"noise_mg": [1.0]},
+                                                     "command": "signoff sim x noise --corner nokit"})}
+    with pytest.raises(ds.DatasheetError):
+        ds.crossing_points(bad, corners, "noise", "noise_mg")

@@ -37,6 +37,7 @@ CORNER_ORDER = ["tt", "slow_cold", "fast_hot"]
 CORNER_COLOR = {"tt": "tab:blue", "slow_cold": "tab:cyan", "fast_hot": "tab:red"}
 PROCESS_COLOR = {"tt": "tab:blue", "ss": "tab:cyan", "ff": "tab:red", "sf": "tab:green", "fs": "tab:olive"}
 WIDTH_IN, DPI = 7.0, 100   # 700 px wide
+NUDGE = {"ss": -4, "sf": -2, "tt": 0, "fs": 2, "ff": 4}   # C, so that processes at one temperature stay apart
 
 
 def _load_post(path):
@@ -332,31 +333,25 @@ def read_crossings(path):
 
 
 def plot_crossings(run, crossings, out):
-    """Block figures against temperature: the sign-off corners and the crossing runs, marker by
-    AVDD, colour by MOS process."""
+    """Block figures against temperature: the sign-off corners of this run (open markers), the
+    crossing runs and the corner runs they started from (filled); marker by AVDD, colour by MOS
+    process. Returns the crossing runs that gave no figure."""
     conds = {c["name"]: c for c in run.conf["corners"]}
     fig, axs = plt.subplots(1, 4, figsize=(WIDTH_IN, 2.6))
     marker = {3.0: "v", 3.3: "o", 3.6: "^"}
-    missing = []
     for ax, (bench, fig_name, title, lo, hi) in zip(axs, CROSS):
+        spec = [s for s in run.conf["specs"].values() if s.figure == f"{bench}.{fig_name}"][0]
         for c in CORNER_ORDER:
-            spec = [s for s in run.conf["specs"].values() if s.figure == f"{bench}.{fig_name}"][0]
             for v in ds.by_corner(run.values, spec).get(c, []):
                 cond = conds[c]
-                ax.plot(cond["temp"], v.value, marker.get(cond["vdd"], "s"), ms=6, mfc="none",
+                ax.plot(cond["temp"] + NUDGE[cond["process"]], v.value, marker.get(cond["vdd"], "s"), ms=7, mfc="none",
                         color=PROCESS_COLOR[cond["process"]])
-        for key, r in crossings.items():
-            if r.get("bench") != bench:
-                continue
-            vals = (r.get("figures") or {}).get(fig_name)
-            if r.get("rc") != 0 or not vals:
-                missing.append(key)
-                continue
-            cond = r["cond"]
-            ax.plot([cond["temp"]] * len(vals), vals, marker.get(cond["vdd"], "s"), ms=4,
+        for kind, cond, vals in ds.crossing_points(crossings, run.conf["corners"], bench, fig_name):
+            ax.plot([cond["temp"] + NUDGE[cond["process"]]] * len(vals), vals, marker.get(float(cond["vdd"]), "s"), ms=4,
                     color=PROCESS_COLOR[cond["process"]])
-        if lo is not None:
-            ax.axhline(lo, color="k", lw=0.8, ls="--")
+        for lim in (lo, hi):
+            if lim is not None:
+                ax.axhline(lim, color="k", lw=0.8, ls="--")
         ax.set_title(title, fontsize=8)
         ax.set_xlabel("temperature (C)", fontsize=7)
         ax.set_xticks([-40, 27, 85])
@@ -365,10 +360,11 @@ def plot_crossings(run, crossings, out):
     handles = [plt.Line2D([], [], ls="", marker=m, color="k", label=f"AVDD {v} V") for v, m in marker.items()]
     handles += [plt.Line2D([], [], ls="", marker="s", color=PROCESS_COLOR[p], label=p) for p in ("tt", "ss", "ff")]
     fig.legend(handles=handles, fontsize=6, ncol=6, loc="lower center")
-    fig.suptitle("Against temperature and supply (open: sign-off corners; filled: crossing runs)", fontsize=9)
+    fig.suptitle("Against temperature and supply (open: this run's corners; filled: crossing runs)", fontsize=9)
     fig.tight_layout(rect=(0, 0.08, 1, 1))
     _save(fig, out)
-    return missing
+    return sorted(k for k, r in crossings.items() if r.get("bench") in {b for b, *_ in CROSS}
+                  and (r.get("rc") != 0 or not r.get("figures")))
 
 
 # ---- main ----
@@ -404,7 +400,8 @@ CAPTIONS = {
     "crossings": ("Against temperature and supply",
                   "Block figures against temperature and AVDD: the noise estimate and the OTA loop's phase "
                   "margins (on the extracted core) and the OTA's DC gain (schematic), at the three sign-off "
-                  "corners (open markers, this run) and at the crossing runs of `make crossings` (filled, "
+                  "corners (open markers, this run) and at the crossing runs of `make crossings` and the corner runs "
+                  "they start from (filled, "
                   "{cross_from}; \"Block benches at the crossings of the specification's ranges\" in doc/results/). The channel, linearity and gain benches were not "
                   "run at the crossings.{cross_missing}"),
 }
