@@ -119,10 +119,17 @@ class Run:
                 corner, at, note = ds.parse_run_folder(name, self.corners, keys)
                 env = dict(os.environ, SIGNOFF_DIR=folder, ROOT=os.getcwd())
                 r = subprocess.run(b["post"].split(), env=env, capture_output=True, text=True)
-                if r.returncode != 0:
+                if r.returncode == 0:
+                    figs = ds.read_printed(r.stdout)
+                elif bench == "channel" and os.path.exists(os.path.join(folder, "pre_wave.txt")):
+                    # the pre-trim conversion's record alone, read as benches/channel_post.py reads it
+                    post = _load_post("benches/channel_post.py")
+                    pre = held.read_wave(os.path.join(folder, "pre_wave.txt"), needed=("vout", "vrefout", "drdy"))
+                    figs = {"offset_pretrim_mv": 1000 * held.held_after_ready(pre, post.READ_DELAY, count=1)[0]}
+                    unfinished.append(f"{bench} {name} (pre-trim record only)")
+                else:
                     unfinished.append(f"{bench} {name}")
                     continue
-                figs = ds.read_printed(r.stdout)
                 for s in self.conf["specs"].values():
                     fb, _, fname = s.figure.partition(".")
                     if fb != bench or fname not in figs:
@@ -219,13 +226,15 @@ def row_table(runs, pending, name):
 
 # ---- the PNGs ----
 
-def plot_transfer(run, out):
+def plot_transfer(run, out, partial=False):
     post = _load_post("benches/linearity_post.py")
     fig, ax = plt.subplots(1, 2, figsize=(WIDTH_IN, 2.9))
     found = []
     for c in CORNER_ORDER:
         path = os.path.join(run.folder, "spec", "linearity", c, "lin_wave.txt")
         if not os.path.exists(path):
+            if partial:
+                continue
             raise ds.DatasheetError(f"no linearity record at {c}: {path}")
         wave = held.read_wave(path, needed=("vout", "vrefout", "drdy"))
         y = np.array(held.held_after_ready(wave, 10e-6, count=len(post.DC_FF)))
@@ -246,6 +255,9 @@ def plot_transfer(run, out):
     ax[1].legend(fontsize=7, loc="lower right")
     for a_ in ax:
         a_.grid(alpha=0.3)
+    if not found:
+        plt.close(fig)
+        raise ds.DatasheetError(f"no linearity record under {run.folder}/spec/linearity")
     fig.suptitle("Transfer and nonlinearity, N = 24 (linearity bench, extracted core)", fontsize=9)
     fig.tight_layout()
     _save(fig, out)
@@ -280,6 +292,34 @@ def plot_conversion(run, out, where="tt_imb_ff_-50"):
     held_v = held.held_at(w, e + 20e-6)
     fig.suptitle(f"One conversion at +2.5 g, N = 24, tt, imb -50 fF (channel bench, extracted core): "
                  f"held {1000 * held_v:.1f} mV", fontsize=9)
+    fig.tight_layout()
+    _save(fig, out)
+    return held_v
+
+
+def plot_pretrim(run, out, where="tt_imb_ff_-50"):
+    """The pre-trim conversion (trim at mid-code, sensor at rest) of a channel run: the record that
+    a run leaves first, drawn where the calibrated record is missing."""
+    post = _load_post("benches/channel_post.py")
+    path = os.path.join(run.folder, "spec", "channel", where, "pre_wave.txt")
+    w = held.read_wave(path, needed=("vout", "vrefout", "drdy"))
+    edges = held.rising_edges(w["time"], w["drdy"], 0.6)
+    if len(edges) != 1:
+        raise ds.DatasheetError(f"{path}: {len(edges)} rising edges of drdy, expected one conversion")
+    e = edges[0]
+    keep = (w["time"] >= e - 62e-6) & (w["time"] <= e + 30e-6)
+    t = (w["time"][keep] - e) * 1e6
+    fig, ax = plt.subplots(2, 1, figsize=(WIDTH_IN, 3.0), sharex=True)
+    ax[0].plot(t, 1000 * (w["vout"][keep] - w["vrefout"][keep]), lw=0.9, color="tab:red")
+    ax[0].set_ylabel("VOUT - VREFOUT\n(mV)", fontsize=8)
+    ax[1].plot(t, w["drdy"][keep], lw=0.9, color="k")
+    ax[1].set_ylabel("drdy (V)")
+    ax[1].set_xlabel("time from drdy (us)")
+    for a_ in ax:
+        a_.grid(alpha=0.3)
+    held_v = held.held_at(w, e + post.READ_DELAY)
+    fig.suptitle(f"Pre-trim conversion at rest, N = 24, tt, imb -50 fF, trim 32 (channel bench, extracted "
+                 f"core): held {1000 * held_v:.1f} mV", fontsize=8)
     fig.tight_layout()
     _save(fig, out)
     return held_v
@@ -380,7 +420,7 @@ README_END = "<!-- readme:results end -->"
 CAPTIONS = {
     "transfer": ("Transfer and nonlinearity",
                  "Transfer curve and its residuals from the best-fit line at N = 24: the nine held values of "
-                 "the linearity bench (trim forced to mid-code, imb 0) at tt, slow_cold and fast_hot, read as "
+                 "the linearity bench (trim forced to mid-code, imb 0) at {lin_corners}, read as "
                  "the bench's post script reads them (10 us after each drdy); the bench's OTA, C1, Cf and "
                  "switches are the extracted core, every other block its schematic. The legend gives each "
                  "corner's slope and nonlinearity, the dashed lines the row's 0.5 %FS (2.5 mV)."),
@@ -407,11 +447,20 @@ CAPTIONS = {
 }
 
 
+PRETRIM_CAPTION = ("The pre-trim conversion of the channel run at tt, imb -50 fF (channel bench, extracted "
+                   "core, other blocks schematic, logic in d_cosim), drawn because that run left no calibrated "
+                   "record: trim forced to mid-code (32), the sensor at rest, N = 24, so the held value is the "
+                   "offset before trim ({held}, read 20 us after drdy rises as the channel bench reads it). "
+                   "The record holds VOUT, VREFOUT and drdy only, at 1 us steps.")
+
+
 def figures_text(name, drawn, notes):
     """Captions of the plots drawn; for a plot not drawn, why not."""
     rel = lambda p: os.path.relpath(p, "doc")  # noqa: E731
     t = [f"Drawn by `make datasheet` ({ME}) from the {name}. Do not edit by hand.\n"]
     for key, (title, words) in CAPTIONS.items():
+        if key == "conversion" and notes.get("pretrim"):
+            words = PRETRIM_CAPTION
         if key in drawn:
             t.append(f"![{title}]({rel(drawn[key])})\n")
             t.append(words.format(**notes) + "\n")
@@ -471,9 +520,19 @@ def main(argv=None):
         runs.append(Run(a.core, "signoff/notac_core.toml", "notac_core", a.partial))
     pending = _pending("signoff/pending")
 
-    drawn, notes = {}, {"held": "", "cross_from": "", "cross_missing": ""}
-    jobs = [("transfer", lambda f: plot_transfer(runs[0], f)),
-            ("conversion", lambda f: notes.update(held=f"{1000 * plot_conversion(runs[0], f):.1f} mV")),
+    drawn, notes = {}, {"held": "", "cross_from": "", "cross_missing": "", "lin_corners": ""}
+
+    def conversion(f):
+        try:
+            notes["held"] = f"{1000 * plot_conversion(runs[0], f):.1f} mV"
+        except FileNotFoundError:
+            if not a.partial:
+                raise
+            notes["held"] = f"{1000 * plot_pretrim(runs[0], f):.1f} mV"
+            notes["pretrim"] = True
+
+    jobs = [("transfer", lambda f: notes.update(lin_corners=", ".join(plot_transfer(runs[0], f, a.partial)))),
+            ("conversion", lambda f: conversion(f)),
             ("corners", lambda f: plot_corners(runs[0], f))]
     if a.crossings:
         def cross(f):
