@@ -20,7 +20,8 @@
 #   make signoff    signoff run signoff/notac.toml (the acceptance check)
 #   make datasheet  the generated parts of doc/datasheet.md (row table at each corner, plot captions),
 #                   its PNGs in doc/ and README's results table, from a sign-off run's output folders
-#                   copied to build/datasheet/ (notac and notac_core of .ci/run) and the crossing
+#                   copied to build/datasheet/ (notac and notac_core of .ci/run, and the run's own
+#                   signoff/ folder in build/datasheet/src/) and the crossing
 #                   runs' build/crossings/results.json (tools/datasheet.py; DS_PARTIAL=--partial for a
 #                   run that has not finished)
 PYTHON ?= python3
@@ -109,9 +110,10 @@ DS_RUN ?= $(BUILD)/datasheet/notac
 DS_CORE ?= $(BUILD)/datasheet/notac_core
 DS_CROSSINGS ?= $(BUILD)/crossings/results.json
 DS_NAME ?= sign-off run of the committed decks on a clean clone, 2026-12-23
+DS_SRC ?= $(BUILD)/datasheet/src
 DS_PARTIAL ?=
 datasheet:
-	$(PYTHON) tools/datasheet.py $(DS_PARTIAL) --run $(DS_RUN) --core $(DS_CORE) \
+	$(PYTHON) tools/datasheet.py $(DS_PARTIAL) --run $(DS_RUN) --core $(DS_CORE) --root $(DS_SRC) \
 	  --crossings $(DS_CROSSINGS) --name "$(DS_NAME)"
 
 clean:

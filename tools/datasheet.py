@@ -88,10 +88,10 @@ def _pending(path):
 class Run:
     """One configuration's sign-off output: its figures, signoff's statuses and its configuration."""
 
-    def __init__(self, folder, config, label, partial=False):
+    def __init__(self, folder, config, label, partial=False, root="."):
         self.folder = folder
         self.label = label
-        self.conf = ds.read_config(config)
+        self.conf = ds.read_config(config, root)
         self.missing = ""
         self.unfinished = []
         self.corners = [c["name"] for c in self.conf["corners"]]
@@ -191,10 +191,10 @@ def row_table(runs, pending, name):
             else:
                 marg = "-"
                 key = f"{run.label}:spec:{spec.name}"
-                if run.missing:
-                    status = "no figure yet (run not finished)"
-                elif key in pending:
+                if key in pending:
                     status = "not run: " + pending[key]
+                elif run.missing:
+                    status = "no figure yet (run not finished)"
                 else:
                     status = "no figure in this run"
                 try:
@@ -510,15 +510,17 @@ def main(argv=None):
     p.add_argument("--partial", action="store_true",
                    help="a run not yet finished: rows without a figure and plots without a record are "
                         "written as such, with the reason, instead of stopping")
+    p.add_argument("--root", default=".",
+                   help="the source tree that the run ran (its signoff/*.toml and signoff/pending)")
     p.add_argument("--doc", default="doc/datasheet.md")
     p.add_argument("--readme", default="README.md")
     p.add_argument("--png", default="doc")
     a = p.parse_args(argv)
 
-    runs = [Run(a.run, "signoff/notac.toml", "notac", a.partial)]
+    runs = [Run(a.run, "signoff/notac.toml", "notac", a.partial, a.root)]
     if a.core:
-        runs.append(Run(a.core, "signoff/notac_core.toml", "notac_core", a.partial))
-    pending = _pending("signoff/pending")
+        runs.append(Run(a.core, "signoff/notac_core.toml", "notac_core", a.partial, a.root))
+    pending = _pending(os.path.join(a.root, "signoff/pending"))
 
     drawn, notes = {}, {"held": "", "cross_from": "", "cross_missing": "", "lin_corners": ""}
 
