@@ -244,6 +244,9 @@ def plot_transfer(run, out, partial=False):
         ax[0].plot(x[i], 1000 * y[i], "o-", ms=3, lw=1, color=CORNER_COLOR[c], label=f"{c}: {b:.4f} V/g")
         ax[1].plot(x[i], 1000 * res[i], "o-", ms=3, lw=1, color=CORNER_COLOR[c], label=f"{c}: {inl:.3f} %FS")
         found.append(c)
+    if not found:
+        plt.close(fig)
+        raise ds.DatasheetError(f"no linearity record under {run.folder}/spec/linearity")
     lim = 0.005 * 0.5 * 1000  # 0.5 % of the 0.5 V full scale, in mV
     ax[1].axhline(lim, color="k", lw=0.8, ls="--")
     ax[1].axhline(-lim, color="k", lw=0.8, ls="--", label="limit +-2.5 mV")
@@ -485,9 +488,10 @@ def readme_table(runs, name):
             if not vals:
                 continue
             w = ds.worst(vals, spec)
+            status = ("not judged (run not finished): read by the bench's post script" if run.missing
+                      else run.status.get(spec.about, "not in signoff's table"))
             lines.append(f"| {spec.name}{' (stretch)' if spec.stretch else ''} | {spec.limit_text()} | "
-                         f"{_fmt(w.value)} {spec.unit} ({w.where}) | "
-                         f"{run.status.get(spec.about, 'not in signoff table')} |")
+                         f"{_fmt(w.value)} {spec.unit} ({w.where}) | {status} |")
     return "\n".join(lines) + "\n"
 
 
@@ -498,7 +502,13 @@ def _crossings_from(path):
         return "a run of make crossings"
     with open(src) as fh:
         s = json.load(fh)
-    return f"runs started {s.get('started', '?')} from commit {s.get('commit', '?')}"
+    calls = s if isinstance(s, list) else [s]
+    if not calls or not all(isinstance(c, dict) and "started" in c for c in calls):
+        raise ds.DatasheetError(f"{src}: no start time of a crossing run")
+    starts = sorted(c["started"] for c in calls)
+    commits = ", ".join(dict.fromkeys(c.get("commit", "?") for c in calls))
+    when = starts[0] if len(starts) == 1 else f"{starts[0]} to {starts[-1]}"
+    return f"runs started {when} from commits {commits}"
 
 
 def main(argv=None):
