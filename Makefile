@@ -13,8 +13,13 @@
 #   make flow       the logic through the kit's stock OpenROAD flow and OpenSTA at its slow and
 #                   fast corners (flow/run.sh; outputs in build/flow, two threads)
 #   make model      the real-number model (model/notac_model.sv) with the logic in Icarus
-#   make sine       full-scale sine records on the model at each N, SNDR/THD (doc/results/)
-#   make noise-sweep the model's noise against N (doc/results/)
+#   make model-bench the model bench at tt (parameters from block runs, the model against one
+#                   transistor conversion; signoff sim ... model); copies its parameters to
+#                   doc/results/model_params_tt.json
+#   make sine       full-scale sine records on the model at each N, SNDR/SFDR/THD, with the
+#                   parameters of MODEL_PARAMS (default doc/results/model_params_tt.json, written by
+#                   a model bench run); result in doc/results/model_sine.md and .png
+#   make noise-sweep the model's noise against N, same parameters (doc/results/model_noise.md, .png)
 #   make signoff    signoff run signoff/notac.toml (the acceptance check)
 PYTHON ?= python3
 BUILD := build
@@ -23,7 +28,7 @@ COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
 MODEL_TB := $(BUILD)/model/notac_model_tb
 
-.PHONY: model sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff clean
+.PHONY: model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff clean
 
 all: cosim layout lvs-netlist
 
@@ -41,6 +46,20 @@ model: $(MODEL_TB)
 $(MODEL_TB): model/notac_model.sv $(RTL) benches/model/notac_model_tb.sv
 	mkdir -p $(BUILD)/model
 	iverilog -g2012 -Wall -o $@ model/notac_model.sv $(RTL) benches/model/notac_model_tb.sv
+
+MODEL_PARAMS ?= doc/results/model_params_tt.json
+MODEL_RUN ?= $(shell $(PYTHON) -c "import json; print(json.load(open('$(MODEL_PARAMS)')).get('run', ''))" 2>/dev/null)
+
+model-bench: cosim
+	signoff sim signoff/notac.toml model --corner tt --out build/signoff/model_tt
+	$(PYTHON) tools/model_params_copy.py build/signoff/model_tt/spec/model/tt/model_params.json \
+	  doc/results/model_params_tt.json "model bench, tt (make model-bench)"
+
+sine: $(MODEL_TB)
+	$(PYTHON) tools/model_sine.py $(MODEL_PARAMS) doc/results/model_sine.md doc/results/model_sine.png "$(MODEL_RUN)"
+
+noise-sweep: $(MODEL_TB)
+	$(PYTHON) tools/model_noise_sweep.py $(MODEL_PARAMS) doc/results/model_noise.md doc/results/model_noise.png "$(MODEL_RUN)"
 
 rtl-test:
 	mkdir -p $(BUILD)/tb

@@ -8,7 +8,10 @@
 //     Qs    = Qe*C1/(C1 + CX)                   (share that C1 passes to the summing node)
 //     OUT  += -GAIN*Qs/CF + V_INJ + n*Q_NOISE/CF   (n: seeded standard normal)
 //   falling c_exc edge (auto-zero half): absorbed by the OTA through az, OUT's charge is kept.
-//   conversion reset (c_cfr = 1): Cf's free plate on VREF2, the integrator restarts at VREF2.
+//   conversion reset (c_cfr = 1): Cf's free plate on VREF2, the integrator restarts at
+//     VREF2 + V_START (what cfr opening and the first cff closing leave on Cf).
+//   GAIN is the OTA's finite gain and the charge lost to S's load, V_INJ what az and cff inject
+//   and the auto-zero leaves on S a pulse: both from a core step of the signal path.
 //   S/H (inverting, bottom plate): B tracks VREF2 while c_shs = 1 and c_shb = 1; the sample is
 //     taken when shb opens (OUT at that instant); when shh ties T to VREF2 the held difference is
 //     vout - vrefout = KSF*(VREF2 - OUT_sampled) + V_PED + m*V_NOISE_HOLD  (+2.5 g: +0.5 V).
@@ -16,8 +19,8 @@
 // Noise comes from $dist_normal with SEED, one draw a pulse and one a sample, so that the held
 // noise grows as sqrt(N) times Q_NOISE/CF plus a fixed V_NOISE_HOLD.
 //
-// Defaults: the design's nominal values at tt from the schematic's devices; the model bench sets
-// every one of them from block runs.
+// Defaults: round nominal values for a quick run; the model bench (benches/model/model_bench.py,
+// notac/model_params.py) sets every one of them from block runs at its corner.
 `timescale 1ns / 1ps
 
 module notac_model #(
@@ -28,6 +31,7 @@ module notac_model #(
     parameter real CU           = 2.13e-15,  // F, trim unit capacitor
     parameter real GAIN         = 1.0,       // 1, per-pulse OUT step over the ideal -Qs/CF (loop-gain loss)
     parameter real V_INJ        = 0.0,       // V, OUT step of a pulse with no charge on X (az/cff injection, residual)
+    parameter real V_START      = 0.0,       // V, OUT when the first integrate half starts, against VREF2
     parameter real KSF          = 0.992,     // 1, k*Gsf of the S/H (held difference over VREF2 - OUT)
     parameter real V_PED        = 0.0,       // V, held vout - vrefout with OUT = VREF2
     parameter real VOS_CMP      = 0.0,       // V, comparator input offset (added to vout - vrefout)
@@ -71,7 +75,7 @@ module notac_model #(
 
   initial begin
     seed_r  = SEED;
-    v_int   = VREF2;
+    v_int   = VREF2 + V_START;
     v_samp  = VREF2;
     v_held  = V_PED;
     n_pulse = 0.0;
@@ -80,7 +84,7 @@ module notac_model #(
 
   // conversion reset: P on VREF2, the integrator starts from VREF2
   always @(posedge c_cfr) begin
-    v_int   = VREF2;
+    v_int   = VREF2 + V_START;
     n_pulse = 0.0;
   end
 
