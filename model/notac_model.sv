@@ -6,12 +6,14 @@
 //     Ctrim = (2*code - 63)*CU - c_half*CU      (the half-step unit sits on EXN: -CU a pulse)
 //     Qe    = VEXC*(2*dC + imb + Ctrim)         (charge on X; C+ = 1 pF + dC + imb, C- = 1 pF - dC)
 //     Qs    = Qe*C1/(C1 + CX)                   (share that C1 passes to the summing node)
-//     OUT  += -GAIN*Qs/CF + V_INJ + n*Q_NOISE/CF   (n: seeded standard normal)
+//     OUT  += -GAIN*Qs/CF + V_INJ - LEAK*(OUT - VREF2) + n*Q_NOISE/CF   (n: seeded standard normal)
 //   falling c_exc edge (auto-zero half): absorbed by the OTA through az, OUT's charge is kept.
 //   conversion reset (c_cfr = 1): Cf's free plate on VREF2, the integrator restarts at
 //     VREF2 + V_START (what cfr opening and the first cff closing leave on Cf).
 //   GAIN is the OTA's finite gain and the charge lost to S's load, V_INJ what az and cff inject
-//   and the auto-zero leaves on S a pulse: both from a core step of the signal path.
+//   and the auto-zero leaves on S a pulse, LEAK the part of cff's injection onto the floating
+//   plate P that follows P's level (OUT's step shrinks by about 2% over a full-scale conversion):
+//   all three from a core step of the signal path.
 //   S/H (inverting, bottom plate): B tracks VREF2 while c_shs = 1 and c_shb = 1; the sample is
 //     taken when shb opens (OUT at that instant); when shh ties T to VREF2 the held difference is
 //     vout - vrefout = KSF*(VREF2 - OUT_sampled) + V_PED + m*V_NOISE_HOLD  (+2.5 g: +0.5 V).
@@ -31,6 +33,7 @@ module notac_model #(
     parameter real CU           = 2.13e-15,  // F, trim unit capacitor
     parameter real GAIN         = 1.0,       // 1, per-pulse OUT step over the ideal -Qs/CF (loop-gain loss)
     parameter real V_INJ        = 0.0,       // V, OUT step of a pulse with no charge on X (az/cff injection, residual)
+    parameter real LEAK         = 0.0,       // 1, share of OUT - VREF2 lost a pulse (cff's injection on P)
     parameter real V_START      = 0.0,       // V, OUT when the first integrate half starts, against VREF2
     parameter real KSF          = 0.992,     // 1, k*Gsf of the S/H (held difference over VREF2 - OUT)
     parameter real V_PED        = 0.0,       // V, held vout - vrefout with OUT = VREF2
@@ -94,7 +97,8 @@ module notac_model #(
       ctrim   = (2.0 * trim - 63.0) * CU - (c_half ? CU : 0.0);
       qe      = VEXC * (2.0 * dc_ff * 1e-15 + imb_ff * 1e-15 + ctrim);
       qs      = qe * C1 / (C1 + CX);
-      v_int   = v_int - GAIN * qs / CF + V_INJ + `NOTAC_STD_NORMAL * Q_NOISE / CF;
+      v_int   = v_int - GAIN * qs / CF + V_INJ - LEAK * (v_int - VREF2)
+                + `NOTAC_STD_NORMAL * Q_NOISE / CF;
       n_pulse = n_pulse + 1.0;
     end
   end

@@ -169,3 +169,32 @@ def std(values):
         raise ParamError("need at least two values for a standard deviation")
     m = sum(values) / len(values)
     return math.sqrt(sum((v - m) ** 2 for v in values) / (len(values) - 1))
+
+
+def leaky_steps(outs_p, outs_n, vref2):
+    """Per-pulse steps of a leaky integrator from OUT read at the same tick of consecutive periods
+    in the +FS and -FS copies (the first reading after the first pulse):
+        out_k - out_(k-1) = a_c - LEAK*(out_(k-1) - vref2),  c = p, n
+    fitted by least squares over both copies. Returns (a_p, a_n, leak): the steps that a pulse
+    gives with OUT at VREF2, and the share of OUT - VREF2 lost a pulse. Needs at least three
+    readings a copy, and OUT moving in opposite directions in the two copies."""
+    import numpy as np
+    for name, outs in (("outs_p", outs_p), ("outs_n", outs_n)):
+        if outs is None or len(outs) < 3:
+            raise ParamError(f"{name}: need OUT in at least three consecutive periods")
+        for i, v in enumerate(outs):
+            _finite(**{f"{name}_{i}": v})
+    _finite(vref2=vref2)
+    rows, rhs = [], []
+    for c, outs in enumerate((outs_p, outs_n)):
+        for k in range(1, len(outs)):
+            rows.append([1.0 if c == 0 else 0.0, 1.0 if c == 1 else 0.0, -(outs[k - 1] - vref2)])
+            rhs.append(outs[k] - outs[k - 1])
+    sol, *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+    a_p, a_n, leak = (float(v) for v in sol)
+    if not a_p < 0.0 < a_n:
+        raise ParamError(f"steps {a_p:g} V (+FS) and {a_n:g} V (-FS): +FS must step OUT down and "
+                         "-FS up (copies swapped or no signal)")
+    if not abs(leak) < 0.05:
+        raise ParamError(f"leak {leak:g} a pulse: not an integrator")
+    return a_p, a_n, leak

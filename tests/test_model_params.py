@@ -163,3 +163,34 @@ def test_std():
     assert mp.std([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5 / 3))
     with pytest.raises(mp.ParamError):
         mp.std([1.0])
+
+
+def _leaky(a, leak, start, n, vref2=1.0):
+    outs, v = [], start
+    for _ in range(n):
+        v = v + a - leak * (v - vref2)
+        outs.append(v)
+    return outs
+
+
+def test_leaky_steps_known_answer():
+    outs_p = _leaky(-0.0209, 8e-4, 1.0, 8)
+    outs_n = _leaky(+0.0212, 8e-4, 1.0, 8)
+    a_p, a_n, leak = mp.leaky_steps(outs_p, outs_n, 1.0)
+    assert a_p == pytest.approx(-0.0209, rel=1e-9)
+    assert a_n == pytest.approx(0.0212, rel=1e-9)
+    assert leak == pytest.approx(8e-4, rel=1e-6)
+    # no leak
+    assert mp.leaky_steps(_leaky(-0.02, 0, 1.0, 4), _leaky(0.02, 0, 1.0, 4), 1.0)[2] == \
+        pytest.approx(0.0, abs=1e-12)
+
+
+def test_leaky_steps_rejects():
+    outs_p = _leaky(-0.0209, 8e-4, 1.0, 8)
+    outs_n = _leaky(+0.0212, 8e-4, 1.0, 8)
+    with pytest.raises(mp.ParamError):
+        mp.leaky_steps(outs_n, outs_p, 1.0)            # swapped copies
+    with pytest.raises(mp.ParamError):
+        mp.leaky_steps(outs_p[:2], outs_n[:2], 1.0)    # too few readings
+    with pytest.raises(mp.ParamError):
+        mp.leaky_steps(outs_p[:-1] + [float("nan")], outs_n, 1.0)

@@ -11,8 +11,11 @@ under sign-off is its extraction from the drawn core; the other blocks are schem
    exc.sp      the exc bench's deck: VEXC = charge of a rising EXP edge / (C+ - C-) of its sensor;
    xcap.sp     ac at 1 kHz: X's whole capacitance on the channel's signal path at rest (S held by
                the auto-zeroed OTA), CX = that less C1; notac_trim alone at codes 0 and 63: CU;
-   step.sp     the signal path (benches/model/signal_path.inc) for NPUL pulses at +FS and -FS: OUT's
-               change a period gives GAIN and V_INJ, OUT in the first period V_START;
+   step.sp     the signal path (benches/model/signal_path.inc) for NPUL pulses at +FS and -FS: OUT
+               after each pulse, fitted as a leaky integrator (notac.model_params.leaky_steps),
+               gives GAIN and V_INJ (the step at OUT = VREF2) and LEAK (the share of OUT - VREF2
+               lost a pulse: cff's charge injection onto the floating P depends on P's level),
+               OUT after the first pulse V_START;
    sh.sp       the sh bench's deck: KSF = -gain, V_PED = pedestal, V_SF = VREFOUT - VREF2 in hold;
    comp.sp     the comp bench's deck: VOS_CMP = its input offset.
 2. The model in Icarus with rtl/notac_ctrl.sv (trim_force = 1, trim code TCODE), noiseless, one
@@ -42,7 +45,7 @@ from notac import held, model_params, model_run, noise, spicerun, step  # noqa: 
 
 TCODE = 32            # forced trim code, the gain deck's
 DC_FS = 100e-15       # +2.5 g
-NPUL = 4              # pulses of the core step
+NPUL = 8              # pulses of the core step
 NS = [24, 48, 96, 192, 384]
 CONV = 400            # conversions a point of the sqrt(N) sweep
 SEED = 1
@@ -227,11 +230,13 @@ def main():
                                                  step_deck()), names)
         outs_p = [f_s[f"out_p_{k}"] for k in range(NPUL)]
         outs_n = [f_s[f"out_n_{k}"] for k in range(NPUL)]
-        # the first period's step is left out: OUT comes from VREF2 there (V_START)
-        d_p, d_n = model_params.mean_step(outs_p[1:]), model_params.mean_step(outs_n[1:])
+        # OUT after each pulse; the steps from the second pulse on (the first starts from the
+        # reset's level) give the per-pulse steps at OUT = VREF2 and the leak
+        vref2 = 0.5 * (f_s["vref2_p"] + f_s["vref2_n"])
+        a_p, a_n, leak = model_params.leaky_steps(outs_p, outs_n, vref2)
         ctrim = (2 * TCODE - 63) * cu
-        gain, v_inj = model_params.pulse_gain(d_p, d_n, vexc, DC_FS, c1, cx, cf, ctrim)
-        v_start = 0.5 * ((outs_p[0] - d_p - f_s["vref2_p"]) + (outs_n[0] - d_n - f_s["vref2_n"]))
+        gain, v_inj = model_params.pulse_gain(a_p, a_n, vexc, DC_FS, c1, cx, cf, ctrim)
+        v_start = 0.5 * ((outs_p[0] - vref2 - a_p) + (outs_n[0] - vref2 - a_n)) / (1.0 - leak)
 
         sh = strip_title(deck_text("benches/sh.sp")).replace("save v(vout) v(vrefout) ",
                                                              "save v(vout) v(vrefout) v(vref2) ")
@@ -254,9 +259,9 @@ def main():
             v_ktc_b, nz["v_sh_fl_uv"] * 1e-6, nz["v_sh_bb_uv"] * 1e-6, nz["v_sh_hold_uv"] * 1e-6,
             noise.band_factor(BANDWIDTH, RATE))
         params = {"VEXC": vexc, "CX": cx, "C1": c1, "CF": cf, "CU": cu, "GAIN": gain,
-                  "V_INJ": v_inj, "V_START": v_start, "KSF": ksf, "V_PED": v_ped,
+                  "V_INJ": v_inj, "LEAK": leak, "V_START": v_start, "KSF": ksf, "V_PED": v_ped,
                   "VOS_CMP": vos, "Q_NOISE": nz["q_pulse_fc"] * 1e-15, "V_NOISE_HOLD": v_hold,
-                  "VREF2": 0.5 * (f_s["vref2_p"] + f_s["vref2_n"]), "V_SF": f_sh["v_sf"]}
+                  "VREF2": vref2, "V_SF": f_sh["v_sf"]}
         for k, v in params.items():
             if not math.isfinite(v):
                 fail(f"parameter {k} is not finite")

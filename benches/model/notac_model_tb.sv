@@ -10,7 +10,7 @@
 `timescale 1ns / 1ps
 module notac_model_tb #(
     parameter real VEXC = 1.0, CX = 4.82e-12, C1 = 6.231e-12, CF = 5.498e-12, CU = 2.13e-15,
-    parameter real GAIN = 1.0, V_INJ = 0.0, V_START = 0.0, KSF = 0.992, V_PED = 0.0, VOS_CMP = 0.0,
+    parameter real GAIN = 1.0, V_INJ = 0.0, LEAK = 0.0, V_START = 0.0, KSF = 0.992, V_PED = 0.0, VOS_CMP = 0.0,
     parameter real Q_NOISE = 0.19e-15, V_NOISE_HOLD = 45e-6, VREF2 = 1.0, V_SF = 0.9,
     parameter int SEED = 1
 );
@@ -29,7 +29,7 @@ module notac_model_tb #(
       .trim, .drdy, .cal_busy);
 
   notac_model #(
-      .VEXC(VEXC), .CX(CX), .C1(C1), .CF(CF), .CU(CU), .GAIN(GAIN), .V_INJ(V_INJ), .V_START(V_START), .KSF(KSF),
+      .VEXC(VEXC), .CX(CX), .C1(C1), .CF(CF), .CU(CU), .GAIN(GAIN), .V_INJ(V_INJ), .LEAK(LEAK), .V_START(V_START), .KSF(KSF),
       .V_PED(V_PED), .VOS_CMP(VOS_CMP), .Q_NOISE(Q_NOISE), .V_NOISE_HOLD(V_NOISE_HOLD),
       .SEED(SEED), .VREF2(VREF2), .V_SF(V_SF)
   ) dut (
