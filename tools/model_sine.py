@@ -57,7 +57,9 @@ def main(params_json, out_md, out_png, run_name=""):
                  f"1 kS/s, a sine of {J} cycles on dC with the amplitude that gives 0.5 V at the "
                  "held output (100 fF x 24/N), the sensor moving only in the conversion reset. "
                  "The model is linear (no slew or swing limit), so SFDR and THD show only the "
-                 "noise floor and the record's held values; SNDR is the noise's.\n\n")
+                 "noise floor and the record's held values; SNDR is the noise's. The held amplitude "
+                 "falls below 0.5 V as N grows by the model's LEAK, fitted at N = 24 and not "
+                 "confirmed at higher N (doc/design-notes.md, the model's section: open).\n\n")
         fh.write("| N | dC amplitude (fF) | held amplitude (V) | SNDR (dB) | SFDR (dB) | THD (dB) |\n")
         fh.write("|---|---|---|---|---|---|\n")
         for n, amp, a, sndr, sfdr, thd in rows:

@@ -462,3 +462,74 @@ routed netlist with the flow's extraction (6_final.spef), one session for the sl
   a slow and a fast RC corner (the platform has one OpenRCX rule set, used at both Liberty
   corners), and electrical limits in the sign-off sessions (the flow's own final report has no
   slew, capacitance or fanout violation).
+
+## The real-number model and its bench (bench model)
+- **The model** (model/notac_model.sv, driven unchanged by rtl/notac_ctrl.sv through the channel's
+  control names) is the channel's equations, one line each: the bridge's charge a rising EXP edge
+  VEXC*(2dC + imb + (2*code - 63)*CU - c_half*CU); C1's share C1/(C1 + CX); OUT's step
+  -GAIN*Qs/CF + V_INJ - LEAK*(OUT - VREF2) while integrating (GAIN: finite gain and S's load;
+  V_INJ: what az and cff inject and the auto-zero leaves; LEAK: see below), from VREF2 + V_START
+  after the conversion reset; the inverting S/H KSF*(VREF2 - OUT at shb opening) + V_PED; the
+  replica VREFOUT = VREF2 + V_SF; the comparator with VOS_CMP; and seeded noise, Q_NOISE/CF a pulse
+  and V_NOISE_HOLD once a conversion, so that the pulse part grows as sqrt(N).
+- **Extraction** (benches/model/model_bench.py, arithmetic in notac/model_params.py with tests;
+  every run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner, notac_core as its
+  extraction): the noise bench as it is (C1 from its ac run, CF from its step of notac_core,
+  Q_NOISE = its q_pulse, V_NOISE_HOLD from its reset, last-pulse and S/H terms); the exc bench's
+  deck (VEXC = edge charge / (C+ - C-)); an ac run at 1 kHz of the signal path at rest (CX = X's
+  capacitance less C1) and of notac_trim alone at codes 0 and 63 (CU); a core step, the signal
+  path (benches/model/signal_path.inc) for 8 pulses at +FS and -FS, fitted as a leaky integrator
+  (GAIN, V_INJ, LEAK, V_START); the sh bench's deck (KSF, V_PED, V_SF); the comp bench's deck
+  (VOS_CMP). Then the model in Icarus (noiseless) and the transistor channel with its logic
+  (benches/rig.inc, the channel decks' solver options) for one conversion at +2.5 g, trim forced
+  to code 32, imb 0, N = 24; fs_err_pct = |difference| / 0.5 V. sqrtn_dev_pct: the noisy model at
+  rest, 400 conversions at each N = 24 ... 384 (seed 1), the largest deviation of sigma_N from
+  a*sqrt(N) fitted through the five points in log-log.
+- **First cut missed by a hair: the step shrinks over a conversion.** Without LEAK the model read
+  0.496779 V against the transistors' 0.491934 V at tt (scratch run of the bench: fs_err 0.97%,
+  row 1.0%). Cause: OUT's step a pulse is not constant; in the core step it falls by about 21 uV
+  a pulse from 20.89 mV (+FS), as core_span's per-pulse charges already showed (115.6 / 114.5 /
+  113.5 fC at pulses 1 / 12 / 23); the notes on span put it on cff's charge injection onto the
+  floating P, which depends on P's level. Fix: the core step runs 8 pulses and is fitted as
+  step = a - LEAK*(OUT - VREF2) (tt: LEAK = 1.06e-3 a pulse); the model then reads 0.492095 V.
+- **Open: LEAK does not hold at N = 48.** With it the model's gain ratio (slope between +-half
+  scale, N = 48 over 24) is 1.975, where the gain bench's transistors give 2.004 (schematic, CI)
+  and the model without LEAK 2.000. So the shrinking step is not a plain leak toward VREF2 (a
+  leak would also take the gain ratio down on transistors); it may be a slow drift in time since
+  the conversion started, which a 48-pulse core step would tell apart. Until then the model is
+  fitted for N = 24, the only N of its locked row; the sine records and the noise sweep at higher
+  N carry this error, and the sqrt(N) figure with it (below).
+- **Figures** (bench model, `signoff sim signoff/notac.toml model --corner C`, one run each; the
+  model from Icarus, the transistors from the channel's schematic with notac_core as its
+  extraction, one conversion at +2.5 g, trim code 32):
+
+  | | tt | slow_cold | fast_hot |
+  |---|---|---|---|
+  | held, model / transistors (V) | 0.492095 / 0.491934 | 0.46701 / 0.46686 | 0.52002 / 0.51973 |
+  | fs_err_pct (row <= 1.0) | 0.032 | 0.030 | 0.058 |
+  | sqrtn_dev_pct (stretch <= 10) | 19.2 (missed) | 19.6 (missed) | 18.9 (missed) |
+  | VEXC (V), CX / C1 / CF (pF), CU (fF) | 0.99965, 4.190 / 6.277 / 5.560, 2.132 | 0.99962, 4.202 / 6.892 / 6.103, 2.326 | 0.99968, 4.177 / 5.661 / 5.017, 1.937 |
+  | GAIN, V_INJ (uV), LEAK | 0.98573, 571, 1.06e-3 | 0.98622, 486, 0.99e-3 | 0.98530, 672, 1.15e-3 |
+  | KSF, V_PED (uV), V_SF (V), VOS_CMP (uV) | 0.99240, 14.5, 0.831, 27 | 0.99303, 15.7, 0.935, -1 | 0.99156, 13.3, 0.726, 130 |
+  | Q_NOISE (fC), V_NOISE_HOLD (uV) | 0.1893, 96.5 | 0.1687, 82.6 | 0.2054, 109.1 |
+  | CPU of the bench (s), of it the channel conversion | 616, 256 | 843, 340 | 665, 277 |
+
+  GAIN below 1 by 1.4% is what C1, CX and CF from separate runs leave to the step (CX from the
+  ac run is 4.19 pF, where core_span's bookkeeping reads 4.51 pF on the extraction); the model
+  uses the three with the GAIN that the step fits, so the product holds.
+- **sqrt(N) missed** (stretch): sigma_N / (a*sqrt(N)) runs from 1.19 at N = 24 to 0.83 at
+  N = 384 at tt. The rise at small N is V_NOISE_HOLD (96.5 uV once a conversion against
+  Q_NOISE/CF*sqrt(24) = 167 uV: the S/H's kT/C, the reset's v(S, P), the last pulse and the
+  S/H's output noise read once a frame); the fall at large N is LEAK, which pulls every sample's
+  accumulated noise back a pulse. Without LEAK the scratch run read 12.0%. What the figure will be
+  once the shrinking step is understood is open with it.
+- **Cost:** 10 to 14 minutes of wall time and 616 to 843 s of CPU a corner, against the 5 minutes
+  aimed at: the channel conversion takes 256 to 340 s (190 us with the power-up and the logic's
+  reset; timepoints not recorded in these runs), the 8-pulse core step about 130 s, the noise
+  bench about 70 s, the sqrt(N) sweep on the model 80 s (2,000 frames in Icarus). The fast_hot
+  and slow_cold runs shared the machine with each other and with a CI rehearsal.
+- **Records on the model** (`make sine`, `make noise-sweep`, at tt with the parameters of the tt
+  run above, copied to doc/results/model_params_tt.json): full-scale sine, 256 conversions,
+  SNDR 65.3 / 63.2 / 60.6 / 58.0 / 55.1 dB at N = 24 / 48 / 96 / 192 / 384, SFDR 79.9 to
+  70.5 dB (the model is linear: both are its noise; doc/results/model_sine.md); noise 191.7 uV
+  at N = 24 to 531.7 uV at N = 384 (doc/results/model_noise.md). About 1 and 1.6 minutes.
