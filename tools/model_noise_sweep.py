@@ -43,6 +43,9 @@ def main(params_json, out_md, out_png, run_name=""):
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     ax.loglog(NS, [s * 1e6 for s in sig], "o-", label="model, held output")
     ax.loglog(NS, [a * math.sqrt(n) * 1e6 for n in NS], "--", label="a*sqrt(N), fitted")
+    ax.set_xticks(NS)
+    ax.set_xticklabels([str(n) for n in NS])
+    ax.minorticks_off()
     ax.set_xlabel("pulses N")
     ax.set_ylabel("output noise (uV rms)")
     ax.set_title(f"Model noise against N ({corner}), {M} conversions a point", fontsize=9)
@@ -58,7 +61,11 @@ def main(params_json, out_md, out_png, run_name=""):
                  f"{params['Q_NOISE'] * 1e15:.4f} fC a pulse, V_NOISE_HOLD = "
                  f"{params['V_NOISE_HOLD'] * 1e6:.2f} uV once a conversion (both from the noise "
                  f"bench's terms). Sensor at rest, trim code 32, {M} conversions a point, seed 1. "
-                 "The input-referred column is the whole sample's rms (not limited to 100 Hz).\n\n")
+                 "The input-referred column is the whole sample's rms (not limited to 100 Hz). The "
+                 "fall below the law at large N is the model's LEAK (LEAK = "
+                 f"{params.get('LEAK', 0.0):.3g} a pulse), fitted at N = 24 and not confirmed at "
+                 "higher N; the rise at small N is V_NOISE_HOLD (doc/design-notes.md, the "
+                 "model's section).\n\n")
         fh.write("| N | output noise (uV rms) | over a*sqrt(N) | input-referred (mg rms a sample) |\n")
         fh.write("|---|---|---|---|\n")
         for n, s, m in zip(NS, sig, mg):

@@ -50,6 +50,8 @@ bench and gives the same figures. Every channel-level run of that CI run reached
 | pm_autozero | >= 60 deg | 79.3 / 78.2 / 80.1 deg | ota_loop, tt / slow_cold / fast_hot |
 | noise (estimate: .noise plus kT/C, the load the logic presents) | <= 0.5 mg rms | 0.519 / 0.448 / 0.586 mg (missed at tt and fast_hot; signoff/pending) | noise, tt / slow_cold / fast_hot |
 | noise_stretch | <= 0.35 mg rms | 0.519 mg (missed) | noise, tt |
+| model_agreement | <= 1.0 %FS | 0.032 / 0.030 / 0.058 %FS: held output at +2.5 g of the model (Icarus) against the transistors (schematic, notac_core extracted) | model, tt / slow_cold / fast_hot (signoff sim, one run each) |
+| model_sqrt_n (stretch) | <= 10 % | 19.2 / 19.6 / 18.9 % (missed; doc/design-notes.md) | model, same runs |
 | core_pm_integrating (drawn core) | >= 60 deg | 85.0 / 84.1 / 85.6 deg from the extraction (CI); LVS open (signoff/pending) | ota_loop_core, signoff/notac_core.toml |
 | boost_pm (project, R7) | >= 60 deg | 86.6 / 86.0 / 87.1 deg | boost_loop |
 | ota_start (project, R7) | = 1 | 1 / 1 / 1 | ota_start |
