@@ -497,11 +497,11 @@ routed netlist with the flow's extraction (6_final.spef), one session for the sl
   and the model without LEAK 2.000. So the shrinking step is not a plain leak toward VREF2 (a
   leak would also take the gain ratio down on transistors); it may be a slow drift in time since
   the conversion started, which a longer core step would tell apart. A scratch 30-pulse copy of
-  the core step at tt (same deck, NPUL = 30; about 11 minutes of wall time) does not saturate: the signal step
-  (half the difference of the +FS and -FS copies) falls evenly from 21.235 mV (pulse 1) to
-  20.694 mV (pulse 28), 21 uV a pulse, while OUT reaches VREF2 -+ 0.58 V; so pulse count and OUT's
-  level stay confounded in it. Until then the model is
-  fitted for N = 24, the only N of its locked row; the sine records and the noise sweep at higher
+  the core step at tt (same deck, NPUL = 30; about 11 minutes of wall time) does not saturate:
+  the signal step (half the difference of the +FS and -FS copies) falls evenly from 21.235 mV
+  (pulse 1) to 20.694 mV (pulse 28), 21 uV a pulse, while OUT reaches VREF2 -+ 0.58 V; so pulse
+  count and OUT's level stay confounded in it. Until then the model is fitted for N = 24, the
+  only N of its locked row; the sine records and the noise sweep at higher
   N carry this error, and the sqrt(N) figure with it (below).
 - **Figures** (bench model, `signoff sim signoff/notac.toml model --corner C`, one run each; the
   model from Icarus, the transistors from the channel's schematic with notac_core as its
