@@ -63,8 +63,7 @@ def main(params_json, out_md, out_png, run_name=""):
                  f"bench's terms). Sensor at rest, trim code 32, {M} conversions a point, seed 1. "
                  "The input-referred column is the whole sample's rms (not limited to 100 Hz). The "
                  "fall below the law at large N is the model's LEAK (LEAK = "
-                 f"{params.get('LEAK', 0.0):.3g} a pulse), fitted at N = 24 and not confirmed at "
-                 "higher N; the rise at small N is V_NOISE_HOLD (doc/design-notes.md, the "
+                 f"{params.get('LEAK', 0.0):.3g} a pulse, from a core step); the rise at small N is V_NOISE_HOLD (doc/design-notes.md, the "
                  "model's section).\n\n")
         fh.write("| N | output noise (uV rms) | over a*sqrt(N) | input-referred (mg rms a sample) |\n")
         fh.write("|---|---|---|---|\n")

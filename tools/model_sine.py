@@ -58,8 +58,8 @@ def main(params_json, out_md, out_png, run_name=""):
                  "held output (100 fF x 24/N), the sensor moving only in the conversion reset. "
                  "The model is linear (no slew or swing limit), so SFDR and THD show only the "
                  "noise floor and the record's held values; SNDR is the noise's. The held amplitude "
-                 "falls below 0.5 V as N grows by the model's LEAK, fitted at N = 24 and not "
-                 "confirmed at higher N (doc/design-notes.md, the model's section: open).\n\n")
+                 "falls below 0.5 V as N grows by the model's LEAK, fitted on a core step at "
+                 "N = 24's levels (doc/design-notes.md, the model's section).\n\n")
         fh.write("| N | dC amplitude (fF) | held amplitude (V) | SNDR (dB) | SFDR (dB) | THD (dB) |\n")
         fh.write("|---|---|---|---|---|---|\n")
         for n, amp, a, sndr, sfdr, thd in rows:

@@ -492,17 +492,18 @@ routed netlist with the flow's extraction (6_final.spef), one session for the sl
   113.5 fC at pulses 1 / 12 / 23); the notes on span put it on cff's charge injection onto the
   floating P, which depends on P's level. Fix: the core step runs 8 pulses and is fitted as
   step = a - LEAK*(OUT - VREF2) (tt: LEAK = 1.06e-3 a pulse); the model then reads 0.492095 V.
-- **Open: LEAK does not hold at N = 48.** With it the model's gain ratio (slope between +-half
-  scale, N = 48 over 24) is 1.975, where the gain bench's transistors give 2.004 (schematic, CI)
-  and the model without LEAK 2.000. So the shrinking step is not a plain leak toward VREF2 (a
-  leak would also take the gain ratio down on transistors); it may be a slow drift in time since
-  the conversion started, which a longer core step would tell apart. A scratch 30-pulse copy of
-  the core step at tt (same deck, NPUL = 30; about 11 minutes of wall time) does not saturate:
-  the signal step (half the difference of the +FS and -FS copies) falls evenly from 21.235 mV
-  (pulse 1) to 20.694 mV (pulse 28), 21 uV a pulse, while OUT reaches VREF2 -+ 0.58 V; so pulse
-  count and OUT's level stay confounded in it. Until then the model is fitted for N = 24, the
-  only N of its locked row; the sine records and the noise sweep at higher
-  N carry this error, and the sqrt(N) figure with it (below).
+- **LEAK checked at N = 48 against the gain bench.** With LEAK the model's gain ratio (slope
+  between +-half scale, N = 48 over 24, tt parameters) is 1.975; without it 2.000. The README's
+  2.004 (schematic, CI) is from before notac_core was drawn; the gain bench rerun on this branch's
+  sources, notac_core as its extraction (`signoff sim signoff/notac.toml gain --corner tt
+  --samples 0`, one run), gives 1.9778 (slopes 0.20006 and 0.39567 V/g): the model with LEAK
+  is 0.15% from it, without LEAK 1.1%. A scratch 30-pulse copy of the core step at tt (same deck,
+  NPUL = 30; about 11 minutes of wall time) shows no saturation: the signal step (half the
+  difference of the +FS and -FS copies) falls evenly from 21.235 mV (pulse 1) to 20.694 mV
+  (pulse 28), 21 uV a pulse, while OUT reaches VREF2 -+ 0.58 V. Both fit a leak toward VREF2; a
+  drift in time since the conversion started is not ruled out (pulse count and OUT's level stay
+  confounded in these runs), and the mechanism (cff's injection onto P, most likely) is not
+  traced. The gain_ratio row still holds at tt (1.96 to 2.04), with 0.9% of margin.
 - **Figures** (bench model, `signoff sim signoff/notac.toml model --corner C`, one run each; the
   model from Icarus, the transistors from the channel's schematic with notac_core as its
   extraction, one conversion at +2.5 g, trim code 32):
@@ -525,8 +526,7 @@ routed netlist with the flow's extraction (6_final.spef), one session for the sl
   N = 384 at tt. The rise at small N is V_NOISE_HOLD (96.5 uV once a conversion against
   Q_NOISE/CF*sqrt(24) = 167 uV: the S/H's kT/C, the reset's v(S, P), the last pulse and the
   S/H's output noise read once a frame); the fall at large N is LEAK, which pulls every sample's
-  accumulated noise back a pulse. Without LEAK the scratch run read 12.0%. What the figure will be
-  once the shrinking step is understood is open with it.
+  accumulated noise back a pulse. Without LEAK the scratch run read 12.0%.
 - **Cost:** 10 to 14 minutes of wall time and 616 to 843 s of CPU a corner, against the 5 minutes
   aimed at: the channel conversion takes 256 to 340 s (190 us with the power-up and the logic's
   reset; timepoints not recorded in these runs), the 8-pulse core step about 130 s, the noise
