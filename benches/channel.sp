@@ -38,13 +38,22 @@ VNS0 a_ns0 0 0
 * dC in fF: at rest, then +FS in frame 2 and -FS in frame 3 (each 1.5 us into that frame's reset)
 VDC dcff 0 PWL(0 0 {t_frame2+1.5u} 0 {t_frame2+1.6u} 100 {t_frame2+1.0015m} 100 {t_frame2+1.0016m} -100)
 
+* clock-edge timepoints of frames 2 and 3, as benches/rig.inc's VBP gives them from t = 0 (a solver
+* measure: each source drives only its own resistor). Each starts on the first rising clock edge
+* (62.5 ns + k x 125 ns) at least 2 us before its frame begins (t_rel + 1.19194 ms + 1 ms and
+* + 2 ms), and each is stopped in the .control block below once its frame's conversion is done.
+VBP2 bpclk2 0 PWL(0 0 125n 1) r=0 td={62.5n + 125n*floor((t_rel + 2.19194m - 2u - 62.5n)/125n)}
+RBP2 bpclk2 0 1meg
+VBP3 bpclk3 0 PWL(0 0 125n 1) r=0 td={62.5n + 125n*floor((t_rel + 3.19194m - 2u - 62.5n)/125n)}
+RBP3 bpclk3 0 1meg
+
 
 .control
 set wr_singlescale
 set wr_vecnames
 * no event-node history: the logic's 8 MHz clock would fill memory over a long run
 esave none
-save v(vout) v(vrefout) v(exp) v(exn) v(drdy) v(busy) v(o_exc) i(vavdd)
+save v(vout) v(vrefout) v(exp) v(exn) v(drdy) v(busy) v(l_exc) i(vavdd)
 + v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(xch.out) v(x)
 
 * ---- 1: pre-trim conversion ----
@@ -56,9 +65,26 @@ wrdata pre_wave.txt v(vout) v(vrefout) v(drdy)
 alterparam force=0
 reset
 * reset drops the save list: issue it again, or the next transient keeps every vector (design review R8)
-save v(vout) v(vrefout) v(exp) v(exn) v(drdy) v(busy) v(o_exc) i(vavdd)
+save v(vout) v(vrefout) v(exp) v(exn) v(drdy) v(busy) v(l_exc) i(vavdd)
 + v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(xch.out) v(x)
+* The clock-edge timepoints are stopped where a frame idles (every control static from the end of
+* its conversion, 54.5 us after the frame begins, to the frame's end): rig.inc's VBP 60 us into
+* frame 1, VBP2 and VBP3 60 us into frames 2 and 3. An idle tick then costs nothing; with a
+* timepoint on every edge it cost about 4, 30% of the run (design notes, "The channel run's cost").
+* The instants follow from the frame timing, which the check after the run holds to 0.5 us.
+stop when time > 1.37194m
 tran 1u 3.39m
+alter @vbp[pwl] = [ 0 0 1 0 ]
+delete all
+stop when time > 2.37194m
+resume
+alter @vbp2[pwl] = [ 0 0 1 0 ]
+delete all
+stop when time > 3.37194m
+resume
+alter @vbp3[pwl] = [ 0 0 1 0 ]
+delete all
+resume
 meas tran t_cal when v(busy)=0.6 fall=1
 * the dC steps assume the search ends 1.19194 ms after rst_n is released (t_rel): check it
 let frame_timing_err_us = 1e6*abs(t_cal - 1.31194m)

@@ -5,7 +5,7 @@
 *  - ib_ota and ib_sh 5 uA each from AVDD, 10 Mohm in parallel;
 *  - VOUT and VREFOUT loaded with 5 pF each;
 *  - the logic (rtl/notac_ctrl.sv, built by `make cosim`) runs in d_cosim through Verilator; its
-*    outputs reach the channel through kit cells on DVDD (sg13g2_buf_1 true, sg13g2_inv_1 complement);
+*    outputs reach the channel as true and complement on DVDD, each behind 2 kohm (an output cell);
 *    the comparator's 1.2 V decision returns to it through an input bridge.
 *  - The 8 MHz clock reaches only the logic, as an XSPICE digital clock: no analog block sees it.
 
@@ -31,7 +31,10 @@ RPACE pace 0 1meg
 * edge and was then cut short left the logic ahead of the analog side ("XSPICE time is behind
 * vtime", about once a period), and each stop checked came right after such an event. With it there are no such events; the stops that remained are cured by the edge windows below.
 * Cost: about 4 timepoints a tick where the channel is idle.
-VBP bpclk 0 PWL(0 0 125n 1) r=0 td=62.5n
+* The first corner is the first rising edge at least 2 us before the logic's reset is released
+* (t_rel, which every deck sets): while rst_n is low every output of the logic is static, and a
+* timepoint on every edge of the power-up's 120 us cost about 4,000 timepoints a transient.
+VBP bpclk 0 PWL(0 0 125n 1) r=0 td={62.5n + 125n*floor((t_rel - 2u - 62.5n)/125n)}
 RBP bpclk 0 1meg
 * references through 100 ohm with 100 nF (the bench's decoupled reference sources); each 100 nF
 * has a 1 ohm series resistance as a real decoupling capacitor does. (It was added against the
@@ -252,73 +255,77 @@ REW6t2 ew6t2 0 1meg
 REW6t1 ew6t1 0 1meg
 REW6t0 ew6t0 0 1meg
 
-* the logic's output stage: 2 kohm with 20 fF into each kit-cell pair (a real source impedance
-* for the kit cells; fed straight from the bridge's ramp, a gain run stopped at its first control
-* edges, and with this stage it went further; the 'timestep too small' failure is still open:
-* doc/design-notes.md)
-RO_exc ob_exc o_exc 2k
-CO_exc o_exc 0 20f
-RO_xrst ob_xrst o_xrst 2k
-CO_xrst o_xrst 0 20f
-RO_az ob_az o_az 2k
-CO_az o_az 0 20f
-RO_cff ob_cff o_cff 2k
-CO_cff o_cff 0 20f
-RO_cfr ob_cfr o_cfr 2k
-CO_cfr o_cfr 0 20f
-RO_shs ob_shs o_shs 2k
-CO_shs o_shs 0 20f
-RO_shb ob_shb o_shb 2k
-CO_shb o_shb 0 20f
-RO_shh ob_shh o_shh 2k
-CO_shh o_shh 0 20f
-RO_cmp ob_cmp o_cmp 2k
-CO_cmp o_cmp 0 20f
-RO_half ob_half o_half 2k
-CO_half o_half 0 20f
-RO_t5 ob_t5 o_t5 2k
-CO_t5 o_t5 0 20f
-RO_t4 ob_t4 o_t4 2k
-CO_t4 o_t4 0 20f
-RO_t3 ob_t3 o_t3 2k
-CO_t3 o_t3 0 20f
-RO_t2 ob_t2 o_t2 2k
-CO_t2 o_t2 0 20f
-RO_t1 ob_t1 o_t1 2k
-CO_t1 o_t1 0 20f
-RO_t0 ob_t0 o_t0 2k
-CO_t0 o_t0 0 20f
-
-* ---- the logic's output drivers: a kit cell pair on DVDD for each control ----
-XBEXC l_exc o_exc dvdd 0 sg13g2_buf_1
-XIEXC lb_exc o_exc dvdd 0 sg13g2_inv_1
-XBXRST l_xrst o_xrst dvdd 0 sg13g2_buf_1
-XIXRST lb_xrst o_xrst dvdd 0 sg13g2_inv_1
-XBAZ l_az o_az dvdd 0 sg13g2_buf_1
-XIAZ lb_az o_az dvdd 0 sg13g2_inv_1
-XBCFF l_cff o_cff dvdd 0 sg13g2_buf_1
-XICFF lb_cff o_cff dvdd 0 sg13g2_inv_1
-XBCFR l_cfr o_cfr dvdd 0 sg13g2_buf_1
-XICFR lb_cfr o_cfr dvdd 0 sg13g2_inv_1
-XBSHS l_shs o_shs dvdd 0 sg13g2_buf_1
-XISHS lb_shs o_shs dvdd 0 sg13g2_inv_1
-XBSHB l_shb o_shb dvdd 0 sg13g2_buf_1
-XISHB lb_shb o_shb dvdd 0 sg13g2_inv_1
-XBSHH l_shh o_shh dvdd 0 sg13g2_buf_1
-XISHH lb_shh o_shh dvdd 0 sg13g2_inv_1
-XBCMP l_cmp o_cmp dvdd 0 sg13g2_buf_1
-XICMP lb_cmp o_cmp dvdd 0 sg13g2_inv_1
-XBHALF l_half o_half dvdd 0 sg13g2_buf_1
-XIHALF lb_half o_half dvdd 0 sg13g2_inv_1
-XBT0 l_t0 o_t0 dvdd 0 sg13g2_buf_1
-XIT0 lb_t0 o_t0 dvdd 0 sg13g2_inv_1
-XBT1 l_t1 o_t1 dvdd 0 sg13g2_buf_1
-XIT1 lb_t1 o_t1 dvdd 0 sg13g2_inv_1
-XBT2 l_t2 o_t2 dvdd 0 sg13g2_buf_1
-XIT2 lb_t2 o_t2 dvdd 0 sg13g2_inv_1
-XBT3 l_t3 o_t3 dvdd 0 sg13g2_buf_1
-XIT3 lb_t3 o_t3 dvdd 0 sg13g2_inv_1
-XBT4 l_t4 o_t4 dvdd 0 sg13g2_buf_1
-XIT4 lb_t4 o_t4 dvdd 0 sg13g2_inv_1
-XBT5 l_t5 o_t5 dvdd 0 sg13g2_buf_1
-XIT5 lb_t5 o_t5 dvdd 0 sg13g2_inv_1
+* ---- the logic's output drivers: the true and the complement of each control on DVDD ----
+* Each is a source at the logic's level scaled by DVDD (it follows the supply through the
+* power-up, as an output cell does) behind 2 kohm, about the output resistance of the kit's
+* sg13g2_buf_1 and sg13g2_inv_1 at 1.2 V; with the channel's 20 fF of wire load on each control
+* input (notac_channel) and the bridge's 0.3 ns ramp the edges take about 0.4 ns. Until
+* 2026-12-24 a kit cell pair drove each control (sg13g2_buf_1 true, sg13g2_inv_1 complement,
+* behind 2 kohm with 20 fF): 96 PSP devices of the deck's 450, evaluated at every Newton iteration
+* while they switch a few times a period at most. The gain deck with these sources held the same
+* values within 0.11 mV at tt and 0.07 mV at fast_hot, with 15 to 20% less CPU (design notes,
+* "The channel run's cost").
+BLexc ls_exc 0 V = v(dvdd)*v(ob_exc)/{dvdd}
+RLexc ls_exc l_exc 2k
+BLBexc lbs_exc 0 V = v(dvdd)*(1 - v(ob_exc)/{dvdd})
+RLBexc lbs_exc lb_exc 2k
+BLxrst ls_xrst 0 V = v(dvdd)*v(ob_xrst)/{dvdd}
+RLxrst ls_xrst l_xrst 2k
+BLBxrst lbs_xrst 0 V = v(dvdd)*(1 - v(ob_xrst)/{dvdd})
+RLBxrst lbs_xrst lb_xrst 2k
+BLaz ls_az 0 V = v(dvdd)*v(ob_az)/{dvdd}
+RLaz ls_az l_az 2k
+BLBaz lbs_az 0 V = v(dvdd)*(1 - v(ob_az)/{dvdd})
+RLBaz lbs_az lb_az 2k
+BLcff ls_cff 0 V = v(dvdd)*v(ob_cff)/{dvdd}
+RLcff ls_cff l_cff 2k
+BLBcff lbs_cff 0 V = v(dvdd)*(1 - v(ob_cff)/{dvdd})
+RLBcff lbs_cff lb_cff 2k
+BLcfr ls_cfr 0 V = v(dvdd)*v(ob_cfr)/{dvdd}
+RLcfr ls_cfr l_cfr 2k
+BLBcfr lbs_cfr 0 V = v(dvdd)*(1 - v(ob_cfr)/{dvdd})
+RLBcfr lbs_cfr lb_cfr 2k
+BLshs ls_shs 0 V = v(dvdd)*v(ob_shs)/{dvdd}
+RLshs ls_shs l_shs 2k
+BLBshs lbs_shs 0 V = v(dvdd)*(1 - v(ob_shs)/{dvdd})
+RLBshs lbs_shs lb_shs 2k
+BLshb ls_shb 0 V = v(dvdd)*v(ob_shb)/{dvdd}
+RLshb ls_shb l_shb 2k
+BLBshb lbs_shb 0 V = v(dvdd)*(1 - v(ob_shb)/{dvdd})
+RLBshb lbs_shb lb_shb 2k
+BLshh ls_shh 0 V = v(dvdd)*v(ob_shh)/{dvdd}
+RLshh ls_shh l_shh 2k
+BLBshh lbs_shh 0 V = v(dvdd)*(1 - v(ob_shh)/{dvdd})
+RLBshh lbs_shh lb_shh 2k
+BLcmp ls_cmp 0 V = v(dvdd)*v(ob_cmp)/{dvdd}
+RLcmp ls_cmp l_cmp 2k
+BLBcmp lbs_cmp 0 V = v(dvdd)*(1 - v(ob_cmp)/{dvdd})
+RLBcmp lbs_cmp lb_cmp 2k
+BLhalf ls_half 0 V = v(dvdd)*v(ob_half)/{dvdd}
+RLhalf ls_half l_half 2k
+BLBhalf lbs_half 0 V = v(dvdd)*(1 - v(ob_half)/{dvdd})
+RLBhalf lbs_half lb_half 2k
+BLt5 ls_t5 0 V = v(dvdd)*v(ob_t5)/{dvdd}
+RLt5 ls_t5 l_t5 2k
+BLBt5 lbs_t5 0 V = v(dvdd)*(1 - v(ob_t5)/{dvdd})
+RLBt5 lbs_t5 lb_t5 2k
+BLt4 ls_t4 0 V = v(dvdd)*v(ob_t4)/{dvdd}
+RLt4 ls_t4 l_t4 2k
+BLBt4 lbs_t4 0 V = v(dvdd)*(1 - v(ob_t4)/{dvdd})
+RLBt4 lbs_t4 lb_t4 2k
+BLt3 ls_t3 0 V = v(dvdd)*v(ob_t3)/{dvdd}
+RLt3 ls_t3 l_t3 2k
+BLBt3 lbs_t3 0 V = v(dvdd)*(1 - v(ob_t3)/{dvdd})
+RLBt3 lbs_t3 lb_t3 2k
+BLt2 ls_t2 0 V = v(dvdd)*v(ob_t2)/{dvdd}
+RLt2 ls_t2 l_t2 2k
+BLBt2 lbs_t2 0 V = v(dvdd)*(1 - v(ob_t2)/{dvdd})
+RLBt2 lbs_t2 lb_t2 2k
+BLt1 ls_t1 0 V = v(dvdd)*v(ob_t1)/{dvdd}
+RLt1 ls_t1 l_t1 2k
+BLBt1 lbs_t1 0 V = v(dvdd)*(1 - v(ob_t1)/{dvdd})
+RLBt1 lbs_t1 lb_t1 2k
+BLt0 ls_t0 0 V = v(dvdd)*v(ob_t0)/{dvdd}
+RLt0 ls_t0 l_t0 2k
+BLBt0 lbs_t0 0 V = v(dvdd)*(1 - v(ob_t0)/{dvdd})
+RLBt0 lbs_t0 lb_t0 2k
