@@ -70,7 +70,8 @@ save v(vout) v(vrefout) v(exp) v(exn) v(drdy) v(busy) v(l_exc) i(vavdd)
 * The clock-edge timepoints are stopped where a frame idles (every control static from the end of
 * its conversion, 54.5 us after the frame begins, to the frame's end): rig.inc's VBP 60 us into
 * frame 1, VBP2 and VBP3 60 us into frames 2 and 3. An idle tick then costs nothing; with a
-* timepoint on every edge it cost about 4, 30% of the run (design notes, "The channel run's cost").
+* timepoint on every edge it cost about 4, a fifth of the run's timepoints (design notes, "The
+* channel run's cost").
 * The instants follow from the frame timing, which the check after the run holds to 0.5 us.
 stop when time > 1.37194m
 tran 1u 3.39m

@@ -30,7 +30,8 @@ RPACE pace 0 1meg
 * outputs may change. d_cosim cannot step back: without this, an analog step that crossed such an
 * edge and was then cut short left the logic ahead of the analog side ("XSPICE time is behind
 * vtime", about once a period), and each stop checked came right after such an event. With it there are no such events; the stops that remained are cured by the edge windows below.
-* Cost: about 4 timepoints a tick where the channel is idle.
+* Cost: about 4 timepoints a tick where the channel is quiet; the channel deck stops them where
+* a frame idles.
 * The first corner is the first rising edge at least 2 us before the logic's reset is released
 * (t_rel, which every deck sets): while rst_n is low every output of the logic is static, and a
 * timepoint on every edge of the power-up's 120 us cost about 4,000 timepoints a transient.

@@ -19,6 +19,9 @@ Configurations (two copies of the core, each with its own bias), the channel's c
 Both: the channel's auto-zero load on OUT (notac_azl, switched with az), X on 4.2 pF (sensor, parasitics, trim; the bench model of benches/core_tran.sp) held at
 VREF1 by 1 GH, OUT loaded by the core's Cl and the S/H's Cs = 4 pF (a cap_cmim, as in the channel),
 VREF2 and VREF1 through 100 ohm with 100 nF, 5 uA into ib with 10 Mohm.
+--core-alone leaves the auto-zero load out: the drawn core's own configuration judges the drawn
+cell alone (notac_azl is not drawn). In the integrating configuration, the one its row judges,
+the load's switch is open and loads OUT only by its off capacitance, a few fF beside Cl and Cs.
 Prints pm_int_deg, pm_az_deg, ugf_int_mhz, ugf_az_mhz, loop_gain_1khz_int_db. Exits non-zero
 when the run fails, a figure is missing, or the cell cannot be broken (a hierarchical netlist,
 as under --schematic: the break needs the flat extraction).
@@ -90,8 +93,7 @@ COPY = """* ---- {what} ----
 iib_{s} vdd ib_{s} 5u
 rib_{s} vdd ib_{s} 10meg
 xcore_{s} x_{s} s_{s} out_{s} vref2 ib_{s} {az} {cff} {cfr} vdd 0 g_{s} notac_core_brk
-xazl_{s} out_{s} vref2 {az} vdd 0 notac_azl
-vinj_{s} s_{s} g_{s} dc 0 ac 0
+{azl}vinj_{s} s_{s} g_{s} dc 0 ac 0
 iinj_{s} 0 s_{s} dc 0 ac 0
 cx_{s} x_{s} 0 4.2p
 lx_{s} x_{s} vref1 1g
@@ -104,17 +106,25 @@ def fail(msg):
     sys.exit(1)
 
 
-def main():
+AZL = "xazl_{s} out_{s} vref2 {az} vdd 0 notac_azl\n"
+
+
+def main(argv):
+    core_alone = "--core-alone" in argv[1:]
+    unknown = [x for x in argv[1:] if x != "--core-alone"]
+    if unknown:
+        fail(f"unknown argument {unknown[0]}")
     try:
         d, header, net = spicerun.bench_env()
         with open(net) as fh:
             block = netlist.subckt_block(fh.read(), "notac_core")
         core, moved = netlist.break_gates(block, "notac_core_brk", "s", "g")
+        azl = {s: "" if core_alone else AZL.format(s=s, az=az) for s, az in (("i", "off"), ("a", "on"))}
         copies = COPY.format(what="integrating: cff closed, az and cfr open; S held at OUT's DC "
-                             "level", s="i", az="off", cff="on", cfr="off")
+                             "level", s="i", az="off", cff="on", cfr="off", azl=azl["i"])
         copies += "lhold_i out_i s_i 1g\n"
         copies += COPY.format(what="auto-zero: az and cfr closed, cff open", s="a", az="on",
-                              cff="off", cfr="on")
+                              cff="off", cfr="on", azl=azl["a"])
         spicerun.spiceinit(d)
         deck = DECK.format(header=header, netlist=net, core=core, copies=copies)
         vals = spicerun.run(d, "ota_loop", deck, FIGURES)
@@ -126,4 +136,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

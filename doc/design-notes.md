@@ -233,6 +233,93 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
   settles; the other ten ticks cost about 4 each. The 8 minutes that the first issue asked for,
   and the 15 that the second asks for, are not reached (signoff/pending, channel_runtime).
 
+## The channel run's cost (issue of the channel runs: a run that finishes, fast)
+Scratch copies of the committed decks, changed only as said, `signoff sim` at the corner named,
+one thread a run; CPU from the run's own accounting (`rusage`) or from the process. Every figure
+here is from the drawn core's extraction.
+
+- **What made the runs slower on the drawn core.** The gain deck at tt, four copies at once on an
+  otherwise idle machine: 573 s of CPU as committed; 572 s without the 5 pF decoupling on EXP and
+  EXN; 550 s without the auto-zero load notac_azl; 454 s with the schematic core (ratio 2.00494
+  against 1.97779). The timepoints are the same within 3% (56,300 records each): the extraction
+  costs about 26% more a timepoint, its notac_core having 114 MOS devices (a device a finger)
+  against the schematic's 34. Neither R2 measure is the main cause (the auto-zero load about 4%).
+  A channel run took 44 minutes of CPU here (below) against the 27 to 30 minutes of the schematic
+  runs before the core was drawn: the 26% and the 4%, and the rest not accounted for (other runs
+  on the machine, another machine).
+- **Where a run's timepoints went.** The channel deck at tt, imb -50 fF, as committed before this
+  change: 2,632 s of CPU, 315,400 timepoints and 1.02 million Newton iterations (pre-trim part
+  15,900 and 126 s), 112 MB. About 90,000 of the calibrated part's 299,500 timepoints fell in the
+  idle part of its three frames: a frame at N = 24 converts for 54.5 us and then holds for 945 us
+  with every control static, and the clock-edge timepoints (benches/rig.inc, "The logic ran ahead
+  of the analog side at clock edges" above) cost about 4 timepoints on every one of those 7,564
+  idle ticks (about 90,000 by that count; the calibrated part lost 65,300 once they were stopped,
+  the idle part then taking steps of up to 1 us).
+- **Fix 1: clock-edge timepoints only where a control may move.** In benches/channel.sp the
+  `.control` block stops the run (`stop when`) 60 us into each frame, turns the source of the
+  clock-edge timepoints flat with `alter` and resumes; frames 2 and 3 get their own sources,
+  which start on the clock edge 2 us (to the tick) before their frame begins (VBP2, VBP3). The instants
+  follow from the frame timing, which the deck already checks to 0.5 us after the run. In
+  benches/rig.inc the timepoints start 2 us before the logic's reset is released (t_rel, which
+  every deck sets): while rst_n is low every output of the logic is static.
+  - Tried first and not used: a breakpoint from the logic's own output (a bit of the d_cosim
+    wrapper that toggled on every clock edge while the logic was active, through a bridge). The
+    logic ran ahead of the analog side again, "XSPICE time is behind vtime" about once a period
+    (51 times in frame 1's conversion): a breakpoint must be known before the analog
+    step reaches the edge, and one set by the logic is known only once the edge has been
+    processed.
+  - Frames deck (scratch: frames at N = 24 with the trim forced, 2.25 ms, tt, imb -50 fF): 102,533
+    timepoints and 652 s with a timepoint on every edge, 33,372 and 344 s with them stopped in
+    frame 1's idle part; the held value at the start and the end of frames 1 and 2 moved by at
+    most 0.0008 mV (-133.7078 against -133.7081 mV at the end of frame 1).
+  - The later start before t_rel: the gain deck at tt 61,374 -> 57,022 timepoints, ratio
+    unchanged (1.97772); the channel deck's pre-trim part at slow_cold 16,001 -> 11,669
+    timepoints, held value -124.6802 -> -124.6801 mV.
+- **Fix 2: the logic's output drivers as sources.** benches/rig.inc drove each of the 16 controls
+  through a kit cell pair on DVDD (sg13g2_buf_1 and sg13g2_inv_1): 96 PSP devices of the deck's
+  about 450, evaluated at every Newton iteration while they switch a few times a period at most.
+  They became, for each control, a true and a complement source at the logic's level scaled by
+  DVDD (so they follow the supply through the power-up) behind 2 kohm, about the cells' output
+  resistance; with the channel's 20 fF of wire load on each control input the edges take about
+  0.4 ns. Gain deck: at tt 553 -> 469 s of CPU (62,160 -> 61,374 timepoints), the four held
+  values within 0.113 mV (+half scale at N = 48: 478.2167 -> 478.1036 mV); at fast_hot 591 -> 473
+  s, within 0.061 mV. The channel's own circuit is unchanged; the level shifters' bench (lsh)
+  keeps its kit cells.
+- **The channel deck with both fixes** (seven runs on the machine; the later start before t_rel
+  not yet in): at tt, imb -50 fF 1,707 s of CPU (-35%), 250,200 timepoints, 112 MB; pre-trim
+  -133.7389 mV (-133.7084 before), offset after calibration -5.1610 mV (-5.1226), span 1.00521 V
+  (1.00526), code 44 (44), 96.526 uA (96.527): every held value within 0.04 mV. The other
+  corners, one run each:
+
+  | Corner, imb | CPU (s) | Pre-trim (mV) | Offset (mV) | Span (V) | Code | AVDD (uA) |
+  |---|---|---|---|---|---|---|
+  | tt, -50 fF | 1,707 | -133.739 | -5.161 | 1.00521 | 44 | 96.53 |
+  | tt, +50 fF | 1,711 | +116.256 | -0.416 | 0.99587 | 21 | 96.53 |
+  | slow_cold, -50 fF | 2,545 | -124.680 | -3.108 | 0.95014 | 43 | 94.86 |
+  | slow_cold, +50 fF | 2,533 | +111.708 | +2.230 | 0.94180 | 22 | 94.86 |
+  | fast_hot, -50 fF | 1,812 | -143.963 | +0.695 | 1.06673 | 46 | 97.94 |
+  | fast_hot, +50 fF | 1,740 | +121.208 | -1.415 | 1.05623 | 20 | 97.95 |
+
+  Every run reached its end; none logged "XSPICE time is behind vtime".
+- **Why slow_cold is 50% slower.** Its timepoints and Newton iterations are those of tt (pre-trim
+  part: 16,001 and 45,801 against 15,927 and 45,568), but the sparse solver's factorisation took
+  40.6 s against 8.4 s: at -40 C it reorders the matrix far more often. KLU (`.option klu`) took
+  the pre-trim part at slow_cold from 138.5 to 76.5 s (factorisation 38.9 -> 5.7 s), and moved its
+  held value by 0.39 mV (-124.6801 -> -125.0676 mV; at tt and fast_hot by 0.001 mV): more than the
+  0.2 mV allowed for a solver measure, so it is not used. Which of the two answers is nearer is
+  not known; the difference itself says the matrix at -40 C is ill-conditioned (nodes held by
+  nothing but off devices).
+- **Levers tried on the gain deck at tt and not used** (four copies at once): chgtol = 1e-11
+  instead of 1e-12: 48,182 timepoints and 427 s against 62,160 and 553 s, but the held value at
+  +half scale, N = 48 moved by 0.27 mV (478.2167 -> 477.9475 mV); `set xtrtol=2`: 55,855
+  timepoints, 487 s, held values within 0.037 mV, not used because xtrtol = 7 stopped every full
+  channel run (above) and a 10% gain does not pay for a stop at a corner not yet run with it;
+  reltol = 2e-3: stopped at 243.3 us on 'timestep too small'.
+- **What is left.** The search's six trials at N = 96 are 576 of the run's 672 excitation periods
+  and now about 80% of its timepoints, of which most fall where the OTA settles after each EXP
+  edge; a calibrated run stays above the 15 minutes of CPU asked for (28 to 42 minutes), so the
+  whole of `.ci/run` stays above 60 minutes on 8 cores (signoff/pending, channel_runtime).
+
 ## OTA: boost loop and cascode bias (design reviews R7, R5)
 
 Figures in [notes-ota.md](notes-ota.md); scratch copies of the decks named, differing only as said.
