@@ -82,10 +82,20 @@ def _num(x):
 # ---- values.csv ----
 
 def parse_where(text):
-    """'tt imb_ff=-50, sigma of 4 samples' -> ('tt', (('imb_ff', '-50'),), 'sigma of 4 samples').
-    Raises DatasheetError on an empty place or a parameter that is not KEY=VALUE."""
+    """'tt imb_ff=-50, sigma of 4 samples' -> ('tt', (('imb_ff', '-50'),), 'sigma of 4 samples');
+    a mismatch sample's own figure, 'tt imb_ff=-50 sample 3', -> ('tt', (('imb_ff', '-50'),),
+    'sample 3'). Raises DatasheetError on an empty place, a parameter that is not KEY=VALUE or a
+    sample without its number."""
     head, _, note = text.partition(",")
+    note = note.strip()
     words = head.split()
+    if len(words) >= 2 and words[-2] == "sample":
+        if not words[-1].isdigit():
+            raise DatasheetError(f"place {text!r}: sample {words[-1]!r} is not a number")
+        note = f"sample {int(words[-1])}" + (f", {note}" if note else "")
+        words = words[:-2]
+    elif words and words[-1] == "sample":
+        raise DatasheetError(f"place {text!r}: a sample without its number")
     if not words:
         raise DatasheetError(f"empty place {text!r}")
     corner, params = words[0], []
@@ -96,7 +106,7 @@ def parse_where(text):
         if not eq or not key or not val:
             raise DatasheetError(f"place {text!r}: {w!r} is not KEY=VALUE")
         params.append((key, val))
-    return corner, tuple(params), note.strip()
+    return corner, tuple(params), note
 
 
 def read_values(path):
@@ -233,10 +243,10 @@ _CELL_COMMENT = re.compile(r"^\*\s+([A-Za-z_][\w$]*)(,\s*extracted by (\w+))?\s*
 
 
 def cell_views(cells_spice):
-    """{cell: 'extracted' or 'schematic'} from the comment before each cell's .subckt in a run's
-    cells.spice (a cell's own subcells follow it without one and are not listed). Raises OSError
-    on a missing file and DatasheetError when a .subckt comes before any naming comment or the
-    file names no cell."""
+    """{cell: 'extracted' or 'schematic'} from the comment that names each cell in a run's
+    cells.spice; a cell's own subcells come without one, before or after its .subckt, and are not
+    listed. Raises OSError on a missing file and DatasheetError when a .subckt comes before any
+    naming comment or the file names no cell."""
     out = {}
     pending = None      # the comment just read, waiting for its .subckt
     section = False     # inside a named cell's text (its own subcells follow it unnamed)
@@ -251,9 +261,9 @@ def cell_views(cells_spice):
                 if pending and pending[0] == name:
                     out.setdefault(name, pending[1])
                     section = True
-                elif not section:
+                    pending = None
+                elif not (pending or section):
                     raise DatasheetError(f"{cells_spice}:{lineno}: .subckt {name} before any naming comment")
-                pending = None
     if not out:
         raise DatasheetError(f"{cells_spice}: no cell")
     return out

@@ -38,6 +38,11 @@ def test_missing_values_file_raises():
 
 
 def test_parse_where():
+    assert ds.parse_where("tt imb_ff=-50 sample 3") == ("tt", (("imb_ff", "-50"),), "sample 3")
+    assert ds.parse_where("tt imb_ff=50 sample 12, x") == ("tt", (("imb_ff", "50"),), "sample 12, x")
+    for bad in ("tt imb_ff=50 sample", "tt sample x", "sample 1"):
+        with pytest.raises(ds.DatasheetError):
+            ds.parse_where(bad)
     assert ds.parse_where("fast_hot") == ("fast_hot", (), "")
     assert ds.parse_where("tt vdd=3.0 imb_ff=50, sigma of 2 samples") == \
         ("tt", (("vdd", "3.0"), ("imb_ff", "50")), "sigma of 2 samples")
@@ -130,6 +135,9 @@ def test_cell_views_and_source_words():
         ds.bench_views(RUN, "channel")           # no run of it in the case
     with pytest.raises(ds.DatasheetError):
         ds.cell_views(os.path.join(CASES, "cells_unnamed.spice"))
+    # signoff writes a cell's subcells before its own .subckt: listed neither way
+    assert ds.cell_views(os.path.join(CASES, "cells_subcells_first.spice")) == \
+        {"notac_sh": "schematic", "notac_core": "extracted"}
 
 
 def test_replace_between_markers():

@@ -479,6 +479,20 @@ of it with one line added, `.option cshunt=1e-14` as in the channel-level decks:
   tt), which scales span by about -0.57 x 3.2%: core_span 1.0007 V. The array keeps its 34 and 30
   units and its pitch's gaps (pitch 12.87 um); DRC clean and LVS matched again.
 
+- **The drawn core's configuration failed its one row once the auto-zero load joined the
+  ota_loop bench.** In the sign-off run of 2026-12-24 (`.ci/run`, clean clone) signoff judged
+  core_pm_integrating "met on the schematic" and failed it: the bench listed notac_azl, which is
+  not drawn, beside the drawn core (since the auto-zero load was added to the loop-gain benches).
+  Fix: `--core-alone` in signoff/notac_core.toml leaves the load out, so that the drawn core's row
+  is judged on the drawn cell alone; the channel's configuration keeps it. pm_int_deg without /
+  with it: 83.846 / 83.847 deg at tt, 82.965 / 82.967 at slow_cold, 84.271 / 84.273 at fast_hot
+  (its switch is open while integrating). `signoff run signoff/notac_core.toml`: SIGNOFF PASS.
+- **The datasheet generator stopped on the first finished run.** Two forms of signoff's output
+  that the unfinished run had not shown: a mismatch sample's own place in spec/values.csv ("tt
+  imb_ff=-50 sample 1") and a cell's subcells written before its own .subckt in cells.spice.
+  Fix: notac.datasheet reads both (tests with a case of each, and a sample without its number
+  fails).
+
 ## Noise on the load the logic presents (design review R2)
 Figures in [notes-ota.md](notes-ota.md), "Noise on the load the logic presents".
 - **The noise bench counted a load that the logic does not present, and a constant signal.** It
