@@ -755,6 +755,10 @@ the channel among them); CI's whole run judges the three faults of signoff/notac
   | Q_NOISE (fC), V_NOISE_HOLD (uV) | 0.1893, 96.5 | 0.1687, 82.6 | 0.2054, 109.1 |
   | CPU of the bench (s), of it the channel conversion | 616, 256 | 843, 340 | 665, 277 |
 
+  In the sign-off run of 2026-12-24 (`.ci/run` on a clean clone, the logic's output drivers
+  as sources in benches/rig.inc, which the bench's transistor conversion uses): fs_err_pct
+  0.0444 / 0.0381 / 0.0701 and sqrtn_dev_pct 19.22 / 19.61 / 18.93 at tt / slow_cold / fast_hot.
+
   GAIN below 1 by 1.4% is what C1, CX and CF from separate runs leave to the step (CX from the
   ac run is 4.19 pF, where core_span's bookkeeping reads 4.51 pF on the extraction); the model
   uses the three with the GAIN that the step fits, so the product holds.
