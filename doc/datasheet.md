@@ -218,7 +218,7 @@ Each main figure at the three sign-off corners, every figure of the run (both im
 
 ![Against temperature and supply](datasheet_crossings.png)
 
-Block figures against temperature and AVDD: the noise estimate and the OTA loop's phase margins (on the extracted core) and the OTA's DC gain (schematic), at the three sign-off corners (open markers, this run) and at the crossing runs of `make crossings` and the corner runs they start from (filled, a run of make crossings; "Block benches at the crossings of the specification's ranges" in doc/results/). The channel, linearity and gain benches were not run at the crossings. Crossing runs without a figure here (failed or not run): ota_loop/ff_cold_rc_wcs.
+Block figures against temperature and AVDD: the noise estimate and the OTA loop's phase margins (on the extracted core) and the OTA's DC gain (schematic), at the three sign-off corners (open markers, this run) and at the crossing runs of `make crossings` and the corner runs they start from (filled, a run of make crossings; "Block benches at the crossings of the specification's ranges" in doc/results/). The channel, linearity and gain benches were not run at the crossings.
 
 The drawn core's layout is doc/notac_core_layout.png (`make layout-png`, below). The model's noise against N is made by `make noise-sweep` and lands in [doc/results/](results/) (a table and a PNG); it is not drawn here.
 <!-- datasheet:figures end -->

@@ -698,6 +698,14 @@ the channel among them); CI's whole run judges the three faults of signoff/notac
   bench's start (section "Block benches on the channel's conditions"). After the fix, the
   crossing run again: settle_err 24.5 / 14.0 uV, inject 13.8 mV; every crossing run holds every
   row it prints (doc/results/crossings.md, the crossing report).
+- **The crossings again on 2026-12-24** (`make crossings` from commit 0d803a5, the block benches
+  unchanged since the run above; at low priority beside a sign-off run on a clean clone): every
+  run held every row it prints, with the same figures, except ota_loop at ff_cold_rc_wcs, whose
+  ngspice run was stopped by the script's 900-second limit while the sign-off run held all 8
+  cores. Run again alone (`tools/crossings.py --bench ota_loop --crossing ff_cold_rc_wcs`, 30 s):
+  pm_int 83.66 deg, pm_az 82.36 deg, as on 2026-12-23. In this report the "before the swap"
+  column of core_tran at ff_cold_rc_wcs is empty (its base run's figures were not merged); the
+  figures of the crossing itself are those of 2026-12-23. Not looked into further.
 
 ## The real-number model and its bench (bench model)
 - **The model** (model/notac_model.sv, driven unchanged by rtl/notac_ctrl.sv through the channel's
