@@ -39,9 +39,11 @@ VNS0 a_ns0 0 0
 VDC dcff 0 PWL(0 0 {t_frame2+1.5u} 0 {t_frame2+1.6u} 100 {t_frame2+1.0015m} 100 {t_frame2+1.0016m} -100)
 
 * clock-edge timepoints of frames 2 and 3, as benches/rig.inc's VBP gives them from t = 0 (a solver
-* measure: each source drives only its own resistor). Each starts on the first rising clock edge
-* (62.5 ns + k x 125 ns) at least 2 us before its frame begins (t_rel + 1.19194 ms + 1 ms and
+* measure: each source drives only its own resistor). Each starts on the last rising clock edge
+* (62.5 ns + k x 125 ns) at or before 2 us ahead of its frame (t_rel + 1.19194 ms + 1 ms and
 * + 2 ms), and each is stopped in the .control block below once its frame's conversion is done.
+* The stop instants there are written as numbers for t_rel = 120 us: a change of t_rel or of the
+* frame timing must move them too (the check after the run catches a moved search end only).
 VBP2 bpclk2 0 PWL(0 0 125n 1) r=0 td={62.5n + 125n*floor((t_rel + 2.19194m - 2u - 62.5n)/125n)}
 RBP2 bpclk2 0 1meg
 VBP3 bpclk3 0 PWL(0 0 125n 1) r=0 td={62.5n + 125n*floor((t_rel + 3.19194m - 2u - 62.5n)/125n)}
