@@ -38,6 +38,7 @@ MODEL_TB := $(BUILD)/model/notac_model_tb
 
 .PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff datasheet clean
 
+# everything the benches need: the logic's cosim library, the drawn core's GDS and LVS netlists
 all: cosim layout lvs-netlist
 
 cosim: $(COSIM)
@@ -81,7 +82,7 @@ logic:
 test:
 	$(PYTHON) -m pytest tests -q
 
-channel: cosim
+channel: all
 	signoff sim signoff/notac.toml channel --corner tt --at imb_ff=-50 --samples 0
 	$(PYTHON) tools/plot_channel.py build/signoff/notac.sim.channel/spec/channel build/channel_tt.png
 
@@ -122,7 +123,7 @@ flow:
 crossings:
 	$(PYTHON) tools/crossings.py --fresh
 
-signoff: cosim
+signoff: all
 	signoff run signoff/notac.toml
 
 DS_RUN ?= $(BUILD)/datasheet/notac

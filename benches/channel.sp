@@ -95,6 +95,20 @@ if frame_timing_err_us > 0.5
   echo "ERROR: frame timing moved; the dC steps miss the conversion reset"
   quit 1
 end
+* each frame's conversion must end (drdy) at least 1 us before the stop instant that follows it,
+* where its clock-edge timepoints end; a failed meas keeps the value set first, which fails
+let t_rdy1 = 1
+let t_rdy2 = 1
+let t_rdy3 = 1
+meas tran t_rdy1 when v(drdy)=0.6 rise=1
+meas tran t_rdy2 when v(drdy)=0.6 rise=2
+meas tran t_rdy3 when v(drdy)=0.6 rise=3
+let rdy_room_us = 1e6*min(min(1.37194m - t_rdy1, 2.37194m - t_rdy2), 3.37194m - t_rdy3)
+echo "rdy_room_us = $&rdy_room_us"
+if rdy_room_us < 1
+  echo "ERROR: a conversion ends later than 1 us before its stop instant (clock-edge timepoints)"
+  quit 1
+end
 let t_f1 = t_cal + 1m
 meas tran iavdd_avg avg i(vavdd) from=$&t_cal to=$&t_f1
 let iavdd_ua = -1e6*iavdd_avg
