@@ -12,6 +12,9 @@
 #   make layout     the drawn core's GDS from its script (build/layout/notac_core.gds)
 #   make layout-png the picture of the drawn core in doc/ (tools/plot_layout.py, committed)
 #   make lvs-netlist the LVS netlists of the drawn core's cells (build/lvs/, tools/lvs_netlist.py)
+#   make extracted  Magic's extraction of the drawn core (signoff extract) and the same with its
+#                   parallel devices merged (tools/merge_extraction.py), which the channel's
+#                   configuration simulates: build/extracted/notac_core_merged.spice
 #   make flow       the logic through the kit's stock OpenROAD flow and OpenSTA at its slow and
 #                   fast corners (flow/run.sh; outputs in build/flow, two threads)
 #   make model      the real-number model (model/notac_model.sv) with the logic in Icarus
@@ -36,9 +39,9 @@ COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
 MODEL_TB := $(BUILD)/model/notac_model_tb
 
-.PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff datasheet clean
+.PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist extracted flow rtl-test test channel trim-sweep lsh-cross crossings signoff datasheet clean
 
-all: cosim layout lvs-netlist
+all: cosim layout lvs-netlist extracted
 
 cosim: $(COSIM)
 
@@ -116,13 +119,24 @@ $(BUILD)/lvs/%.sp: spice/%.sp tools/lvs_netlist.py
 	mkdir -p $(BUILD)/lvs
 	$(PYTHON) tools/lvs_netlist.py $@ $<
 
+# the drawn core as the channel's configuration simulates it: Magic's flat extraction (a device a
+# finger), its parallel fingers merged into one device each and its shorted dummy MIMs dropped
+# (tools/merge_extraction.py). Extracted with the core's own configuration, which takes Magic's
+# netlist as it is; both configurations give the same file.
+extracted: $(BUILD)/extracted/notac_core_merged.spice
+
+$(BUILD)/extracted/notac_core_merged.spice: $(BUILD)/layout/notac_core.gds $(BUILD)/lvs/notac_core.sp \
+  tools/merge_extraction.py
+	signoff extract signoff/notac_core.toml notac_core
+	$(PYTHON) tools/merge_extraction.py $(BUILD)/extracted/notac_core.spice $@ notac_core
+
 flow:
 	NUM_CORES=2 sh flow/run.sh
 
 crossings:
 	$(PYTHON) tools/crossings.py --fresh
 
-signoff: cosim
+signoff: cosim extracted
 	signoff run signoff/notac.toml
 
 DS_RUN ?= $(BUILD)/datasheet/notac

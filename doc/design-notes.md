@@ -319,6 +319,39 @@ here is from the drawn core's extraction.
   and now about 80% of its timepoints, of which most fall where the OTA settles after each EXP
   edge; a calibrated run stays above the 15 minutes of CPU asked for (28 to 42 minutes), so the
   whole of `.ci/run` stays above 60 minutes on 8 cores (signoff/pending, channel_runtime).
+- **The drawn core's parallel devices merged.** Magic writes the drawn core a device a finger:
+  114 MOS and 101 cap_cmim, 36 of them shorted dummies, each cap_cmim with an internal node (the
+  kit's subcircuit puts 55 mohm in series with the top plate). `make extracted` runs Magic's
+  extraction (`signoff extract`) and tools/merge_extraction.py, which writes the same circuit with
+  34 MOS and 3 MIM (build/extracted/notac_core_merged.spice, simulated by the channel's
+  configuration through `extracted`): MOS that share d, g, s, b, model and l become one device of
+  the summed w, as, ad, ps, pd with ng the number of fingers (the kit passes w and nf = ng to PSP,
+  which takes w/nf as the finger width, and as, ad, ps, pd as given); the kit's PSP cards have
+  swjunasym = 0, so a finger drawn with d and s the other way round joins its group with its
+  junction areas and perimeters exchanged, and each net keeps its own. MIMs on the same two plates
+  become one cap_cmim of the summed area and perimeter (w + l = P/2, w*l = A; the kit's cap_cmim is
+  CJ*w*l + CJSW*2*(w + l), so C1 becomes 742.46 x 5.541 um and Cf 654.45 x 5.547 um, shapes that
+  only the simulation holds). Shorted dummies are dropped; every wiring capacitance stays (156
+  capacitors, none between the same two nets). The core's own configuration stays on Magic's
+  netlist. Gain deck at tt, scratch copy with `rusage all` after `tran`, the two runs side by side
+  (load average about 6 on the 8 cores), extracted core:
+
+  | Core netlist | Equations | Timepoints | Newton iterations | CPU (s) | Held -hs/+hs N=24 (mV) | Held -hs/+hs N=48 (mV) | Ratio |
+  |---|---|---|---|---|---|---|---|
+  | Magic's | 3,245 | 57,022 | 191,304 | 394.6 | -258.2236 / 241.8843 | -510.9721 / 478.1033 | 1.97772 |
+  | merged | 2,587 | 57,181 | 191,870 | 293.9 | -258.2237 / 241.8858 | -510.9752 / 478.1047 | 1.97773 |
+
+  25.5% less CPU at the same timepoints and iterations (5.14 against 6.92 ms a timepoint), every
+  held value within 0.0031 mV. The kit's mismatch scales with a device's area (delvto and
+  factuo with 1/sqrt(m*l*w), the MIM's with 1/sqrt(w*l)), so a merged device draws the sigma of
+  its fingers together; its width and length terms (3 nm) are one draw a device, as for the
+  schematic's multi-finger devices. The fixed-seed mismatch samples draw anew: a merged device is
+  one draw where Magic's fingers were several, so a sample's figures move against the same sample
+  on Magic's netlist while their spread does not.
+  The core's own configuration (Magic's netlist) and a scratch copy of it with the merged netlist
+  as `extracted`, `signoff run` of each: drc, lvs, pex and spec pass in both, with 1,075 fF of
+  wiring in each netlist; the row's phase margin while integrating is 82.9653 against 82.9652 deg
+  at slow_cold (the worst corner), 84.271 against 84.277 deg at most.
 
 ## OTA: boost loop and cascode bias (design reviews R7, R5)
 
