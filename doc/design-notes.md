@@ -353,6 +353,87 @@ here is from the drawn core's extraction.
   wiring in each netlist; the row's phase margin while integrating is 82.9653 against 82.9652 deg
   at slow_cold (the worst corner), 84.271 against 84.277 deg at most.
 
+## Where a search trial's timepoints go, and the referee of the solver settings
+Scratch copies of the committed decks, `signoff sim` at the corner named, one thread a run,
+drawn core from Magic's extraction (before the merge above), figures from ngspice's own
+accounting (`rusage all` after `tran`) or from the raw time vector.
+
+- **Timepoints per tick of the period.** A scratch copy of the channel deck with the search from
+  the start (trim_force = 0) ran to 520 us, the power-up and the first two trials at N = 96, and
+  wrote its raw time vector (no `linearize`); notac/timepoints.py counts each accepted timepoint
+  against its tick of the excitation period (EXP rises on tick 2) and splits it into the first
+  8 ns after the tick's clock edge (where the edge windows of the bench rig put their
+  breakpoints) and the rest of the tick. First trial (96 periods), mean timepoints a period:
+
+  | Tick | Controls switching | tt: edge window / rest | slow_cold: edge window / rest |
+  |---|---|---|---|
+  | 0 | az opens | 32.1 / 7.0 | 30.9 / 7.0 |
+  | 1 | cff closes | 29.0 / 8.4 | 29.5 / 8.8 |
+  | 2 | EXP rises | 39.5 / 16.0 | 37.6 / 18.0 |
+  | 3 to 7 | none | 7.0 / 15.0 (all five) | 6.9 / 15.8 |
+  | 8 | cff opens (shb in the last period) | 31.4 / 6.2 | 30.6 / 7.0 |
+  | 9 | az closes (shs) | 28.9 / 9.2 | 30.6 / 8.9 |
+  | 10 | EXP falls (shh) | 39.6 / 18.9 | 40.1 / 19.9 |
+  | 11 to 13 | the last period's cff, az, EXP | 6.9 / 9.4 (all three) | 7.3 / 10.3 |
+  | 14, 15 | none | 3.0 / 6.1 | 3.0 / 6.3 |
+  | period | | 217.5 / 96.1 = 313.6 | 216.4 / 102.0 = 318.4 |
+
+  A trial holds 30,500 timepoints at tt (30,971 at slow_cold), 408 of them outside its periods
+  (reset, sampling, comparison); the two-trial run took 592 s of CPU at tt and 831 s at slow_cold.
+  The six ticks where a control moves take 81% of a period's timepoints, about 30 to 40 in each
+  8 ns window and 6 to 19 after it (the OTA settling after an EXP edge); the seven idle ticks take
+  about 4.5 each (the clock-edge timepoint and the steps that restart after it), 10% of the period.
+- **How much of the windows is the circuit's own.** The pre-trim part at tt without the edge
+  windows (scratch: rig.inc's four window groups taken out) took 9,678 timepoints and 70.4 s
+  against 11,586 and 81.3 s: the windows cost 16% of the timepoints; the rest of the 30 to 40
+  timepoints at each edge are the steps the circuit's switching itself needs. The windows stay
+  (without them the runs stopped, "The channel-level stops" above). Tried in their place and not
+  kept: each control's edge through a bridge into an RC of 2.5 ns (1.5 ns) with 1 nF, so that the
+  step is held short by the truncation error of an exponential rather than by breakpoints: 12,814
+  (12,418) timepoints and 116.8 (102.1) s, more than the windows.
+- **The referee.** The gain deck and the channel deck's pre-trim part at reltol 1e-4 with the
+  default chgtol (1e-14), under the sparse solver and under KLU, against the committed settings
+  (reltol 1e-3, chgtol 1e-12) under each. Held values in mV (pre-trim: the held value at imb -50
+  fF, trim 32; gain: -hs and +hs at N = 24, -hs and +hs at N = 48):
+
+  | Deck, corner | Settings | Sparse | KLU | Timepoints / iterations (sparse) |
+  |---|---|---|---|---|
+  | pre-trim, tt | referee | -133.6694 | -133.6691 | |
+  | pre-trim, tt | committed | -133.7388 | -133.7393 | 11,586 / 36,880 |
+  | pre-trim, slow_cold | referee | -124.6559 | -125.0435 | |
+  | pre-trim, slow_cold | committed | -124.6801 | -125.0676 | 11,669 / 37,081 |
+  | pre-trim, slow_cold | committed, abstol 1e-15 | -124.6569 | -125.0447 | 11,666 / 38,122 |
+  | gain, tt | referee | -258.1509 / 241.9572 / -510.8566 / 478.1991 | -258.1512 / 241.9573 / -510.8573 / 478.1989 | 275,477 / 811,951 |
+  | gain, tt | committed | -258.2236 / 241.8843 / -510.9721 / 478.1033 | | 57,022 / 191,304 |
+  GAIN_SLOW_COLD_ROWS
+
+  The project's rule for a solver measure: **every held value within 0.3 mV of the referee (the
+  same deck at reltol 1e-4 and the default chgtol) under the same solver, at tt and slow_cold.**
+  The committed settings hold it: 0.070 mV on the pre-trim part, at most 0.115 mV on the gain
+  deck at tt, 0.024 mV at slow_cold.
+- **KLU at slow_cold: the referee does not decide between the solvers.** At tt the two agree
+  within 0.0007 mV at either tolerance; at slow_cold they keep the same 0.39 mV apart at the
+  referee's tolerance and at an abstol a thousand times smaller, so the split is not a Newton
+  tolerance but the linear solve itself. Both runs written with every node at each microsecond
+  (scratch, pre-trim at slow_cold, committed settings) show where: the comparator's SR latch
+  (q, qb and the stack nodes nq, nb) powers up in opposite states under the two solvers and keeps
+  them until its first decision (the logic reads comp only in a decision tick, so no control
+  differs); the exciter's stack node p1x differs by 36 to 45 mV while idle; and while the channel
+  converts, Cf's free plate P drifts apart by 0.033 mV every 4 us (a difference of about 46 fA
+  into 5.5 pF) and X by 0.011 mV, both held by nothing but off switches for most of each period
+  and the S/H's plate B by 0.0007 mV/us in hold. VOUT takes P's 0.39 mV at the sampling. At -40 C
+  the off switches conduct so little that these nodes' currents are set by the rounding of a
+  matrix whose conductances span the 1 ohm of the reference decoupling to the off switches; a
+  finer tolerance cannot say which rounding is nearer. KLU would take the pre-trim part at
+  slow_cold from 116.5 to 76.4 s of analysis (and tt from 81.3 to 76.7 s), but the 0.39 mV is
+  more than the rule allows against the sparse referee, so the decks keep the sparse solver.
+  Giving P, X and B a conductance would be the leak that the integrator must not have.
+- **A coarser charge tolerance in the search only: not possible in one transient.** ngspice
+  copies its options into the circuit when an analysis starts: an `option chgtol=...` (or reltol)
+  between `stop` and `resume` does not reach the running transient (an RC with a 10 MHz sine,
+  reltol 1e-4 to 1e-2 at 5 us: 2,794 timepoints with or without the change), and the search and
+  the frames cannot be split into two transients without restarting the logic.
+
 ## OTA: boost loop and cascode bias (design reviews R7, R5)
 
 Figures in [notes-ota.md](notes-ota.md); scratch copies of the decks named, differing only as said.
