@@ -9,6 +9,9 @@
 #   make lsh-cross  the level shifter at ss, -40 C, DVDD 1.08 V, AVDD 3.6 V with mismatch (F4)
 #   make crossings  each block bench at the crossings of the ranges (F5, fast-hot 3.0 V, passives
 #                   against MOS), one run at a time; result in doc/results/crossings.md
+#   make channel-crossing the channel deck at ss, -40 C, AVDD 3.6 V, DVDD 1.08 V, passives wcs, imb
+#                   +-50 fF (tools/channel_crossing.py; CC_JOBS=2 runs both at once); result in
+#                   doc/results/channel_crossing.md
 #   make layout     the drawn core's GDS from its script (build/layout/notac_core.gds)
 #   make layout-png the picture of the drawn core in doc/ (tools/plot_layout.py, committed)
 #   make lvs-netlist the LVS netlists of the drawn core's cells (build/lvs/, tools/lvs_netlist.py)
@@ -36,7 +39,7 @@ COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
 MODEL_TB := $(BUILD)/model/notac_model_tb
 
-.PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff datasheet clean
+.PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings channel-crossing signoff datasheet clean
 
 all: cosim layout lvs-netlist
 
@@ -121,6 +124,10 @@ flow:
 
 crossings:
 	$(PYTHON) tools/crossings.py --fresh
+
+CC_JOBS ?= 1
+channel-crossing: cosim
+	$(PYTHON) tools/channel_crossing.py -j $(CC_JOBS)
 
 signoff: cosim
 	signoff run signoff/notac.toml

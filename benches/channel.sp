@@ -56,7 +56,7 @@ set wr_vecnames
 * no event-node history: the logic's 8 MHz clock would fill memory over a long run
 esave none
 save v(vout) v(vrefout) v(exp) v(exn) v(drdy) v(busy) v(l_exc) i(vavdd)
-+ v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(xch.out) v(x)
++ v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(l_cmp) v(xch.out) v(x)
 
 * ---- 1: pre-trim conversion ----
 tran 1u 200u
@@ -68,7 +68,7 @@ alterparam force=0
 reset
 * reset drops the save list: issue it again, or the next transient keeps every vector (design review R8)
 save v(vout) v(vrefout) v(exp) v(exn) v(drdy) v(busy) v(l_exc) i(vavdd)
-+ v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(xch.out) v(x)
++ v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(l_cmp) v(xch.out) v(x)
 * The clock-edge timepoints are stopped where a frame idles (every control static from the end of
 * its conversion, 54.5 us after the frame begins, to the frame's end): rig.inc's VBP 60 us into
 * frame 1, VBP2 and VBP3 60 us into frames 2 and 3. An idle tick then costs nothing; with a
@@ -99,8 +99,9 @@ let t_f1 = t_cal + 1m
 meas tran iavdd_avg avg i(vavdd) from=$&t_cal to=$&t_f1
 let iavdd_ua = -1e6*iavdd_avg
 echo "iavdd_ua = $&iavdd_ua"
-* held values, trim code and offsets are extracted by the post script from this record
-linearize v(vout) v(vrefout) v(drdy) v(busy) v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(xch.out) v(x)
-wrdata cal_wave.txt v(vout) v(vrefout) v(drdy) v(busy) v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(xch.out) v(x)
+* held values, trim code, offsets and the search's six decisions (the comparator's clock l_cmp in
+* each trial) are extracted by the post script from this record
+linearize v(vout) v(vrefout) v(drdy) v(busy) v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(l_cmp) v(xch.out) v(x)
+wrdata cal_wave.txt v(vout) v(vrefout) v(drdy) v(busy) v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(l_cmp) v(xch.out) v(x)
 .endc
 .end

@@ -1,8 +1,12 @@
 """Post script of the channel bench: held values, offsets, span and trim code from the records
 that benches/channel.sp writes in its run folder (pre_wave.txt, cal_wave.txt).
 
-Prints offset_pretrim_mv, offset_mv, span_v, trim_code. Exits non-zero when a record is missing
-or garbled or a conversion is missing (notac.held raises)."""
+Prints offset_pretrim_mv, offset_mv, span_v, trim_code and search_margin_mv: the smallest margin
+of the trim search's six decisions, VOUT - VREFOUT at each comparator clock edge of the search
+signed so that it is positive where the comparator's answer agrees with it (no row judges it).
+Exits non-zero when a record is missing or garbled, a conversion or a search decision is missing,
+or a decision disagrees with the sign of a held value more than 10 mV from zero (notac.held
+raises)."""
 import os
 import sys
 
@@ -16,7 +20,7 @@ FRAME = 1e-3         # 8000 ticks of 125 ns
 def main(run_dir):
     pre = held.read_wave(os.path.join(run_dir, "pre_wave.txt"), needed=("vout", "vrefout", "drdy"))
     cal = held.read_wave(os.path.join(run_dir, "cal_wave.txt"),
-                         needed=("vout", "vrefout", "drdy", "busy"))
+                         needed=("vout", "vrefout", "drdy", "busy", "l_cmp"))
     pretrim = held.held_after_ready(pre, READ_DELAY, count=1)[0]
     t_busy_end = held.rising_edges(cal["time"], -cal["busy"], -0.6)
     if len(t_busy_end) != 1:
@@ -30,6 +34,16 @@ def main(run_dir):
     print(f"offset_at_ready_mv = {1000 * rest:.4f}")
     print(f"span_v = {plus - minus:.5f}")
     print(f"trim_code = {code}")
+    searched = held.search_held(cal)
+    for k, v in enumerate(searched):
+        print(f"# search trial {k + 1}: bit {5 - k} {'kept' if code >> (5 - k) & 1 else 'cleared'}, "
+              f"held {1000 * v:+.3f} mV")
+    try:
+        margins = held.search_margins(searched, code)
+    except held.SearchError as exc:
+        print(f"ERROR: {exc}")
+        sys.exit(1)
+    print(f"search_margin_mv = {1000 * min(margins):.3f}")
 
 
 if __name__ == "__main__":

@@ -330,3 +330,33 @@ BLt0 ls_t0 0 V = v(dvdd)*v(ob_t0)/{dvdd}
 RLt0 ls_t0 l_t0 2k
 BLBt0 lbs_t0 0 V = v(dvdd)*(1 - v(ob_t0)/{dvdd})
 RLBt0 lbs_t0 lb_t0 2k
+
+* comparator-edge timepoints (a solver measure, not a signal: the source drives only its own
+* resistor). The StrongARM (notac_comp) regenerates after the edge of its own clock h_cmp, which
+* comes from the logic's c_cmp through its shifter (1.6 ns later to 0.3 V at tt), where the edge
+* windows' steps had grown to 0.2 to 0.3 ns. At ss, -40 C, AVDD 3.6 V a channel run took that
+* regeneration (outp from 3.6 to 1.7 V) in one step of 0.29 ns and decided a +64.5 mV input the wrong way, where timepoints every 20 ps over the
+* edge decided it right (design notes, "The channel-level stops"). A ring of two XSPICE events runs
+* only in a window: from the logic's c_cmp rising edge to 5 ns after h_cmp (inside notac_channel)
+* crosses 0.3 V, and at most 15 ns. It toggles every 40 ps into a bridge that ramps in 40 ps, so a
+* breakpoint falls every 40 ps, and ngspice's steps after each (a tenth of the interval, then
+* doubling) stay under 20 ps. Regeneration at the slowest crossing (ss, -40 C, AVDD 3.0 V, clock
+* edge of 1.5 ns) ends 1.7 to 2.5 ns after the clock passes 0.3 V for inputs of 10 mV down to
+* 0.1 mV (|outp - outn| at 90% of AVDD; a scratch run of the comparator alone with steps of 5 ps),
+* and the buffers and the latch follow within 3 ns: 5 ns holds them. Cost: about 100 timepoints a
+* ns in the window, some 600 a decision at tt; none while the comparator's clock is idle. The
+* ring's first events are taken up once an analog step ends past them (1.2 ns after the logic's
+* edge at tt, the edge windows' +1 ns breakpoint), before h_cmp rises.
+ACEHC [xch.h_cmp] [d_ce_hcmp] cebridge_in
+.model cebridge_in adc_bridge in_low=0.3 in_high=0.3 rise_delay=1p fall_delay=1p
+ACEHD d_ce_hcmp d_ce_hcmp5 ced5
+.model ced5 d_buffer rise_delay=5n fall_delay=1p
+ACECD d_cmp d_ce_cmp15 ced15
+.model ced15 d_buffer rise_delay=15n fall_delay=1p
+ACEEN [d_cmp ~d_ce_cmp15 ~d_ce_hcmp5] d_ce_en ceand
+.model ceand d_and rise_delay=1p fall_delay=1p
+ACERING [d_ce_en d_ce_ring] d_ce_ring cenand
+.model cenand d_nand rise_delay=40p fall_delay=40p
+ACEB [d_ce_ring] [ce_ring] cebridge
+.model cebridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=40p t_fall=40p
+RCE ce_ring 0 1meg

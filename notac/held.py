@@ -94,3 +94,66 @@ def trim_code(wave, when, threshold=0.6, prefix="l_t"):
         if value_at(wave["time"], wave[name], when) > threshold:
             code |= 1 << k
     return code
+
+
+# ---- the trim search's decisions (design notes, "The channel-level stops") ----
+SEARCH_TRIALS = 6     # trial k sets bit 5 - k; comp = 1 (VOUT above VREFOUT) clears it
+SEARCH_BAND = 0.010   # a held value nearer zero than this may go either way (comparator offset)
+
+
+class SearchError(WaveError):
+    """A decision of the trim search disagrees with the sign of the held value it compared."""
+
+
+def search_held(wave, threshold=0.6, clock="l_cmp", busy="busy"):
+    """VOUT - VREFOUT that the comparator compared in each trial of the trim search: one value for
+    each rising edge of the comparator's clock (the logic's c_cmp on `clock`) while the search
+    runs (`busy` above threshold at that edge), in order. The value is read at the last record
+    sample before the edge, where the S/H has held since its hold switch closed 22 ticks
+    (2.75 us) earlier and the comparator's kickback has not yet come. Raises WaveError unless
+    exactly six edges are found, or when the record's step leaves that sample more than 1.5 us
+    before the edge (too coarse to say which value was compared)."""
+    for name in (clock, busy, "vout", "vrefout"):
+        if name not in wave:
+            raise WaveError(f"no vector {name!r}: the search's decisions cannot be checked")
+    t = wave["time"]
+    edges = rising_edges(t, wave[clock], threshold)
+    edges = [e for e in edges if value_at(t, wave[busy], e) > threshold]
+    if len(edges) != SEARCH_TRIALS:
+        raise WaveError(f"found {len(edges)} comparator clock edges in the trim search, "
+                        f"expected {SEARCH_TRIALS}")
+    diff = wave["vout"] - wave["vrefout"]
+    held = []
+    for e in edges:
+        i = int(np.searchsorted(t, e, side="left")) - 1
+        if i < 0 or e - t[i] > 1.5e-6:
+            raise WaveError(f"no record sample within 1.5 us before the comparator's edge at {e:g} s")
+        held.append(float(diff[i]))
+    return held
+
+
+def search_margins(held, code, band=SEARCH_BAND):
+    """Check each decision of the search against the held value it compared. held: the six
+    values of search_held (V), trial 0 first; code: the code that the search latched (bit 5 - k
+    is trial k's decision: 1 kept, comp = 0, held value expected below zero; 0 cleared, comp = 1,
+    held value expected above zero). Returns the six signed margins in V (positive where the
+    decision agrees with the sign). Raises SearchError where a decision disagrees with a held
+    value more than `band` from zero."""
+    if len(held) != SEARCH_TRIALS:
+        raise WaveError(f"{len(held)} held values, expected {SEARCH_TRIALS}")
+    if not 0 <= code < 1 << SEARCH_TRIALS:
+        raise WaveError(f"trim code {code} outside 0..63")
+    margins = []
+    wrong = []
+    for k, v in enumerate(held):
+        bit = SEARCH_TRIALS - 1 - k
+        kept = code >> bit & 1
+        m = -v if kept else v
+        margins.append(m)
+        if m < -band:
+            wrong.append(f"trial {k + 1} (bit {bit}) {'kept' if kept else 'cleared'} the bit "
+                         f"with {1000 * v:+.2f} mV held")
+    if wrong:
+        raise SearchError("the comparator decided against the held value: " + "; ".join(wrong)
+                          + f" (latched code {code})")
+    return margins

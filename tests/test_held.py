@@ -37,12 +37,14 @@ def test_known_held_values_in_order(tmp_path):
 def test_offset_is_vout_minus_vrefout(tmp_path):
     t = np.linspace(0, 1e-3, 101)
     path = tmp_path / "o.txt"
-    write_wave(path, [t, np.full_like(t, 1.512), np.full_like(t, 1.500)],
-               ["time", "v(vout)", "v(vrefout)"])
+    # VOUT 12 mV above VREFOUT in the first half, 30 mV below it in the second; VREFOUT moves too
+    vout = np.where(t < 0.5e-3, 1.512, 1.440)
+    vref = np.where(t < 0.5e-3, 1.500, 1.470)
+    write_wave(path, [t, vout, vref], ["time", "v(vout)", "v(vrefout)"])
     w = held.read_wave(path)
-    assert 1000 * held.held_at(w, 0.999e-3) == pytest.approx(12.0, abs=1e-6)
-    # a factor of 2 or a swapped sign fails this
-    assert 1000 * held.held_at(w, 0.5e-3) != pytest.approx(-12.0, abs=1)
+    # a factor of 2, a swapped sign or VOUT alone fails these
+    assert 1000 * held.held_at(w, 0.25e-3) == pytest.approx(12.0, abs=1e-6)
+    assert 1000 * held.held_at(w, 0.999e-3) == pytest.approx(-30.0, abs=1e-6)
 
 
 def test_rising_edge_interpolated():
@@ -54,7 +56,7 @@ def test_rising_edge_interpolated():
 
 def test_trim_code_bits(tmp_path):
     t = np.array([0.0, 1e-6])
-    code = 0b101101
+    code = 0b000011  # reads 48 in the other bit order
     cols = [t] + [np.full(2, 1.2 if code >> k & 1 else 0.0) for k in range(6)]
     path = tmp_path / "t.txt"
     write_wave(path, cols, ["time"] + [f"v(l_t{k})" for k in range(6)])
@@ -96,3 +98,100 @@ def test_needed_vector_missing_fails(tmp_path):
     path.write_text("time v(vout)\n0 1\n1e-6 1\n")
     with pytest.raises(held.WaveError):
         held.read_wave(path, needed=("vrefout",))
+
+
+# ---- the trim search's decisions ----
+# six trials with held values of both signs and unequal sizes; bit 5 - k is trial k's decision:
+# cleared (comp = 1) above zero, kept below
+SEARCH_HELD = [0.0645, -0.030, 0.020, -0.015, 0.012, -0.0005]
+SEARCH_CODE = 0b010101
+
+
+def search_wave(tmp_path, levels, step=1e-6, with_clock=True, extra_edge=True):
+    """A calibrated part as the channel deck writes it: busy high over six trials of 100 us,
+    the comparator's clock l_cmp high for 1 us 80 us into each, VOUT - VREFOUT held at the trial's
+    level from 60 us on and kicked by +50 mV while l_cmp is high (a value read after the edge
+    would be wrong); one more clock pulse after the search (a frame's comparison, not a
+    decision). Sampled every `step`."""
+    t = np.arange(0, 720e-6, step)
+    vref = np.full_like(t, 1.8)
+    vout = np.full_like(t, 1.8)
+    busy = np.where((t > 5e-6) & (t < 610e-6), 1.2, 0.0)
+    clk = np.zeros_like(t)
+    for k, lev in enumerate(levels):
+        t0 = 10e-6 + 100e-6 * k
+        vout[(t >= t0 + 60e-6) & (t < t0 + 100e-6)] = 1.8 + lev
+        on = (t >= t0 + 80.3e-6) & (t < t0 + 81.3e-6)
+        clk[on] = 1.2
+        vout[on] += 0.050
+    if extra_edge:
+        clk[(t >= 650.3e-6) & (t < 651.3e-6)] = 1.2
+    cols = [t, vout, vref, busy] + ([clk] if with_clock else [])
+    names = ["time", "v(vout)", "v(vrefout)", "v(busy)"] + (["v(l_cmp)"] if with_clock else [])
+    path = tmp_path / "s.txt"
+    write_wave(path, cols, names)
+    return held.read_wave(path)
+
+
+@pytest.mark.parametrize("step", [1e-6, 0.1e-6])
+def test_search_held_known_values_in_order(tmp_path, step):
+    for levels in (SEARCH_HELD, SEARCH_HELD[::-1]):
+        got = held.search_held(search_wave(tmp_path, levels, step=step))
+        assert got == pytest.approx(levels, abs=1e-9)
+
+
+def test_search_margins_known_answer():
+    margins = held.search_margins(SEARCH_HELD, SEARCH_CODE)
+    assert [1000 * m for m in margins] == pytest.approx([64.5, 30.0, 20.0, 15.0, 12.0, 0.5], abs=1e-9)
+    assert 1000 * min(margins) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_search_margins_negative_levels():
+    # every held value below zero: every bit kept, code 63; all above: code 0
+    neg = [-abs(v) for v in SEARCH_HELD]
+    assert 1000 * min(held.search_margins(neg, 0b111111)) == pytest.approx(0.5, abs=1e-9)
+    pos = [abs(v) for v in SEARCH_HELD]
+    assert 1000 * min(held.search_margins(pos, 0)) == pytest.approx(0.5, abs=1e-9)
+    # the same values against the other bit order fail
+    with pytest.raises(held.SearchError):
+        held.search_margins(neg, 0b000000)
+
+
+def test_search_wrong_decision_fails():
+    # the fault as run: trial 3 kept its bit with +64.5 mV held (code 24 where 22 was due)
+    right = [0.2, -0.1, 0.0645, -0.03, -0.02, 0.004]
+    assert held.search_margins(right, 22) == pytest.approx([0.2, 0.1, 0.0645, 0.03, 0.02, 0.004])
+    wrong = [0.2, -0.1, 0.0645, 0.03, 0.02, 0.004]
+    with pytest.raises(held.SearchError, match=r"trial 3 \(bit 3\) kept the bit with \+64.50 mV"):
+        held.search_margins(wrong, 24)
+    # a swapped decision of the first trial fails as well
+    with pytest.raises(held.SearchError, match="trial 1"):
+        held.search_margins(SEARCH_HELD, SEARCH_CODE | 0b100000)
+
+
+def test_search_within_band_may_go_either_way():
+    # bit 0 cleared with -0.5 mV held: within 10 mV of zero, a margin below zero, no failure
+    margins = held.search_margins(SEARCH_HELD, SEARCH_CODE & ~1)
+    assert 1000 * min(margins) == pytest.approx(-0.5, abs=1e-9)
+    # 11 mV the wrong way is outside the band
+    with pytest.raises(held.SearchError):
+        held.search_margins(SEARCH_HELD[:5] + [0.011], SEARCH_CODE)
+
+
+def test_search_missing_clock_record_fails(tmp_path):
+    with pytest.raises(held.WaveError):
+        held.search_held(search_wave(tmp_path, SEARCH_HELD, with_clock=False))
+
+
+def test_search_missing_decision_fails(tmp_path):
+    w = search_wave(tmp_path, SEARCH_HELD)
+    w["l_cmp"] = np.where(w["time"] > 500e-6, 0.0, w["l_cmp"])  # the sixth trial's clock lost
+    with pytest.raises(held.WaveError):
+        held.search_held(w)
+    with pytest.raises(held.WaveError):
+        held.search_margins(SEARCH_HELD[:5], SEARCH_CODE)
+
+
+def test_search_record_too_coarse_fails(tmp_path):
+    with pytest.raises(held.WaveError):
+        held.search_held(search_wave(tmp_path, SEARCH_HELD, step=2e-6))

@@ -233,6 +233,40 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
   settles; the other ten ticks cost about 4 each. The 8 minutes that the first issue asked for,
   and the 15 that the second asks for, are not reached (signoff/pending, channel_runtime).
 
+- **A decision of the channel deck was the solver's (ss, -40 C, AVDD 3.6 V).** At that crossing
+  (DVDD 1.08 V, MIM and rppd wcs, imb +50 fF, drawn core extracted) the channel deck ended at code
+  24 where 22 was due (+22.1 mV after calibration): the search's third trial held +64.5 mV and the
+  comparator kept the bit, while the comparator bench at that corner resolves +-2 mV. **Cause:** the
+  StrongARM's regeneration (outp from 3.6 to 1.7 V) fell inside one step of about 0.29 ns; the edge
+  windows follow the logic's edge, and the comparator's own clock h_cmp comes later, through its
+  shifter (1.6 ns to 0.3 V at tt in the gain deck; the shifter's bench gives 3.4 to 3.8 ns to
+  mid-swing into 100 fF). **Fix:** benches/rig.inc runs a ring of two XSPICE events (toggling every
+  40 ps into a bridge that ramps in 40 ps: a breakpoint every 40 ps, steps under 20 ps after each)
+  from the logic's c_cmp rising edge to 5 ns after h_cmp passes 0.3 V, at most 15 ns; nothing
+  while the comparator is idle. The ring's first events are taken up once an analog step ends
+  past them: in the gain deck at tt 1.2 ns after the logic's edge (the edge windows' +1 ns
+  breakpoint), 0.4 ns before h_cmp passed 0.3 V. Regeneration at the slowest crossing (ss, -40 C, AVDD 3.0 V, clock
+  edge 1.5 ns; the comparator alone, scratch run with 5 ps steps) ends 1.7 to 2.5 ns after the
+  clock passes 0.3 V for 10 mV down to 0.1 mV; buffers and latch follow within 3 ns.
+  **Guard:** benches/channel_post.py reads VOUT - VREFOUT at the last record sample before each of
+  the search's six comparator edges (l_cmp, now in the deck's record) and the latched code (bit
+  5 - k is trial k's answer), fails the run where a decision disagrees with a held value more than
+  10 mV from zero, and prints search_margin_mv, the smallest signed margin (no row judges it).
+  - Gain deck at tt (scratch copies of the committed deck with `rusage all`, drawn core
+    extracted, one after the other with other runs on the machine): before / after 57,022 / 59,504 timepoints
+    (51,921 / 54,409 accepted), 191,304 / 198,057 Newton iterations, 398 / 419 s of CPU; the four
+    held values -258.2236, +241.8843, -510.9721, +478.1033 mV against -258.2236, +241.8844,
+    -510.9718, +478.1033 mV. Through each regeneration (|outp - outn| from 10 to 90% of AVDD)
+    7 timepoints with steps up to 245 ps before, 64 to 69 with steps up to 21 ps after; about 580
+    timepoints a decision in all.
+  - The comparator bench (benches/comp.sp) was checked and left as it is: its clock is a source
+    with 2 ns edges and the deck has no XSPICE part, so its truncation-error control (trtol 7,
+    reltol 1e-4) takes 30 or more steps of 15 to 60 ps through each regeneration (ss, -40 C, AVDD
+    3.6 V, scratch run). The same ring on its clock (XSPICE parts cut trtol to 1) stopped its
+    offset run at 31.1 us on 'timestep too small': not used.
+  - The crossing is a make target (`make channel-crossing`, report in the results folder,
+    "The channel at ss, -40 C, AVDD 3.6 V").
+
 ## The channel run's cost (issue of the channel runs: a run that finishes, fast)
 Scratch copies of the committed decks, changed only as said, `signoff sim` at the corner named,
 one thread a run; CPU from the run's own accounting (`rusage`) or from the process. Every figure
