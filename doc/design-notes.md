@@ -265,7 +265,12 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
     3.6 V, scratch run). The same ring on its clock (XSPICE parts cut trtol to 1) stopped its
     offset run at 31.1 us on 'timestep too small': not used.
   - The crossing is a make target (`make channel-crossing`, report in the results folder,
-    "The channel at ss, -40 C, AVDD 3.6 V").
+    "The channel at ss, -40 C, AVDD 3.6 V"). The committed channel deck there at imb +50 fF, drawn
+    core extracted, with the ring and the guard (its command, started before the commit that
+    holds them, from the same sources but for comments): code 22, offset +0.243 mV, span
+    0.94176 V, pre-trim +109.73 mV, 96.69 uA, 47 minutes of wall clock; trial 3 held +64.47 mV
+    and cleared its bit; the search's held values +403.4, -274.6, +64.5, -105.1, -20.3, +22.1 mV,
+    smallest margin 20.25 mV.
 
 ## The channel run's cost (issue of the channel runs: a run that finishes, fast)
 Scratch copies of the committed decks, changed only as said, `signoff sim` at the corner named,
