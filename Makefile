@@ -7,6 +7,7 @@
 #   make channel    the whole channel at the typical corner (imb -50 fF), and its waveform plot
 #   make trim-sweep every trim code and the half step (result in doc/results/)
 #   make lsh-cross  the level shifter at ss, -40 C, DVDD 1.08 V, AVDD 3.6 V with mismatch (F4)
+#   make lsh1-cross the single-output level shifter (notac_lsh1) at the same crossing (F4)
 #   make crossings  each block bench at the crossings of the ranges (F5, fast-hot 3.0 V, passives
 #                   against MOS), one run at a time; result in doc/results/crossings.md
 #   make layout     the drawn core's GDS from its script (build/layout/notac_core.gds)
@@ -36,7 +37,7 @@ COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
 MODEL_TB := $(BUILD)/model/notac_model_tb
 
-.PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross crossings signoff datasheet clean
+.PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist flow rtl-test test channel trim-sweep lsh-cross lsh1-cross crossings signoff datasheet clean
 
 all: cosim layout lvs-netlist
 
@@ -90,6 +91,9 @@ trim-sweep:
 
 lsh-cross:
 	signoff sim signoff/notac.toml lsh --corner slow_cold --at vdd=3.6 --samples 20
+
+lsh1-cross:
+	signoff sim signoff/notac.toml lsh1 --corner slow_cold --at vdd=3.6 --samples 20
 
 layout: $(BUILD)/layout/notac_core.gds
 

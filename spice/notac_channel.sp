@@ -3,23 +3,26 @@
 * References and bias from outside: vexc (1.0 V), vref1 (0.5 V), vref2 (1.0 V), ib_ota and ib_sh
 * (5 uA each, flowing in). Sensor: exp, exn drive the half-bridge, x is its common node.
 * Outputs: vout (held, +-0.5 V about vrefout at +-2.5 g, N = 24), vrefout (replica reference), comp
-* (1.2 V level). Every control enters at DVDD level as a true/complement pair from kit cells;
-* one notac_lsh per control lifts it to AVDD (the trim's seven shifters sit inside notac_trim).
+* (1.2 V level). Every control enters at DVDD level as a true/complement pair from the logic's
+* output drivers (kit cells on DVDD; in the channel-level decks, sources behind 2 kohm, benches/rig.inc).
+* One level shifter per control lifts it to AVDD: notac_lsh1 (out only) for the nine controls
+* below, whose complement at AVDD no block uses; the trim's seven notac_lsh, whose two outputs
+* both drive its switches, sit inside notac_trim.
 .subckt notac_channel avdd dvdd avss vexc vref1 vref2 ib_ota ib_sh exp exn x vout vrefout
 + c_exc c_exc_b c_xrst c_xrst_b c_az c_az_b c_cff c_cff_b c_cfr c_cfr_b
 + c_shs c_shs_b c_shb c_shb_b c_shh c_shh_b c_cmp c_cmp_b c_half c_half_b
 + t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b comp
 
-* ---- level shifters, one per control (out at AVDD; outb unused but driven) ----
-XLEXC c_exc c_exc_b h_exc hb_exc dvdd avdd avss notac_lsh
-XLXRST c_xrst c_xrst_b h_xrst hb_xrst dvdd avdd avss notac_lsh
-XLAZ c_az c_az_b h_az hb_az dvdd avdd avss notac_lsh
-XLCFF c_cff c_cff_b h_cff hb_cff dvdd avdd avss notac_lsh
-XLCFR c_cfr c_cfr_b h_cfr hb_cfr dvdd avdd avss notac_lsh
-XLSHS c_shs c_shs_b h_shs hb_shs dvdd avdd avss notac_lsh
-XLSHB c_shb c_shb_b h_shb hb_shb dvdd avdd avss notac_lsh
-XLSHH c_shh c_shh_b h_shh hb_shh dvdd avdd avss notac_lsh
-XLCMP c_cmp c_cmp_b h_cmp hb_cmp dvdd avdd avss notac_lsh
+* ---- level shifters, one per control: out at AVDD only (notac_lsh1, 6 MOS against notac_lsh's 8) ----
+XLEXC c_exc c_exc_b h_exc dvdd avdd avss notac_lsh1
+XLXRST c_xrst c_xrst_b h_xrst dvdd avdd avss notac_lsh1
+XLAZ c_az c_az_b h_az dvdd avdd avss notac_lsh1
+XLCFF c_cff c_cff_b h_cff dvdd avdd avss notac_lsh1
+XLCFR c_cfr c_cfr_b h_cfr dvdd avdd avss notac_lsh1
+XLSHS c_shs c_shs_b h_shs dvdd avdd avss notac_lsh1
+XLSHB c_shb c_shb_b h_shb dvdd avdd avss notac_lsh1
+XLSHH c_shh c_shh_b h_shh dvdd avdd avss notac_lsh1
+XLCMP c_cmp c_cmp_b h_cmp dvdd avdd avss notac_lsh1
 
 * ---- block 1: excitation and reference switches (bridge side) ----
 XEXC exp exn x vexc vref1 h_exc h_xrst avdd avss notac_exc

@@ -21,7 +21,7 @@ and Verilator.
  notac_sh:  OUT ─shs─ T ─┤Cs├─ B ─► PMOS follower ─ VOUT        (shb: B→VREF2, shh: T→VREF2)
            VREF2 ─rs─ T'─┤Cs├─ B'─► PMOS follower ─ VREFOUT     (replica, same switches)
  notac_comp (StrongARM): VOUT vs VREFOUT → comp → notac_ctrl (timing, frames, trim search)
- every control: logic → kit cells on DVDD (pair) → notac_lsh → block
+ every control: logic → kit cells on DVDD (pair) → notac_lsh1 (out only; notac_lsh in the trim) → block
 ```
 
 ## Results
@@ -138,7 +138,7 @@ signoff/notac_core.toml.
 
 ## Layout of the repository
 
-- `spice/`: one block a file (notac_tg, notac_inv, notac_lsh, notac_exc, notac_trim, notac_ota,
+- `spice/`: one block a file (notac_tg, notac_inv, notac_lsh, notac_lsh1, notac_exc, notac_trim, notac_ota,
   notac_core, notac_sh, notac_comp, notac_channel).
 - `rtl/`: notac_ctrl.sv (timing, frames, trim search) and its d_cosim wrapper.
 - `benches/`: ngspice decks and their post scripts; `benches/rig.inc` and `benches/sensor.inc`

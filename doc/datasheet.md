@@ -38,7 +38,7 @@ with estimated wire loads. No figure here comes from the real-number model.
  notac_sh:  OUT ─shs─ T ─┤Cs├─ B ─► PMOS follower ─ VOUT        (shb: B→VREF2, shh: T→VREF2)
            VREF2 ─rs─ T'─┤Cs├─ B'─► PMOS follower ─ VREFOUT     (replica, same switches)
  notac_comp (StrongARM): VOUT vs VREFOUT → comp → notac_ctrl (timing, frames, trim search)
- every control: logic → kit cells on DVDD (pair) → notac_lsh → block
+ every control: logic → kit cells on DVDD (pair) → notac_lsh1 (out only; notac_lsh in the trim) → block
 ```
 
 The five blocks of the specification ("NOTAC specification", section "What it is"), one SPICE
@@ -52,7 +52,8 @@ subcircuit each under spice/:
 | sample-and-hold | notac_sh | inverting bottom-plate S/H on Cs; PMOS source followers with their bodies on their sources; a replica path on VREF2 gives VREFOUT |
 | comparator | notac_comp | StrongARM, NMOS input, decision latched at the DVDD level; used by the trim search |
 
-Around them: one level shifter notac_lsh per control (DVDD to AVDD), and the controller
+Around them: one level shifter per control (DVDD to AVDD: notac_lsh1, out only, for the nine
+channel-level controls; notac_lsh, true and complement, for the trim's seven), and the controller
 notac_ctrl (rtl/notac_ctrl.sv), which in simulation runs in ngspice through d_cosim and Verilator
 and reaches the channel through kit cells on DVDD. The top level is the subcircuit notac_channel
 (spice/notac_channel.sp). The plan behind the sizes is in "NOTAC architecture", sections 1 and 2.
@@ -75,7 +76,7 @@ The ports of notac_channel (spice/notac_channel.sp; "NOTAC architecture", sectio
 | x | input | about VREF1 | the bridge's common node (C1's input plate) |
 | vout | output | VREFOUT +- 0.5 V at +-2.5 g | held output, valid while drdy is high |
 | vrefout | output | about 1.83 V at tt (VREF2 plus a follower's gate-source voltage) | replica reference output; the output signal is VOUT - VREFOUT |
-| c_exc, c_xrst, c_az, c_cff, c_cfr, c_shs, c_shb, c_shh, c_cmp, c_half, each with its _b | input | DVDD logic | switch controls as true and complement pairs from kit cells; one notac_lsh each |
+| c_exc, c_xrst, c_az, c_cff, c_cfr, c_shs, c_shb, c_shh, c_cmp, c_half, each with its _b | input | DVDD logic | switch controls as true and complement pairs from kit cells; one notac_lsh1 each (c_half: a notac_lsh in the trim) |
 | t0 to t5, t0_b to t5_b | input | DVDD logic | trim code, true and complement |
 | comp | output | DVDD logic | comparator decision: 1 when VOUT > VREFOUT |
 

@@ -319,6 +319,37 @@ here is from the drawn core's extraction.
   and now about 80% of its timepoints, of which most fall where the OTA settles after each EXP
   edge; a calibrated run stays above the 15 minutes of CPU asked for (28 to 42 minutes), so the
   whole of `.ci/run` stays above 60 minutes on 8 cores (signoff/pending, channel_runtime).
+- **Single-output level shifters (notac_lsh1).** The nine channel-level shifters (XLEXC ...
+  XLCMP) drove a complement at AVDD (hb_*) that no block used. notac_lsh1 is notac_lsh's latch and
+  out inverter without the outb inverter: 6 MOS against 8, 18 of the channel's 370 MOS fewer; the
+  trim keeps its seven notac_lsh, which use both outputs. No load stands in for the missing gate on
+  latch node b (reasons beside the device; "Notes: level shifter, excitation block and trim array",
+  section "Sizes and reasons"). Gain deck at tt, `--samples 0`, scratch copies with `.option acct`
+  and `rusage all` added, one run at a time from this worker with five to seven runs on the
+  machine; leaf blocks from their schematics, notac_core from its extraction. Starting commit
+  (15d7cdd) against notac_lsh1:
+
+  | Gain deck, tt | notac_lsh | notac_lsh1 |
+  |---|---|---|
+  | Circuit equations | 3,245 | 3,110 |
+  | Timepoints (accepted, rejected) | 57,022 (51,921, 4,420) | 56,229 (50,915, 4,503) |
+  | Newton iterations | 191,304 | 177,216 (-7.4%) |
+  | CPU, analysis (device load) | 412.6 s (339.8 s) | 371.6 s (306.0 s), -9.9% |
+  | Held at -half scale, N = 24 (mV) | -258.2236 | -258.1916 |
+  | Held at +half scale, N = 24 (mV) | +241.8843 | +241.8458 |
+  | Held at -half scale, N = 48 (mV) | -510.9721 | -510.9154 |
+  | Held at +half scale, N = 48 (mV) | +478.1033 | +477.9498 |
+  | Ratio | 1.97772 | 1.97758 |
+
+  Held values are VOUT - VREFOUT 10 us after each drdy; the largest move is 0.154 mV (+half scale,
+  N = 48), within the 0.3 mV set for this change. A second run of the
+  starting commit (without `rusage`) gave the same four values to 0.0001 mV. The lever is worth
+  about 10% of the gain run's CPU, not the factor of three asked of the channel-level runs.
+  The lsh1 bench (schematic): largest delay 3.45 ns at tt, 3.52 ns at slow_cold, 3.37 ns at
+  fast_hot (notac_lsh's out: 3.60, 3.75, 3.47 ns); at the F4 crossing (ss, -40 C, DVDD 1.08 V,
+  AVDD 3.6 V, 20 samples, `make lsh1-cross`) 2.99 to 3.07 ns against notac_lsh's out 3.26 to 3.37
+  ns; static AVDD current at most 0.134 nA (fast_hot). Out's rising delay is within 0.01 ns of
+  notac_lsh's; its falling delay is 0.15 to 0.3 ns shorter, b being lighter.
 
 ## OTA: boost loop and cascode bias (design reviews R7, R5)
 

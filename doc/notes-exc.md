@@ -49,6 +49,12 @@ crossing ss, -40 C, DVDD 1.08 V, AVDD 3.6 V (slow_cold with vdd = 3.6).
   hence L = 3 um for the latch PMOS and a 2 um pull-down: at the trip point (drains at AVDD/2)
   the latch PMOS gives 17 uA against 66 uA for the pull-down at F4 (ratio 3.8; 8.8 at tt). The latch only charges its own node;
   the output stage drives the line.
+- notac_lsh1: notac_lsh's latch and out inverter, device for device, without the outb inverter,
+  for the nine channel-level controls whose complement at AVDD drives nothing (6 MOS against 8).
+  No dummy load on b: which pull-down wins is a DC current ratio that no node capacitance enters,
+  a lighter b only rises and falls sooner, and both latch nodes are held by an on device in
+  either state. Its bench (lsh1) and rows lsh1_delay, lsh1_delay_f4 and lsh1_static are those of
+  notac_lsh with one output.
 - notac_exc: four notac_tg (to VEXC wn=4u wp=4u, to AVSS wn=4u wp=1u) driven by a
   break-before-make phase generator on AVDD (the first cut's two-NOR latch with slow feedback was
   replaced after it stopped channel runs: doc/design-notes.md); xrst notac_tg wn=0.5u wp=1u. On-resistance (a scratch run,
