@@ -7,6 +7,7 @@
 #   make channel    the whole channel at the typical corner (imb -50 fF), and its waveform plot
 #   make trim-sweep every trim code and the half step (result in doc/results/)
 #   make lsh-cross  the level shifter at ss, -40 C, DVDD 1.08 V, AVDD 3.6 V with mismatch (F4)
+#   make lsh1-cross the single-output level shifter (notac_lsh1) at the same crossing (F4)
 #   make crossings  each block bench at the crossings of the ranges (F5, fast-hot 3.0 V, passives
 #                   against MOS), one run at a time; result in doc/results/crossings.md
 #   make channel-crossing the channel deck at ss, -40 C, AVDD 3.6 V, DVDD 1.08 V, passives wcs, imb
@@ -42,7 +43,7 @@ COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
 MODEL_TB := $(BUILD)/model/notac_model_tb
 
-.PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist extracted flow rtl-test test channel trim-sweep lsh-cross crossings channel-crossing signoff datasheet clean
+.PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist extracted flow rtl-test test channel trim-sweep lsh-cross lsh1-cross crossings channel-crossing signoff datasheet clean
 
 # everything the benches need: the logic's cosim library, the drawn core's GDS, LVS netlists and
 # its merged extraction
@@ -98,6 +99,9 @@ trim-sweep:
 
 lsh-cross:
 	signoff sim signoff/notac.toml lsh --corner slow_cold --at vdd=3.6 --samples 20
+
+lsh1-cross:
+	signoff sim signoff/notac.toml lsh1 --corner slow_cold --at vdd=3.6 --samples 20
 
 layout: $(BUILD)/layout/notac_core.gds
 
