@@ -350,6 +350,11 @@ here is from the drawn core's extraction.
   AVDD 3.6 V, 20 samples, `make lsh1-cross`) 2.99 to 3.07 ns against notac_lsh's out 3.26 to 3.37
   ns; static AVDD current at most 0.134 nA (fast_hot). Out's rising delay is within 0.01 ns of
   notac_lsh's; its falling delay is 0.15 to 0.3 ns shorter, b being lighter.
+  The channel deck at tt, imb -50 fF (scratch copy with `.option acct` and `rusage all`, same
+  machine) finished with notac_lsh1: 224,163 timepoints, 733,694 Newton iterations and 1,865 s of
+  analysis in the accounting printed after the run; pre-trim -133.71 mV, offset after calibration
+  -5.1536 mV, span 1.0051 V, code 44, 96.51 uA, no "XSPICE time is behind vtime". The starting
+  commit's channel deck was not run here, so these are no measure of the lever against it.
 
 ## OTA: boost loop and cascode bias (design reviews R7, R5)
 
