@@ -258,7 +258,10 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
     held values -258.2236, +241.8843, -510.9721, +478.1033 mV against -258.2236, +241.8844,
     -510.9718, +478.1033 mV. Through each regeneration (|outp - outn| from 10 to 90% of AVDD)
     7 timepoints with steps up to 245 ps before, 64 to 69 with steps up to 21 ps after; about 580
-    timepoints a decision in all.
+    timepoints a decision in all. The same scratch gain deck at ss, -40 C, AVDD 3.6 V (slow_cold
+    with --at vdd=3.6): 54,115 accepted timepoints, 194,267 Newton iterations, 701 s; h_cmp passes
+    0.3 V 1.84 ns after the logic's edge, the ring's steps run from +1.04 to +7.0 ns, and each
+    regeneration takes 49 to 55 steps of at most 21 ps.
   - The comparator bench (benches/comp.sp) was checked and left as it is: its clock is a source
     with 2 ns edges and the deck has no XSPICE part, so its truncation-error control (trtol 7,
     reltol 1e-4) takes 30 or more steps of 15 to 60 ps through each regeneration (ss, -40 C, AVDD
