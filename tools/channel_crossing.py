@@ -28,6 +28,7 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -60,6 +61,31 @@ def run_folder(out):
     return os.path.join(spec, dirs[0])
 
 
+def tt_only_rows():
+    """Rows of the configuration that hold at named corners only (span_tt, supply_current): `signoff
+    sim --corner slow_cold` judges them there too and exits 1 on them; the crossing does not."""
+    rows, todo = set(), [CONFIG]
+    while todo:
+        with open(os.path.join(ROOT, todo.pop(0)), "rb") as fh:
+            data = tomllib.load(fh)
+        inc = data.get("include", [])
+        todo += [inc] if isinstance(inc, str) else list(inc)
+        rows |= {r["name"] for r in data.get("spec", []) if r.get("corners")}
+    return rows
+
+
+def signoff_problems(text):
+    """Rows that signoff sim reports missed or not measured, except rows held at named corners."""
+    skip = tt_only_rows()
+    out = []
+    for line in text.splitlines():
+        if line.startswith("row ") and (", missed" in line or ", not measured" in line):
+            name = line[4:].split(",")[0]
+            if name not in skip:
+                out.append(line.strip()[:200])
+    return out
+
+
 def read(path):
     if not os.path.exists(path):
         return ""
@@ -72,6 +98,7 @@ def collect(imb, rec):
     folder = run_folder(folder_of(imb))
     figs, problems = chanrun.summary(read(os.path.join(folder, "run.log")),
                                      read(os.path.join(folder, "post.log")))
+    problems += signoff_problems(read(os.path.join(ROOT, OUT, f"signoff_sim_{os.path.basename(folder_of(imb))}.log")))
     rec.update(folder=os.path.relpath(folder, ROOT), figures=figs, problems=problems)
     return rec
 
@@ -131,7 +158,7 @@ def origin(r):
     if "rc" not in r:
         return r.get("how", "run folder collected")
     changed = ", ".join(r.get("changed", []))
-    return (f"exit {r['rc']}, from commit {r.get('commit')}"
+    return (f"signoff sim exit {r['rc']}, from commit {r.get('commit')}"
             + (f" with changed sources: {changed}" if changed else "") + f", started {r.get('started')}")
 
 
@@ -143,7 +170,9 @@ def report(results):
              "imbalance. Outside CI and outside `signoff run`. Search margin: the smallest of the six",
              "held values at the search's comparator edges, signed positive where the comparator's",
              "answer agrees with it (benches/channel_post.py fails a run where one disagrees by more",
-             "than 10 mV).", "",
+             "than 10 mV). signoff sim exits 1 at this corner on the rows that hold at tt only",
+             "(span_tt, supply_current), which it judges at the corner asked for; the report leaves",
+             "them out.", "",
              "| imb (fF) | Offset (mV) | Code | Span (V) | Search margin (mV) | Pre-trim (mV) | AVDD (uA) | Wall (min) | Run | Problems |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for key in sorted(results, key=float, reverse=True):
@@ -193,7 +222,9 @@ def main():
     else:
         run_all(imbs, a.j, results)
     report(results)
-    bad = [k for k, r in results.items() if r.get("problems") or r.get("rc", 0) != 0]
+    # signoff sim exits 1 on the rows held at tt only, which it judges here too: a run's own
+    # failures are its problems (the post script's error, a missing figure, a solver stop)
+    bad = [k for k, r in results.items() if r.get("problems")]
     if bad:
         sys.exit(f"channel_crossing: runs with problems at imb {', '.join(bad)} fF (see {REPORT})")
 

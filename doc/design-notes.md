@@ -273,7 +273,11 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
     holds them, from the same sources but for comments): code 22, offset +0.243 mV, span
     0.94176 V, pre-trim +109.73 mV, 96.69 uA, 47 minutes of wall clock; trial 3 held +64.47 mV
     and cleared its bit; the search's held values +403.4, -274.6, +64.5, -105.1, -20.3, +22.1 mV,
-    smallest margin 20.25 mV.
+    smallest margin 20.25 mV. At imb -50 fF (`make channel-crossing`'s script, from commit 15d7cdd
+    with the same changes not yet committed; 49 minutes of wall clock, CPU 2,951 s for signoff sim
+    and its run): code 43, offset -5.097 mV, span 0.95008 V, pre-trim -126.68 mV, 96.69 uA; held
+    values -511.8, +172.6, -169.5, +1.67, -83.9, -41.2 mV, every decision with its sign, smallest
+    margin 1.67 mV (trial 4, inside the 10 mV band where either answer is allowed).
 
 ## The channel run's cost (issue of the channel runs: a run that finishes, fast)
 Scratch copies of the committed decks, changed only as said, `signoff sim` at the corner named,

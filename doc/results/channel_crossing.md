@@ -6,10 +6,13 @@ corner slow_cold with AVDD raised to 3.6 V), one nominal run (no mismatch sample
 imbalance. Outside CI and outside `signoff run`. Search margin: the smallest of the six
 held values at the search's comparator edges, signed positive where the comparator's
 answer agrees with it (benches/channel_post.py fails a run where one disagrees by more
-than 10 mV).
+than 10 mV). signoff sim exits 1 at this corner on the rows that hold at tt only
+(span_tt, supply_current), which it judges at the corner asked for; the report leaves
+them out.
 
 | imb (fF) | Offset (mV) | Code | Span (V) | Search margin (mV) | Pre-trim (mV) | AVDD (uA) | Wall (min) | Run | Problems |
 |---|---|---|---|---|---|---|---|---|---|
 | +50 | 0.243 | 22 | 0.94176 | 20.25 | 109.73 | 96.69 | - | run folder collected (--report-only); deck built 2026-12-24T09:53 | none |
+| -50 | -5.097 | 43 | 0.95008 | 1.67 | -126.68 | 96.69 | 49 | signoff sim exit 1, from commit 15d7cdd with changed sources: benches/channel.sp, benches/channel_post.py, benches/rig.inc, notac/held.py, notac/chanrun.py, started 2026-12-24T10:18 | none |
 
-Command of each run: `signoff sim signoff/notac.toml channel --corner slow_cold --at vdd=3.6 --at imb_ff=50 --samples 0 -j 1 --out build/channel_crossing/p50`
+Command of each run: `signoff sim signoff/notac.toml channel --corner slow_cold --at vdd=3.6 --at imb_ff=-50 --samples 0 -j 1 --out build/channel_crossing/m50`; `signoff sim signoff/notac.toml channel --corner slow_cold --at vdd=3.6 --at imb_ff=50 --samples 0 -j 1 --out build/channel_crossing/p50`
