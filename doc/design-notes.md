@@ -258,7 +258,10 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
     held values -258.2236, +241.8843, -510.9721, +478.1033 mV against -258.2236, +241.8844,
     -510.9718, +478.1033 mV. Through each regeneration (|outp - outn| from 10 to 90% of AVDD)
     7 timepoints with steps up to 245 ps before, 64 to 69 with steps up to 21 ps after; about 580
-    timepoints a decision in all.
+    timepoints a decision in all. The same scratch gain deck at ss, -40 C, AVDD 3.6 V (slow_cold
+    with --at vdd=3.6): 54,115 accepted timepoints, 194,267 Newton iterations, 701 s; h_cmp passes
+    0.3 V 1.84 ns after the logic's edge, the ring's steps run from +1.04 to +7.0 ns, and each
+    regeneration takes 49 to 55 steps of at most 21 ps.
   - The comparator bench (benches/comp.sp) was checked and left as it is: its clock is a source
     with 2 ns edges and the deck has no XSPICE part, so its truncation-error control (trtol 7,
     reltol 1e-4) takes 30 or more steps of 15 to 60 ps through each regeneration (ss, -40 C, AVDD
@@ -270,7 +273,11 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
     holds them, from the same sources but for comments): code 22, offset +0.243 mV, span
     0.94176 V, pre-trim +109.73 mV, 96.69 uA, 47 minutes of wall clock; trial 3 held +64.47 mV
     and cleared its bit; the search's held values +403.4, -274.6, +64.5, -105.1, -20.3, +22.1 mV,
-    smallest margin 20.25 mV.
+    smallest margin 20.25 mV. At imb -50 fF (`make channel-crossing`'s script, from commit 15d7cdd
+    with the same changes not yet committed; 49 minutes of wall clock, CPU 2,951 s for signoff sim
+    and its run): code 43, offset -5.097 mV, span 0.95008 V, pre-trim -126.68 mV, 96.69 uA; held
+    values -511.8, +172.6, -169.5, +1.67, -83.9, -41.2 mV, every decision with its sign, smallest
+    margin 1.67 mV (trial 4, inside the 10 mV band where either answer is allowed).
 
 ## The channel run's cost (issue of the channel runs: a run that finishes, fast)
 Scratch copies of the committed decks, changed only as said, `signoff sim` at the corner named,
