@@ -15,14 +15,18 @@
 * offset_pretrim_mv, offset_mv, span_v and trim_code; the deck prints iavdd_ua. The sensor model's
 * known answer (charge per edge) is the exc bench's q_err_pct, on the same benches/sensor.inc.
 *
-* Solver: gear integration, reltol = 1e-3, chgtol = 1e-12 (in all three channel-level decks).
+* Solver: gear integration, reltol = 1e-3, chgtol = 1e-12, KLU (in all three channel-level decks).
+* KLU: the sparse solver refactors far more often at -40 C (slow_cold's run took about 1.5 times
+* tt's); with KLU the three corners cost the same, and every held value stays within 0.3 mV of the
+* referee at reltol 1e-4 (design notes, "The referee on the channel as it now stands"). Never
+* for .noise, which it breaks.
 * reltol = 1e-4 stops the run on 'timestep too small' at the first control edge after a long idle
 * step; chgtol = 1e-12 halves the timepoints (charge is conserved at every step whatever its size:
 * held values moved by 0.3 mV of 180 mV against the default). No cshunt: it put 10 fF on every
 * node, the trim's MIM top plates on X among them, and took 6% off the span (design review R4);
 * the stops it was added against came from steps that had grown too long at the control edges,
 * which the edge-window timepoints of benches/rig.inc now keep short (doc/design-notes.md).
-.option method=gear reltol=1e-3 chgtol=1e-12
+.option method=gear reltol=1e-3 chgtol=1e-12 klu
 .csparam imb_cs={imb_ff}
 .param force=1 tcode=32 t_rel=120u
 .param t_frame2={t_rel + 2.19306m - 1u}

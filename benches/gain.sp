@@ -6,7 +6,7 @@
 * registered at the conversion reset as in a frame. The post script (benches/gain_post.py) reads
 * VOUT - VREFOUT 10 us after each drdy and prints ratio = slope(N = 48)/slope(N = 24).
 * solver options as in the channel deck, with their reasons there
-.option method=gear reltol=1e-3 chgtol=1e-12
+.option method=gear reltol=1e-3 chgtol=1e-12 klu
 .param imb_ff=0 force=1 tcode=32
 * the logic's reset is first released at t_rel, once the references have settled after power-up
 * (100 ohm with 100 nF: 10 us, ramped with the supplies; within 1e-4 some 100 us later)

@@ -156,7 +156,7 @@ def xcap_deck():
 def conv_deck():
     """One conversion of the transistor channel with its logic: trim_force = 1, trim code TCODE,
     nsel = 0 (N = 24), dC = +100 fF, imb 0; the channel decks' solver options and rig."""
-    return f""".option method=gear reltol=1e-3 chgtol=1e-12
+    return f""".option method=gear reltol=1e-3 chgtol=1e-12 klu
 .param imb_ff=0 force=1 tcode={TCODE} t_rel=120u
 VRST a_rst 0 PWL(0 0 {{t_rel}} 0 {{t_rel+2n}} {{dvdd}})
 VNS2 a_ns2 0 0
