@@ -17,14 +17,16 @@
 VAVDD avdd 0 PWL(0 0 10u {vdd})
 VDVDD dvdd 0 PWL(0 0 10u {dvdd})
 * power-up pacing (a solver measure, not a signal: the source drives only its own resistor). Its
-* corners every 25 ns through the ramp and the first 10 us after it are breakpoints, so the steps
-* stay short while every bias node comes up and the shifters' latches resolve (about 2,200
-* timepoints in 12 us). With steps growing to 0.8 us there, the linearity deck at tt stopped on
-* 'timestep too small' at 9.2 us of the ramp; with corners every 50 ns the channel deck under KLU
-* stopped at 6.27 us at ss, -40 C, AVDD 3.6 V, imb -50 fF, as a trim shifter's latch resolved
-* (doc/design-notes.md). A pulse with no flat top (pw = 0) set no breakpoints in ngspice 45: keep
-* pw > 0.
-VPACE pace 0 PULSE(0 1 0 25n 25n 25n 100n 200)
+* corners every 31.25 ns through the ramp and the first 10 us after it are breakpoints, so the
+* steps stay short while every bias node comes up and the shifters' latches resolve (about 2,100
+* timepoints in 12 us). The corners fall on the grid of the logic's clock edges (62.5 ns + k x
+* 125 ns), so no step is cut short after the logic has taken an edge: with corners every 25 ns
+* each run logged one "XSPICE time is behind vtime" at the first edge. With steps growing to 0.8
+* us there, the linearity deck at tt stopped on 'timestep too small' at 9.2 us of the ramp; with
+* corners every 50 ns the channel deck under KLU stopped at 6.27 us at ss, -40 C, AVDD 3.6 V, imb
+* -50 fF, as a trim shifter's latch resolved (doc/design-notes.md). A pulse with no flat top
+* (pw = 0) set no breakpoints in ngspice 45: keep pw > 0.
+VPACE pace 0 PULSE(0 1 0 31.25n 31.25n 31.25n 125n 160)
 RPACE pace 0 1meg
 * clock-edge timepoints (a solver measure, not a signal: the source drives only its own
 * resistor). Its one corner a period falls on every rising edge of the logic's clock (the d_osc
