@@ -18,7 +18,7 @@ VAVDD avdd 0 PWL(0 0 10u {vdd})
 VDVDD dvdd 0 PWL(0 0 10u {dvdd})
 * power-up pacing (a solver measure, not a signal: the source drives only its own resistor). Its
 * corners every 31.25 ns through the ramp and the first 10 us after it are breakpoints, so the
-* steps stay short while every bias node comes up and the shifters' latches resolve (about 2,100
+* steps stay short while every bias node comes up and the shifters' latches resolve (about 1,730
 * timepoints in 12 us). The corners fall on the grid of the logic's clock edges (62.5 ns + k x
 * 125 ns), so no step is cut short after the logic has taken an edge: with corners every 25 ns
 * each run logged one "XSPICE time is behind vtime" at the first edge. With steps growing to 0.8
