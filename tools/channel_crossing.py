@@ -16,7 +16,8 @@ committed configuration as it stands, and no configuration is copied or changed:
   signoff sim signoff/notac.toml channel --corner slow_cold --at vdd=3.6 --at imb_ff=IMB
       --samples 0 -j 1 --out build/channel_crossing/{p50,m50}
 
-A run takes 40 to 50 minutes of CPU. With -j 2 the two imbalances run at once.
+A run takes about 14 minutes of CPU (1,682 s for the two, 2026-12-24). With -j 2 the two
+imbalances run at once.
 Writes build/channel_crossing/results.json (merged over calls) and doc/results/channel_crossing.md.
 Usage: tools/channel_crossing.py [--imb 50,-50] [-j N] [--report-only]
 """

@@ -278,6 +278,11 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
     and its run): code 43, offset -5.097 mV, span 0.95008 V, pre-trim -126.68 mV, 96.69 uA; held
     values -511.8, +172.6, -169.5, +1.67, -83.9, -41.2 mV, every decision with its sign, smallest
     margin 1.67 mV (trial 4, inside the 10 mV band where either answer is allowed).
+    On the channel as it now stands (merged extraction, notac_lsh1, KLU, the power-up pacing on the
+    clock's grid; `make channel-crossing` from commit 4b0220a, both imbalances at once, 14 minutes
+    of wall clock each, 1,682 s of CPU for the two): imb +50 fF code 22, offset +0.335 mV, span
+    0.94174 V, smallest margin 19.89 mV; imb -50 fF code 43, offset -5.001 mV, span 0.95007 V,
+    smallest margin 2.02 mV (inside the 10 mV band); no run logged a problem.
 
 ## The channel run's cost (issue of the channel runs: a run that finishes, fast)
 Scratch copies of the committed decks, changed only as said, `signoff sim` at the corner named,
@@ -451,7 +456,9 @@ accounting (`rusage all` after `tran`) or from the raw time vector.
   | pre-trim, slow_cold | committed, abstol 1e-15 | -124.6569 | -125.0447 | 11,666 / 38,122 |
   | gain, tt | referee | -258.1509 / 241.9572 / -510.8566 / 478.1991 | -258.1512 / 241.9573 / -510.8573 / 478.1989 | 275,477 / 811,951 |
   | gain, tt | committed | -258.2236 / 241.8843 / -510.9721 / 478.1033 | | 57,022 / 191,304 |
-  GAIN_SLOW_COLD_ROWS
+
+  The gain deck at slow_cold was not run on this tree; it was run on the channel as it now stands
+  ("The referee on the channel as it now stands", below).
 
   The project's rule for a solver measure: **every held value within 0.3 mV of the referee (the
   same deck at reltol 1e-4 and the default chgtol) under the same solver, at tt and slow_cold.**
@@ -472,8 +479,10 @@ accounting (`rusage all` after `tran`) or from the raw time vector.
   matrix whose conductances span the 1 ohm of the reference decoupling to the off switches; a
   finer tolerance cannot say which rounding is nearer. KLU would take the pre-trim part at
   slow_cold from 116.5 to 76.4 s of analysis (and tt from 81.3 to 76.7 s), but the 0.39 mV is
-  more than the rule allows against the sparse referee, so the decks keep the sparse solver.
-  Giving P, X and B a conductance would be the leak that the integrator must not have.
+  more than the rule allows against the sparse referee, so the decks kept the sparse solver then.
+  Giving P, X and B a conductance would be the leak that the integrator must not have. On the
+  channel as it now stands (merged extraction, notac_lsh1, the comparator's edge timepoints) the
+  split is 0.083 mV and the decks use KLU ("KLU in the channel-level decks", below).
 - **A coarser charge tolerance in the search only: not possible in one transient.** ngspice
   copies its options into the circuit when an analysis starts: an `option chgtol=...` (or reltol)
   between `stop` and `resume` does not reach the running transient (an RC with a 10 MHz sine,
@@ -515,6 +524,128 @@ accounting (`rusage all` after `tran`) or from the raw time vector.
   analysis in the accounting printed after the run; pre-trim -133.71 mV, offset after calibration
   -5.1536 mV, span 1.0051 V, code 44, 96.51 uA, no "XSPICE time is behind vtime". The starting
   commit's channel deck was not run here, so these are no measure of the lever against it.
+- **The channel as it now stands: where a trial's timepoints go after the levers.** The same
+  scratch trial deck (the committed channel deck with trim_force = 0, to 520 us, raw time vector;
+  merged extraction, notac_lsh1, the comparator's edge timepoints, sparse solver as committed
+  before KLU), `signoff sim` at tt and slow_cold, imb -50 fF, both at once with three to five
+  other runs on the machine; trial 1 counted from t_rel (120 us) to 317.81 us, 0.5 us after its
+  comparator edge. Mean timepoints a period:
+
+  | Tick | Controls switching | tt: edge window / rest | slow_cold: edge window / rest |
+  |---|---|---|---|
+  | 0 | az opens | 29.4 / 6.8 | 28.4 / 7.0 |
+  | 1 | cff closes | 27.8 / 9.6 | 27.5 / 9.8 |
+  | 2 | EXP rises | 38.5 / 16.0 | 37.5 / 18.0 |
+  | 3 to 7 | none | 7.0 / 15.0 (all five) | 7.1 / 15.8 |
+  | 8 | cff opens (shb in the last period) | 29.6 / 7.0 | 28.6 / 7.0 |
+  | 9 | az closes (shs) | 27.6 / 8.9 | 29.0 / 9.1 |
+  | 10 | EXP falls (shh) | 38.5 / 19.0 | 37.5 / 19.9 |
+  | 11 to 13 | the last period's cff, az, EXP | 6.8 / 9.4 (all three) | 7.2 / 9.9 |
+  | 14, 15 | none | 2.9 / 6.1 | 3.1 / 6.3 |
+  | period | | 208.1 / 97.8 = 305.9 | 206.0 / 102.6 = 308.6 |
+
+  Trial 1 holds 30,329 timepoints at tt (30,600 at slow_cold), 962 (971) of them outside its
+  periods (the conversion reset, the sampling, the comparison with the ring of the comparator's
+  edge timepoints); trial 2 305.9 -> 307.3 and 308.6 -> 306.5 a period. The run took 70,014
+  timepoints, 224,684 Newton iterations and 233 s of analysis at tt, 69,779, 220,080 and 398 s at
+  slow_cold (sparse factorisation 18 s against 140 s). Against the table before the levers the
+  edge windows of the six switching ticks lost 1 to 3 timepoints each and the idle ticks are as
+  they were; what the levers took is cost a timepoint (fewer equations, fewer devices), not
+  timepoints.
+- **Clock-edge timepoints only on the ticks where the logic switches: not tried.** The ten ticks
+  with no control moving cost about 4.5 timepoints each, 47 of a period's 306 (15%). Their
+  timepoint comes from rig.inc's VBP, a source with an edge on every tick; leaving out the idle
+  ticks needs the logic's schedule a tick ahead, since a breakpoint that the logic sets itself is
+  known only after the edge ("Fix 1" above). The logic's schedule is a frame's (the search's
+  periods all alike), so such a source would be a copy of the controller's timing in the bench,
+  one more thing to keep in step with rtl/notac_ctrl.sv, for at most 15% of the timepoints.
+- **The referee on the channel as it now stands.** As above, on the merged extraction with
+  notac_lsh1 and the comparator's edge timepoints: held values in mV (pre-trim: imb -50 fF, trim
+  32; gain: -hs / +hs at N = 24, -hs / +hs at N = 48).
+
+  | Deck, corner | Settings | Sparse | KLU |
+  |---|---|---|---|
+  | pre-trim, tt | referee | -133.6706 | -133.6706 |
+  | pre-trim, tt | committed | -133.7084 | -133.7083 |
+  | pre-trim, slow_cold | referee | -124.6574 | -124.7405 |
+  | pre-trim, slow_cold | committed | -124.7052 | -124.7882 |
+  | gain, tt | referee | -258.1525 / 241.9569 / -510.8594 / 478.1970 | -258.1525 / 241.9570 / -510.8594 / 478.1968 |
+  | gain, tt | committed | -258.1936 / 241.8459 / -510.9186 / 477.9573 | -258.1937 / 241.8460 / -510.9184 / 477.9574 |
+  | gain, slow_cold | referee | -242.4031 / 230.5380 / -479.9323 / 456.0469 | -242.4848 / 230.4489 / -480.0922 / 455.8687 |
+  | gain, slow_cold | committed | -242.4496 / 230.4349 / -479.9995 / 455.8487 | -242.5312 / 230.3458 / -480.1595 / 455.6696 |
+
+  Against the referee under the same solver the committed settings hold the rule under both:
+  sparse 0.038 / 0.048 mV (pre-trim tt / slow_cold), at most 0.240 / 0.198 mV (gain tt /
+  slow_cold); KLU 0.038 / 0.048 mV and 0.239 / 0.199 mV. The two referees agree at tt within
+  0.0002 mV and differ at slow_cold by 0.083 mV (pre-trim) and 0.082 to 0.178 mV (gain): the
+  split of the linear solve at -40 C (above), smaller than on the tree before the levers, and
+  not a matter of tolerance. Across the solvers, KLU's committed values lie within 0.131 mV of the
+  sparse referee on the pre-trim part and 0.128 / 0.192 / 0.227 / 0.377 mV on the gain deck at
+  slow_cold (the last, +half scale at N = 48, more than 0.3 mV), sparse's within 0.038 mV
+  (pre-trim) and 0.093 mV (gain) of the KLU referee at slow_cold. Timepoints / Newton iterations: pre-trim referee 43,759 (tt) and 47,134
+  (slow_cold) against about 11,950 committed; gain referee 245,890 / 719,369 (tt, sparse),
+  265,769 / 782,967 (slow_cold, sparse) against 58,894 / 183,943 and 58,502 / 180,052 committed.
+  Every referee run logged one "XSPICE time is behind vtime", at about 61 ns (the first clock
+  edge, the supplies ramping and rst_n low, every output of the logic static); the committed
+  runs logged none. Runs: scratch copies of the committed decks with `rusage all`, `signoff sim`
+  one thread a run, in two sessions of 2026-12-24 with five to eight runs on the machine (the
+  CPU of a run here moved by up to a factor of two with the load, so run costs are compared by
+  timepoints and iterations or between runs made side by side).
+- **KLU in the channel-level decks (kept).** With the split at slow_cold down to 0.083 mV on the
+  pre-trim part and every held value within 0.3 mV of the referee under KLU, the channel, gain
+  and linearity decks and the model bench's transistor conversion run KLU at every corner (never
+  the noise bench's .noise). The channel deck with KLU (scratch copy with `rusage all`, imb -50
+  fF, the three runs at once with two to four other runs on the machine):
+
+  | Corner | CPU (s) | Timepoints (pre-trim + calibrated) | Newton iterations | Pre-trim (mV) | Offset (mV) | Span (V) | Code | Search margin (mV) |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 780 | 11,988 + 208,291 | 717,325 | -133.7083 | -5.1551 | 1.00510 | 44 | 0.827 |
+  | slow_cold | 791 | 11,923 + 204,928 | 703,137 | -124.7882 | -3.2042 | 0.95012 | 43 | 8.896 |
+  | fast_hot | 801 | 11,948 + 206,906 | 725,973 | -143.8987 | +0.6921 | 1.06667 | 46 | 16.969 |
+
+  Sparse at the same tree (scratch, the session before, eight runs on the machine): 1,547 s at tt
+  and 2,315 s at slow_cold; offset -5.1546 and -3.1211 mV, span 1.0051 and 0.95014 V, codes 44 and
+  43. Side by side at tt (the committed deck before and after the change, started together, with
+  three other runs on the machine):
+  867 s with KLU against 897 s with the sparse solver, the same timepoints (220,279 against
+  220,280) and Newton iterations (717,325 against 717,321), the same held values (offset -5.1551
+  against -5.1546 mV): at tt KLU saves about 3%. At slow_cold the trial deck's sparse
+  factorisation took 140 of its 398 s of analysis (tt: 18 of 233 s), which KLU takes away: about
+  1,500 s of CPU for a sparse channel run at slow_cold by that ratio, about 790 s with KLU.
+  The three corners now cost the same; slow_cold's factorisation went from a third of its analysis
+  to 8% (54 of 691 s), and matrix load (the PSP devices) is 83% of what remains.
+- **KLU at the crossing: a stop in the power-up, and the pacing on the clock's grid.** `make
+  channel-crossing` with KLU and the power-up pacing at 50 ns (commit 7908078): imb +50 fF
+  finished (code 22, offset +0.335 mV, search margin 19.89 mV); imb -50 fF stopped in its
+  pre-trim transient on 'timestep too small' at 6.27 us, while the supplies ramp (its calibrated
+  transient, which starts with its own power-up, finished). **Cause:** nanwatch named the out
+  inverter's PMOS XMPO of the trim's shifter xl5. With trim_in = 32 the logic drives t5 high as
+  DVDD ramps; at ss, -40 C its pull-down (Vgs 0.68 V, near the hv NMOS threshold) took 100 ns to
+  pull latch node a from 2.0 to 1.4 V (AVDD 2.25 V) before the latch regenerated, and the steps
+  there were 12 to 22 ns: a runaway Newton iterate in a large-signal move (the section on the
+  channel-level stops above). **Fix:** benches/rig.inc's pacing puts a breakpoint every 31.25 ns
+  through the ramp and the 10 us after it, on the grid of the logic's clock edges (1,716 to 1,745
+  timepoints in the first 12 us). The power-up alone (scratch: the channel deck to 12 us, 3 to 6 s
+  a run, with the kit's corner sections and the temperature and supplies named) over 108
+  conditions (ss, tt, ff x -40, 27, 85 C x AVDD 3.0, 3.3, 3.6 V x DVDD 1.08, 1.32 V x imb -50,
+  +50 fF, trim forced) under each solver, and 48 further cases each (tt, slow_cold, fast_hot and
+  the crossing at both imbalances with the trim forced and not, tt with the kit's mismatch at
+  seeds 1 to 8):
+
+  | Pacing | KLU: stopped | Sparse: stopped | Runs with "XSPICE time is behind vtime" |
+  |---|---|---|---|
+  | 50 ns (before) | 3 of 156, all the crossing at imb -50 fF (in both sets, trim forced and not) | 0 of 156 | 0 |
+  | 25 ns (tried) | 0 of 156 | 0 of 156 | all 312, at 56.75 ns |
+  | 31.25 ns (kept) | 0 of 156 | 0 of 156 | 0 of 312 |
+
+  With corners every 25 ns a step from 50 to 75 ns across the logic's first edge (62.5 ns) was cut
+  back after the logic had taken it; on the clock's grid every edge is a corner. Shorter steps
+  make such a stop less likely; they are no proof that none can occur. The gain deck at tt with
+  the 25 ns pacing (KLU, `signoff sim`, two other runs on the machine): -258.1935 / +241.8460 /
+  -510.9186 / +477.9574 mV, within 0.0002 mV of the same deck with the 50 ns pacing.
+  With the 31.25 ns pacing (the same way, started before the crossing runs): -258.1935 /
+  +241.8459 / -510.9185 / +477.9573 mV, within 0.0001 mV of the 25 ns pacing's, 202 s of CPU,
+  no "behind vtime".
 
 ## OTA: boost loop and cascode bias (design reviews R7, R5)
 

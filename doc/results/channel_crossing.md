@@ -12,7 +12,7 @@ them out.
 
 | imb (fF) | Offset (mV) | Code | Span (V) | Search margin (mV) | Pre-trim (mV) | AVDD (uA) | Wall (min) | Run | Problems |
 |---|---|---|---|---|---|---|---|---|---|
-| +50 | 0.243 | 22 | 0.94176 | 20.25 | 109.73 | 96.69 | - | run folder collected (--report-only); deck built 2026-12-24T09:53 | none |
-| -50 | -5.097 | 43 | 0.95008 | 1.67 | -126.68 | 96.69 | 49 | signoff sim exit 1, from commit 15d7cdd with changed sources: benches/channel.sp, benches/channel_post.py, benches/rig.inc, notac/held.py, notac/chanrun.py, started 2026-12-24T10:18 | none |
+| +50 | 0.335 | 22 | 0.94174 | 19.89 | 109.81 | 96.67 | 14 | signoff sim exit 1, from commit 4b0220a, started 2026-12-24T16:58 | none |
+| -50 | -5.001 | 43 | 0.95007 | 2.02 | -126.59 | 96.67 | 14 | signoff sim exit 1, from commit 4b0220a, started 2026-12-24T16:58 | none |
 
 Command of each run: `signoff sim signoff/notac.toml channel --corner slow_cold --at vdd=3.6 --at imb_ff=-50 --samples 0 -j 1 --out build/channel_crossing/m50`; `signoff sim signoff/notac.toml channel --corner slow_cold --at vdd=3.6 --at imb_ff=50 --samples 0 -j 1 --out build/channel_crossing/p50`
