@@ -239,7 +239,9 @@ def read_status(table_md):
 
 # ---- which netlist a bench simulated ----
 
-_CELL_COMMENT = re.compile(r"^\*\s+([A-Za-z_][\w$]*)(,\s*extracted by (\w+))?\s*$")
+# signoff names a cell's extraction by its maker: "extracted by Magic", or "extracted by the project"
+# where the configuration's `extracted` names the project's own netlist (the merged extraction)
+_CELL_COMMENT = re.compile(r"^\*\s+([A-Za-z_][\w$]*)(,\s*extracted by (\w+(?: \w+)*))?\s*$")
 
 
 def cell_views(cells_spice):
@@ -254,7 +256,11 @@ def cell_views(cells_spice):
         for lineno, line in enumerate(fh, 1):
             m = _CELL_COMMENT.match(line.strip())
             if m:
-                pending = (m.group(1), "extracted" if m.group(2) else "schematic")
+                view = "extracted" if m.group(2) else "schematic"
+                # a plain comment naming the cell just named as extracted (the extraction's own
+                # header line) does not undo it
+                if not (pending and pending == (m.group(1), "extracted") and view == "schematic"):
+                    pending = (m.group(1), view)
                 continue
             if line.lower().startswith(".subckt"):
                 name = line.split()[1]

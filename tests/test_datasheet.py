@@ -138,6 +138,10 @@ def test_cell_views_and_source_words():
     # signoff writes a cell's subcells before its own .subckt: listed neither way
     assert ds.cell_views(os.path.join(CASES, "cells_subcells_first.spice")) == \
         {"notac_sh": "schematic", "notac_core": "extracted"}
+    # the project's own extraction (the merged netlist) is named in two words, and its comment is
+    # followed by the plain one that names the same cell: it stays extracted
+    assert ds.cell_views(os.path.join(CASES, "cells_extracted_by_project.spice")) == \
+        {"notac_core": "extracted", "notac_lsh1": "schematic"}
 
 
 def test_replace_between_markers():

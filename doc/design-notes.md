@@ -647,6 +647,16 @@ accounting (`rusage all` after `tran`) or from the raw time vector.
   +241.8459 / -510.9185 / +477.9573 mV, within 0.0001 mV of the 25 ns pacing's, 202 s of CPU,
   no "behind vtime".
 
+- **The sign-off after the levers.** `.ci/run` on a clean clone of commit f355173 (merged
+  extraction, notac_lsh1, KLU, the pacing on the clock's grid): SIGNOFF PASS on both
+  configurations, 39 minutes on 8 cores (84 before this issue's levers), 272 minutes of CPU for the
+  sign-off's processes (its "== cost"; 484 before). Every one of its 20 channel-level runs (14
+  channel, 3 linearity, 3 gain) reached its end, none logged 'timestep too small' or "XSPICE time
+  is behind vtime"; the channel's search margins ran from -3.475 mV (tt, imb -50 fF, mismatch
+  sample 1: a decision inside the 10 mV band, allowed) to +19.874 mV. What stays open is on
+  signoff/pending (channel_runtime): a channel run at 13 to 15 minutes of CPU against 10, the
+  sign-off at 272 CPU-minutes against 240.
+
 ## OTA: boost loop and cascode bias (design reviews R7, R5)
 
 Figures in [notes-ota.md](notes-ota.md); scratch copies of the decks named, differing only as said.

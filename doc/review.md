@@ -23,7 +23,7 @@ are from the schematic, except where a row says that they come from the drawn co
 
 | # | finding | where the design or bench handles it | shown by | status |
 |---|---|---|---|---|
-| R1 | the channel-level transient dies on a NaN | benches/rig.inc: edge-window timepoints at +0.5 to +7.5 ns after each control edge, besides the clock-edge timepoints; notac_channel: estimated wire loads on the 32 control inputs. Cause traced with tools/osdiwatch.c: Newton failing or diverging on a step of 0.6 to 2 ns where the shifters and the exciter switch, and the kit's OSDI models, which have no limiting, handed the failed iterate (design notes, "The channel-level stops") | scratch runs of the committed decks: channel at tt, slow_cold and fast_hot, imb +-50 fF, and the tt mismatch sample that stopped, linearity and gain at tt and fast_hot, all to their end; CI's channel-level runs | met: all 20 channel-level runs of the signoff run of CI on a clean clone reached their end (14 channel, 3 linearity, 3 gain), on the drawn core's extraction and with the clock-edge timepoints stopped where a frame idles (design notes, "The channel run's cost"); the run's cost stays open (signoff/pending, channel_runtime) |
+| R1 | the channel-level transient dies on a NaN | benches/rig.inc: edge-window timepoints at +0.5 to +7.5 ns after each control edge, besides the clock-edge timepoints; notac_channel: estimated wire loads on the 32 control inputs. Cause traced with tools/osdiwatch.c: Newton failing or diverging on a step of 0.6 to 2 ns where the shifters and the exciter switch, and the kit's OSDI models, which have no limiting, handed the failed iterate (design notes, "The channel-level stops") | scratch runs of the committed decks: channel at tt, slow_cold and fast_hot, imb +-50 fF, and the tt mismatch sample that stopped, linearity and gain at tt and fast_hot, all to their end; CI's channel-level runs | met: all 20 channel-level runs of the signoff run of CI on a clean clone reached their end (14 channel, 3 linearity, 3 gain), on the drawn core's extraction and with the clock-edge timepoints stopped where a frame idles (design notes, "The channel run's cost"); again all 20 in the CI run of 2026-12-24 with KLU and the power-up pacing on the clock's grid (design notes, "The sign-off after the levers"); the run's cost stays open (signoff/pending, channel_runtime) |
 | R2 | the noise estimate used a load the logic does not present | noise bench: Cl alone in pulses 1..N-1 and the S/H in pulse N, Qs and Cf from a simulated step at each corner, C1 and Cf of the drawn core from an ac run, the followers' flicker, broadband and hold-leakage terms, every term printed; design: the auto-zero load notac_azl (6 pF on OUT with az only) and 5 pF of decoupling on EXP and EXN | noise bench on the extracted core: 0.427 / 0.372 / 0.477 mg at tt / slow_cold / fast_hot (before the two levers: 0.474 / - / 0.530 mg; on the schematic 0.519 / 0.448 / 0.586 mg); the attempts that failed are in the design notes | met at the three corners; the 0.35 mg stretch at tt is missed (the S/H's terms alone are about 0.17 mg) |
 | R3 | block benches ran other conditions than the channel | sh, sh_droop and core_tran switch in the logic's tick order with the channel's Cf and the S/H in place; row sh_kick | sh: kick 0.58 / 0.46 / 0.75 mV (limit 3.7 mV); core_tran settling 25.4 / 23.0 / 28.4 uV (Cf 4.97 pF runs) | met |
 | R4 | 6% of the span lost outside the core | traced: cshunt's 10 fF on every node (0.66 pF on X through the trim's MIM top plates); cshunt removed from the channel-level decks, Cf = 5.28 pF | core_span: 1.0005 / 0.9475 / 1.0597 V at tt / slow_cold / fast_hot (row core_span); channel in CI: 0.9960 / 1.0053 V at tt, 0.943 to 1.065 V over the three corners | met |
