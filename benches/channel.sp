@@ -16,7 +16,7 @@
 * known answer (charge per edge) is the exc bench's q_err_pct, on the same benches/sensor.inc.
 *
 * Solver: gear integration, reltol = 1e-3, chgtol = 1e-12, KLU (in all three channel-level decks).
-* KLU: the sparse solver refactors far more often at -40 C (slow_cold's run took about 1.5 times
+* KLU: the sparse solver refactors far more often at -40 C (slow_cold's runs took 1.5 to 1.7 times
 * tt's); with KLU the three corners cost the same, and every held value stays within 0.3 mV of the
 * referee at reltol 1e-4 (design notes, "The referee on the channel as it now stands"). Never
 * for .noise, which it breaks.

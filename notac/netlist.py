@@ -8,6 +8,27 @@ _UNITS = ("f", "v", "a", "h", "s", "ohm", "hz")
 _NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$")
 
 
+class NetlistError(ValueError):
+    """A netlist that a project tool cannot read."""
+
+
+def logical_lines(text):
+    """SPICE lines with '+' continuations joined; comment and blank lines dropped. Raises
+    NetlistError on a continuation line with nothing before it."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise NetlistError("continuation line with nothing before it")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
 def spice_value(text):
     """'5.28p' -> 5.28e-12, '1meg' -> 1e6, '10uF' -> 1e-5 (a unit after the scale is allowed).
     Raises ValueError on anything else (an expression in braces, an empty string, letters that

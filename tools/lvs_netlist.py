@@ -10,28 +10,11 @@ match to judge.
 
 usage: lvs_netlist.py OUT.sp IN.sp [IN.sp ...]   (the subcircuits of all inputs, in order)
 """
+import os
 import sys
 
-
-class NetlistError(ValueError):
-    pass
-
-
-def logical_lines(text):
-    """SPICE lines with '+' continuations joined; comment and blank lines dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise NetlistError("continuation line with nothing before it")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from notac.netlist import NetlistError, logical_lines  # noqa: E402
 
 
 def convert(text):

@@ -26,8 +26,12 @@ Anything else in the netlist (another element or device kind, a malformed line) 
 usage: merge_extraction.py IN.spice OUT.spice [CELL]   (CELL: the subcircuit expected)
 """
 import math
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from notac.netlist import NetlistError, logical_lines  # noqa: E402
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 MIM_MODEL = "cap_cmim"
@@ -35,10 +39,6 @@ SUMMED = ("w", "as", "ad", "ps", "pd")   # summed over a MOS group; ng counts fi
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?$")
-
-
-class NetlistError(ValueError):
-    pass
 
 
 def value(text):
@@ -52,22 +52,6 @@ def value(text):
 def fmt(x, unit=""):
     """x in the unit of its suffix: fmt(2e-6, "u") is '2u'."""
     return f"{x / SCALE[unit]:.12g}{unit}" if unit else f"{x:.12g}"
-
-
-def logical_lines(text):
-    """Lines with '+' continuations joined; blank and comment lines dropped."""
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise NetlistError("continuation line with nothing before it")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
 
 
 def parse(text, cell=None):

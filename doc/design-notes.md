@@ -230,8 +230,8 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
   the machine): the channel deck at imb +50 / -50 fF took 1,649 / 1,628 s of CPU (pre-trim part
   80 s and 14,400 timepoints; calibrated part 262,000 timepoints), 82 MB. Of a period's 250
   timepoints (gain deck, tt), about 210 fall in the three ticks after each EXP edge, where the OTA
-  settles; the other ten ticks cost about 4 each. The 8 minutes that the first issue asked for,
-  and the 15 that the second asks for, are not reached (signoff/pending, channel_runtime).
+  settles; the other ten ticks cost about 4 each. The channel run's cost stays above its target
+  of then (signoff/pending, channel_runtime).
 
 - **A decision of the channel deck was the solver's (ss, -40 C, AVDD 3.6 V).** At that crossing
   (DVDD 1.08 V, MIM and rppd wcs, imb +50 fF, drawn core extracted) the channel deck ended at code
@@ -284,7 +284,7 @@ comparator](notes-sh.md), [shifter, exciter and trim](notes-exc.md).
     0.94174 V, smallest margin 19.89 mV; imb -50 fF code 43, offset -5.001 mV, span 0.95007 V,
     smallest margin 2.02 mV (inside the 10 mV band); no run logged a problem.
 
-## The channel run's cost (issue of the channel runs: a run that finishes, fast)
+## The channel run's cost
 Scratch copies of the committed decks, changed only as said, `signoff sim` at the corner named,
 one thread a run; CPU from the run's own accounting (`rusage`) or from the process. Every figure
 here is from the drawn core's extraction.
@@ -649,7 +649,7 @@ accounting (`rusage all` after `tran`) or from the raw time vector.
 
 - **The sign-off after the levers.** `.ci/run` on a clean clone of commit f355173 (merged
   extraction, notac_lsh1, KLU, the pacing on the clock's grid): SIGNOFF PASS on both
-  configurations, 39 minutes on 8 cores (84 before this issue's levers), 272 minutes of CPU for the
+  configurations, 39 minutes on 8 cores (84 before the levers of this section), 272 minutes of CPU for the
   sign-off's processes (its "== cost"; 484 before). Every one of its 20 channel-level runs (14
   channel, 3 linearity, 3 gain) reached its end, none logged 'timestep too small' or "XSPICE time
   is behind vtime"; the channel's search margins ran from -3.475 mV (tt, imb -50 fF, mismatch
@@ -781,7 +781,7 @@ of it with one line added, `.option cshunt=1e-14` as in the channel-level decks:
   channel decks are not this change's files), and not run at the channel level. Extraction of the
   trim's top-plate net will add a real load on X and move the centre again.
 
-## The drawn core in the channel (issue of the drawn core: LVS, and simulation from extraction)
+## The drawn core in the channel: LVS, and simulation from extraction
 - **LVS refused the schematic's estimated wire loads.** Cause: the schematics in spice/ are what
   the benches simulate before a block is drawn, so notac_core, notac_ota and notac_inv carried
   Cest_* capacitors, and notac_ota the 0 V boost-loop break VBST, which the match counts as
@@ -988,7 +988,7 @@ FAIL lines that differs from the printed figure stops it with exit 1 and no figu
   half; the fault was shown with signoff sim on a patched copy instead. The bench reads the
   model's pulse count n_pulse by its hierarchical name.
 
-## Planted faults (the project's issue of the model, the logic's bench and the faults)
+## Planted faults
 Four slips, each a patch in tests/faults/ that the sign-off run applies to a copy of the project
 (its first lines say that it is a deliberate test bug), each a [[fault]] aimed at one short row.
 Each was shown on a scratch copy of the project with the patch applied (`patch -p1`), one run

@@ -12,7 +12,7 @@ parameters are now `lnm`/`lpm` in spice/notac_tg.sp. notac_sh passes no length t
 switches. The corner and mismatch runs used a scratch copy with renamed parameters (same
 devices); sh and comp at tt were rerun on the project's notac_tg with identical figures.
 
-**Tracking start kicks OUT with the previous sample.** With the sequence as briefed (shh opens,
+**Tracking start kicks OUT with the previous sample.** With the sequence of the architecture (shh opens,
 then shb closes, then shs closes), T floats when shb pulls B back from its held value to VREF2,
 so T goes to about the previous OUT (up to VREF2 +- 0.55 V); shs then puts Cs*(T - OUT), about
 2 pC, onto OUT while the OTA is in auto-zero. Bench sh (tt): 68 mV kick on t_in through the
