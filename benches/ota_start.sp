@@ -9,8 +9,8 @@
 * to 0.1 mV) cfr opens, at 101 us az opens and 125 ns later cff closes
 * (integrating through Cf). X is driven (through 100 ohm) by a source at VREF1's level that steps
 * +80 mV at 103 us and -160 mV at 108 us: OUT must step by -C1/Cf times each.
-* Intended state of the boost loop: XMN4 on with f2 held at Vgs(XMBA) - Vsg(XMBF), 0.21..0.30 V over
-* the corners (doc/notes-ota.md); the second stable state named in spice/notac_ota.sp has XMN4 off
+* Intended state of the boost loop: XMN4 on with f2 held at Vgs(XMBA) - Vgs(XMBF), 0.04..0.05 V above
+* the sinks' Vdsat, 0.205..0.258 V over the MOS corners (doc/notes-ota.md); the second stable state named in spice/notac_ota.sp has XMN4 off
 * (f2 = 0, cnb = 0), and a railed boost (cnb near AVDD) has XMN4 in triode.
 * Figures (read 1 ns before the named edges and at the end):
 *   f2_az_v, cnb_az_v, out_az_mv  f2, cnb and OUT - VREF2 at 99.999 us (auto-zero)

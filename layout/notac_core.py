@@ -9,7 +9,7 @@
 #   landing pads (Via1 + Via2) of every NMOS terminal       y = 18.6
 #   routing channel: one Metal2 track a net                 y = 19.3 .. 34.7
 #   PMOS row, activ bottoms aligned, poly gate bar below    y = 35.8 .. 45.8
-#   ntap strips (vdd, tail, ls wells), vdd on Metal2        y ~ 47.3
+#   ntap strips (vdd and tail wells), vdd on Metal2        y ~ 47.3
 #   band: Metal4 lines vss, out, s, p                       y = 50.5 .. 55
 #   Cl (one MIM) and the C1/Cf array with its dummy ring    y > 61
 # PMOS terminals reach their tracks on Metal1 (down), NMOS terminals on Metal3 (up), so the two
@@ -111,12 +111,11 @@ PMOS = [
     ("XMPP", 1.0, 5.0, 1, ["vdd", "cp"], "cp", "vddR"),
     ("XMPC", 2.0, 4.0, 1, ["vdd", "cn"], "pb", "vddR"),
     ("XMBFS", 2.0, 2.0, 1, ["vdd", "ls"], "pb", "vddR"),
-    ("XMBL", 2.0, 2.0, 1, ["vdd", "cnb"], "pb", "vddR"),
+    ("XMBL", 2.0, 4.0, 1, ["vdd", "cnb"], "pb", "vddR"),
     ("XMP3", 8.0, 2.0, 2, ["vdd", "t1", "vdd"], "m1", "vddR"),
     ("XMP5", 10.0, 1.0, 2, ["t1", "m1", "t1"], "cp", "vddR"),
     ("XMP6", 10.0, 1.0, 2, ["t2", "out", "t2"], "cp", "vddR"),
     ("XMP4", 8.0, 2.0, 2, ["vdd", "t2", "vdd"], "m1", "vddR"),
-    ("XMBF", 2.0, 2.0, 1, ["ls", "vss"], "f2", "ls"),
 ]
 # the pair's strips: source (tail) first, drains f1 (A) or f2 (B)
 for i, d in enumerate(PMOS):
@@ -136,10 +135,11 @@ NMOS = [
     ("XMNB", 28.0, 8.0, 2, ["vss", "ib", "vss"], "ib"),
     ("XMNR", 14.0, 8.0, 1, ["vss", "pb"], "ib"),
     ("XMNP", 14.0, 8.0, 1, ["vss", "cp"], "ib"),
-    ("XMNC", 0.65, 2.0, 1, ["vss", "cn"], "cn"),
-    ("XMBA", 0.6, 5.5, 1, ["vss", "cnb"], "ls"),
+    ("XMNC", 0.65, 4.0, 1, ["vss", "cn"], "cn"),
+    ("XMBA", 1.1, 8.0, 1, ["vss", "cnb"], "ls"),
+    ("XMBF", 14.0, 8.0, 1, ["f2", "ls"], "ls"),
     ("XMN4", 120.0, 2.0, 8, ["f2", "out"] * 4 + ["f2"], "cnb"),
-    ("XMN2", 126.0, 8.0, 9, ["vss", "f2"] * 5, "ib"),
+    ("XMN2", 140.0, 8.0, 10, ["vss", "f2"] * 5 + ["vss"], "ib"),
 ]
 
 # tracks of the channel, top (PMOS side) to bottom (NMOS side)
@@ -252,7 +252,7 @@ for name, w, l, ng, nets, gnet, well in PMOS:
     x += width + 1.2
 XP_END = x - 1.2
 
-# n-wells with their ntap strips (the pair's well is tail, XMBF's is ls)
+# n-wells with their ntap strips (the pair's well is tail)
 for well, (lo, hi) in wells.items():
     box("NWell", lo - 0.62, YP_BOT - 0.62, hi + 0.62, Y_NTAP + 0.35 + 0.62)
     box("Activ", lo, Y_NTAP - 0.35, hi, Y_NTAP + 0.35)
@@ -272,14 +272,15 @@ for well in ("vddL", "vddR"):
         cut("V1", cx, Y_NTAP, 0.19)
         cx += 1.0
 label("M2", "vdd", vlo + 0.3, Y_NTAP)
-# tail and ls strips reach their tracks through the devices' strips (pair sources, XMBF drain)
+# the tail strip reaches its track through the pair's source strips
 
 # ---- risers (Metal3, left of both rows) and the band (Metal4)
 for net, rx in RISER.items():
-    need(net, rx)
     y_lo = Y_PTAP if net == "vss" else TRK[net]
     box("M3", rx - 0.2, y_lo - 0.145, rx + 0.2, BAND[net] + 0.145)
-    via2(rx, TRK[net])
+    if net != "vss" or net in span:      # vss's Metal2 track only where a device strip uses it
+        need(net, rx)
+        via2(rx, TRK[net])
     via3(rx, BAND[net])
 # vss riser foot on the ptap strip
 via1(RISER["vss"], Y_PTAP)

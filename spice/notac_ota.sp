@@ -2,25 +2,32 @@
 * (regulated) NMOS cascode on the output side.
 * inp: + input (VREF2 in the core), inn: - input (summing node S), out: output.
 * ib: bench bias current (5 uA) flows INTO ib; an NMOS diode sinks it and all bias is mirrored from it.
-* No self-biasing, no start-up circuit. Budget at tt: 56.25 uA from vdd, 2 x 22.5 uA of it in the
-* fold (+5 uA bench current into ib).
-* Currents: tail 20 uA, fold sinks 22.5 uA each (more than the tail: a fully steered tail never
-* exceeds a sink, so no fold node is pulled up, and each fold branch keeps at least 2.5 uA when OUT
-* jumps 0.5 V at cff and az closing, so no cascode or mirror node is cut off and left floating),
-* output branches 12.5 uA each, boost 2 x 2.5 uA, two 2.5 uA bias branches and one 1.25 uA (Vcn).
+* No self-biasing, no start-up circuit. Budget at tt: 55 uA from vdd, 22.5 + 25 uA of it in the
+* fold sinks (+5 uA bench current into ib).
+* Currents: tail 20 uA, fold sinks 22.5 uA (XMN1) and 25 uA (XMN2, which also takes the boost level
+* shift's 2.5 uA), more than the tail ( a fully steered tail never exceeds a sink, so no fold node is
+* pulled up, and each fold branch keeps at least 2.5 uA when OUT jumps 0.5 V at cff and az closing,
+* so no cascode or mirror node is cut off and left floating), output branches 12.5 uA each, boost
+* 2.5 + 1.25 uA, two 2.5 uA bias branches and one 1.25 uA (Vcn).
 * (With the tail equal to the sinks the mirror side went dead in every slew and came back with a
 * jump, where a channel transient stopped on 'timestep too small': doc/design-notes.md.)
 * Noise: the sinks' noise enters as gm_sink/gm_pair, so the sinks are long and narrow (low gm/Id).
 * Unit devices: NMOS 14u/8u (one finger) carries 2.5 uA; PMOS 2u/2u carries 2.5 uA; every mirror
 * is a whole number of such fingers.
 * Output on the inn side of the fold: S up -> OUT down (inverting integrator).
-* Swing: the output cascode XMN4 is regulated by a two-stage boost loop (PMOS follower XMBF +
-* NMOS common source XMBA) that holds its source f2 at Vgs(XMBA) - Vsg(XMBF): 0.21/0.26/0.30 V at
-* slow_cold/tt/fast_hot, 0.04..0.10 V above the sinks' Vdsat (both in strong inversion, so their
-* thresholds track; the long XMBA's Vov grows when hot, as the sinks' Vdsat does). At OUT = 0.4 V
-* XMN4 is near triode; the boost gain keeps the output resistance: >= 93 dB down to 0.4 V.
-* f2 - 0 must stay positive by design: at f2 = 0, Vsg(XMBF) must not turn XMBA on (else a
-* second stable state with XMN4 off); a weak-inversion follower did exactly that.
+* Swing: the output cascode XMN4 is regulated by a two-stage boost loop (NMOS diode level shift
+* XMBF + NMOS common source XMBA) that holds its source f2 at Vgs(XMBA) - Vgs(XMBF). Both are NMOS
+* at the sinks' length: XMBF is one sink finger at the sinks' current density, XMBA the same length
+* at 6.4 times that density, so f2 is a difference of two NMOS overdrives and follows the sinks'
+* Vdsat at every MOS corner, skewed ones included: f2 - Vdsat(XMN2) = 0.044..0.051 V over tt, ss,
+* ff, sf and fs, -40 and 85 C, AVDD 3.0 and 3.6 V (f2 0.208..0.260 V; operating points of this cell
+* alone with OUT servoed to 0.4 V, scratch runs, doc/notes-ota.md). (The first boost bias, a PMOS
+* follower against an NMOS, gave f2 = Vgs(N) - Vsg(P): 0.146 V at mos_fs, -40 C, with XMN2 in
+* triode, and 0.363 V at mos_sf, 85 C, with XMN4 in triode and 75.4 dB of gain.)
+* At OUT = 0.4 V XMN4 sits at its Vdsat at 85 C; the boost gain keeps the output resistance.
+* f2 - 0 must stay positive by design: at f2 = 0, Vgs(XMBF) at XMBF's density is below the Vgs that
+* XMBA needs for its load's 2.5 uA, so cnb rises and XMN4 turns on (no second stable state with
+* XMN4 off); a weak-inversion follower made exactly that second state in an earlier cut.
 * Shown by the boost_loop bench (loop gain, Tian at XMN4's gates in the drawn core) and
 * benches/ota_start.sp (power-up from zero comes up with XMN4 on) (design review R7).
 * The input-side cascode XMN3 drives the low-impedance mirror diode and needs no boost; its gate
@@ -37,9 +44,10 @@ XMPR pb pb vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 XMNP cp ib vss vss sg13_hv_nmos w=14u l=8u ng=1
 XMPP cp cp vdd vdd sg13_hv_pmos w=1u l=5u ng=1
 * NMOS cascode bias (input side only): 1.25 uA from a half-strength PMOS unit (L = 4u) into a
-* long narrow diode, Vcn = Vgs(casc) + ~0.25 V above the sink f1
+* long narrow diode: f1 = Vgs(XMNC) - Vgs(XMN3), a difference of NMOS overdrives, 0.10..0.13 V above
+* XMN1's Vdsat at every MOS corner (0.103 V at ss, -40 C; L = 2u left f1 0.02 V below it)
 XMPC cn pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1
-XMNC cn cn vss vss sg13_hv_nmos w=0.65u l=2u ng=1
+XMNC cn cn vss vss sg13_hv_nmos w=0.65u l=4u ng=1
 * cn moves ~50-100 mV in a slew (XMN3's gate follows f1) and recovers in ~0.1 us; decoupling
 * and stiffening it were tried and left the settling rows no better (design review R5, doc/design-notes.md)
 * ---- tail ----
@@ -53,24 +61,30 @@ XMPT tail pb vdd vdd sg13_hv_pmos w=16u l=2u ng=8
 XMP1 f1 inp tail tail sg13_hv_pmos w=200u l=0.6u ng=20
 XMP2 f2 inn tail tail sg13_hv_pmos w=200u l=0.6u ng=20
 * ---- fold sinks ----
-* 22.5 uA each = 9 unit fingers of 14u/8u (W/L = 1.75 a finger): moderate inversion, low gm/Id
-* (their noise adds gm_sink/gm_pair), Vdsat ~0.17-0.21 V (held above it by the boost), high ro
+* unit fingers of 14u/8u (W/L = 1.75 a finger) at 2.5 uA each: moderate inversion, low gm/Id
+* (their noise adds gm_sink/gm_pair), Vdsat 0.16..0.21 V (f1 held above it by Vcn, f2 by the boost)
+* XMN1: 22.5 uA = 9 fingers (pair 10 uA + input cascode 12.5 uA)
 XMN1 f1 ib vss vss sg13_hv_nmos w=126u l=8u ng=9
-XMN2 f2 ib vss vss sg13_hv_nmos w=126u l=8u ng=9
+* XMN2: 25 uA = 10 fingers (pair 10 uA + output cascode 12.5 uA + XMBF's 2.5 uA)
+XMN2 f2 ib vss vss sg13_hv_nmos w=140u l=8u ng=10
 * ---- NMOS cascodes ----
 * 12.5 uA, wide (W/L = 60): weak inversion, Vdsat ~0.12 V for the low output swing; L = 2u for gm*ro
 XMN3 m1 cn f1 vss sg13_hv_nmos w=120u l=2u ng=8
 XMN4 out cnb f2 vss sg13_hv_nmos w=120u l=2u ng=8
 * ---- boost amplifier of XMN4 (output cnb, XMN4's gate) ----
-* level shift up: PMOS source follower from f2, 2.5 uA from a PMOS unit; W/L = 1 like the pb
-* diode (strong inversion, tracks it over corners); body on its source (own n-well): no body effect
+* level shift up: 2.5 uA from a PMOS unit through an NMOS diode into f2, ls = f2 + Vgs(XMBF);
+* XMBF is one sink finger (14u/8u, the sinks' density: its overdrive is theirs); its current
+* returns through XMN2's tenth finger
 XMBFS ls pb vdd vdd sg13_hv_pmos w=2u l=2u ng=1
-XMBF ls f2 vss ls sg13_hv_pmos w=2u l=2u ng=1
-* common source NMOS: long and narrow (W/L = 0.11, strong inversion), Vgs = Vsg(XMBF) + f2 sets
-* f2 (L = 5u gave f2 0.18 V at cold, 6u 0.34 V at hot); small gate, so ls is fast
-XMBA cnb ls vss vss sg13_hv_nmos w=0.6u l=5.5u ng=1
-* its load: 2.5 uA from a PMOS unit (L = 2u for ro)
-XMBL cnb pb vdd vdd sg13_hv_pmos w=2u l=2u ng=1
+XMBF ls ls f2 vss sg13_hv_nmos w=14u l=8u ng=1
+* common source NMOS at the sinks' length, W/L = 0.1375 at 1.25 uA (6.4 times the sinks' density):
+* Vgs(XMBA) - Vgs(XMBF) = f2 sits 0.042..0.049 V above XMN2's Vdsat (at that density W = 1.0u gave
+* 0.058..0.069 V; at 2.5 uA, W = 2.2u gave 0.044..0.051 V, 2.4u 0.029..0.033 V, 2.8u 0.000..0.008 V)
+XMBA cnb ls vss vss sg13_hv_nmos w=1.1u l=8u ng=1
+* its load: 1.25 uA from a half-strength PMOS unit (L = 4u, as XMPC). Half the current halves XMBA's
+* gm at the same density and doubles ro (same boost gain): at 2.5 uA the boost loop's unity gain
+* rose to 5.4 MHz and its phase margin fell to 67 deg (boost_loop, tt, drawn core)
+XMBL cnb pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * ---- PMOS cascode mirror load (low-voltage cascode) ----
 * sources 12.5 uA, W/L = 4, L = 2u: strong inversion keeps their noise (gm) low, long L for ro
 XMP3 t1 m1 vdd vdd sg13_hv_pmos w=8u l=2u ng=2

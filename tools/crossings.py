@@ -11,16 +11,21 @@ check) every block bench runs once, outside CI, at the crossings that the ranges
   ff_cold_rc_wcs      the same at -40 C
   ss_cold_rc_bcs      slow_cold with resistors and capacitors at bcs
   ss_hot_rc_bcs       the same at 85 C
+  sf_hot_3v6 .. fs_cold_3v0  the kit's skewed MOS corners (mos_sf: slow NMOS, fast PMOS; mos_fs:
+                      the reverse), hot and cold, AVDD 3.6 and 3.0 V, for the OTA's benches only
+                      (design review, third part, G1: the boost bias must follow the sinks' Vdsat)
 
 `signoff sim` selects the corner, AVDD (--at vdd=) and temperature (--at temp=), but a corner's
-res and cap sections only through a [[corner]] of the locked file. So for each bench and base
-condition `signoff sim ... --samples 0 -j 1 --out build/crossings/...` builds (and runs) the deck's
-run folder; for a crossing that changes the passives, the run folder is copied, the cornerRES.lib
-and cornerCAP.lib sections of its header are replaced, and ngspice (or the command bench) runs
-again in the copy. The kit's models are not touched. One simulation runs at a time.
+res and cap sections, and a MOS section other than the corner's, only through a [[corner]] of the
+locked file. So for each bench and base condition `signoff sim ... --samples 0 -j 1 --out
+build/crossings/...` builds (and runs) the deck's run folder; for a crossing that changes the
+passives or the MOS corner, the run folder is copied, the cornerRES.lib, cornerCAP.lib or both
+cornerMOS*.lib sections of its header are replaced, and ngspice (or the command bench) runs again in
+the copy. The kit's models are not touched. One simulation runs at a time, or one a job with -j
+(each bench and base condition is one job: its base run, then its copies, in order).
 
 Writes build/crossings/results.json (merged over calls) and doc/results/crossings.md.
-Usage: tools/crossings.py [--bench B[,B]] [--crossing X[,X]] [--report-only]
+Usage: tools/crossings.py [--bench B[,B]] [--crossing X[,X]] [-j JOBS] [--report-only]
 """
 import argparse
 import datetime
@@ -42,8 +47,10 @@ META = os.path.join(OUT, "sources.json")
 REPORT = os.path.join("doc", "results", "crossings.md")
 
 # shortest first (seconds of CPU at tt in signoff sim runs of these decks)
-BENCHES = ["ota_loop", "sh_droop", "ota_dc", "noise", "lsh", "exc", "sh", "core_tran", "comp",
-           "trim"]
+BENCHES = ["ota_loop", "sh_droop", "ota_dc", "ota_start", "boost_loop", "noise", "lsh", "exc", "sh",
+           "core_tran", "comp", "trim"]
+# the benches of the OTA and the core that its bias bears on: the skewed MOS crossings run these
+OTA_BENCHES = ["ota_dc", "boost_loop", "ota_start", "core_tran", "noise"]
 
 # base: the sign-off corner whose MOS, DIO and DVDD the crossing keeps; at: what signoff sim sets
 # on top of it; swap: the passive corner sections replaced in the run's header
@@ -67,8 +74,22 @@ CROSSINGS = [
      "why": "passives against transistors: slow MOS with the smallest R and C, hot (most leakage "
             "onto the smallest capacitors, lowest gm of a slow device)"},
 ]
+# the skewed MOS corners: the hot ones on fast_hot's passives (bcs) and DVDD, the cold ones on
+# slow_cold's (wcs), each at both ends of AVDD
+for _mos, _what in (("sf", "slow NMOS, fast PMOS"), ("fs", "fast NMOS, slow PMOS")):
+    for _hot in (True, False):
+        for _vdd in (3.6, 3.0):
+            _base = "fast_hot" if _hot else "slow_cold"
+            _own = 3.6 if _hot else 3.0
+            CROSSINGS.append({
+                "name": f"{_mos}_{'hot' if _hot else 'cold'}_{str(_vdd).replace('.', 'v')}",
+                "base": _base, "at": {} if _vdd == _own else {"vdd": _vdd}, "swap": {"mos": _mos},
+                "benches": OTA_BENCHES,
+                "why": f"skewed MOS corner mos_{_mos} ({_what}), {'85' if _hot else '-40'} C, AVDD {_vdd:g} V, "
+                       f"{_base}'s passives and DVDD: the boost bias against the sinks' Vdsat (design "
+                       "review, third part, G1)"})
 
-LIBFILE = {"res": "cornerRES.lib", "cap": "cornerCAP.lib"}
+LIBFILE = {"res": ("cornerRES.lib",), "cap": ("cornerCAP.lib",), "mos": ("cornerMOSlv.lib", "cornerMOShv.lib")}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 TROUBLE = re.compile(r"^\s*(Error|ERROR)\b|timestep too small|fatal|doAnalyses: .*abort|"
                      r"measure .* failed|meas.* failed|out of interval", re.I | re.M)
@@ -102,7 +123,9 @@ def conditions(cfg, x):
          "dvdd": c.get("params", {}).get("dvdd"), "res": c.get("res", "typ"), "cap": c.get("cap", "typ"),
          "hbt": c.get("hbt", "typ")}
     d.update(x["at"])
-    d.update(x["swap"])
+    d.update({k: v for k, v in x["swap"].items() if k != "mos"})
+    if "mos" in x["swap"]:
+        d["process"] = x["swap"]["mos"]
     return d
 
 
@@ -146,13 +169,15 @@ def signoff_base(bench, x):
 
 
 def swap_sections(text, swap, label):
-    """Replace the .lib lines of cornerRES.lib / cornerCAP.lib with the crossing's sections."""
+    """Replace the .lib lines of cornerRES.lib / cornerCAP.lib / cornerMOS*.lib with the crossing's
+    sections."""
     for kind, corner in swap.items():
-        pat = re.compile(r"^(\.lib\s+\S*" + re.escape(LIBFILE[kind]) + r"\s+)" + kind + r"_\w+\s*$",
-                         re.M | re.I)
-        text, n = pat.subn(lambda m: m.group(1) + f"{kind}_{corner}", text)
-        if n != 1:
-            raise RuntimeError(f"{label}: {n} {LIBFILE[kind]} lines in the header, expected one")
+        for lib in LIBFILE[kind]:
+            pat = re.compile(r"^(\.lib\s+\S*" + re.escape(lib) + r"\s+)" + kind + r"_\w+\s*$",
+                             re.M | re.I)
+            text, n = pat.subn(lambda m: m.group(1) + f"{kind}_{corner}", text)
+            if n != 1:
+                raise RuntimeError(f"{label}: {n} {lib} lines in the header, expected one")
     return text
 
 
@@ -210,56 +235,79 @@ def read_log(folder):
     return ""
 
 
-def run_all(cfg, benches, crossings, results):
+def run_one(cfg, bench, x, bases, is_command):
+    """One bench at one crossing: its base run (once a bench and base condition), then the copy."""
+    cond = conditions(cfg, x)
+    rec = {"bench": bench, "crossing": x["name"], "cond": cond}
+    try:
+        bk = base_key(x)
+        if bk not in bases:
+            print(f"[crossings] signoff sim {bench} at {bk}", flush=True)
+            bases[bk] = signoff_base(bench, x)
+        base_out, base_dir, base_wall, base_cmd = bases[bk]
+        base_log = read_log(base_dir)
+        rec["base"] = {"key": bk, "folder": base_dir, "command": base_cmd,
+                       "figures": figures(base_log), "trouble": trouble(base_log),
+                       "wall_s": round(base_wall, 1)}
+        if not x["swap"]:
+            rec.update(folder=base_dir, rc=0, wall_s=round(base_wall, 1),
+                       how=base_cmd, figures=rec["base"]["figures"],
+                       trouble=rec["base"]["trouble"])
+        else:
+            dest = os.path.join(ROOT, OUT, bench, x["name"])
+            print(f"[crossings] {bench} at {x['name']} (swap {x['swap']})", flush=True)
+            if is_command[bench]:
+                rc, wall = run_command(bench, cfg, base_dir, x, cond, dest)
+            else:
+                rc, wall = run_deck(bench, base_out, base_dir, x, dest)
+            log = read_log(dest)
+            rec.update(folder=dest, rc=rc, wall_s=round(wall, 1),
+                       how=f"{base_cmd}, then the header's "
+                           + ", ".join(f"{k}_{v}" for k, v in x["swap"].items())
+                           + " sections in a copy of the run folder",
+                       figures=figures(log), trouble=trouble(log))
+        missing = sorted(set(rec["base"]["figures"]) - set(rec["figures"]))
+        if rec["rc"] != 0 or missing:
+            rec["failed"] = (f"exit {rec['rc']}" if rec["rc"] else "") + \
+                            (f" figures not printed: {', '.join(missing)}" if missing else "")
+    except (RuntimeError, OSError, subprocess.TimeoutExpired) as exc:
+        rec["failed"] = str(exc)
+        rec.setdefault("figures", {})
+    rec["folder"] = os.path.relpath(rec.get("folder", os.path.join(ROOT, OUT)), ROOT)
+    if "base" in rec:
+        rec["base"]["folder"] = os.path.relpath(rec["base"]["folder"], ROOT)
+    return rec
+
+
+def run_all(cfg, benches, crossings, results, jobs=1):
+    """Every bench at every crossing that it runs at; one job a bench and base condition (its base
+    run, then its copies, in order), at most `jobs` at once."""
+    import concurrent.futures
+    import threading
     is_command = {b["name"]: "command" in b for b in cfg["bench"]}
+    groups = {}
     for bench in benches:
-        bases = {}
         for x in crossings:
+            if bench in x.get("benches", BENCHES):
+                groups.setdefault((bench, base_key(x)), []).append(x)
+    lock = threading.Lock()
+
+    def job(bench, xs):
+        bases = {}
+        for x in xs:
+            rec = run_one(cfg, bench, x, bases, is_command)
             key = f"{bench}/{x['name']}"
-            cond = conditions(cfg, x)
-            rec = {"bench": bench, "crossing": x["name"], "cond": cond}
-            try:
-                bk = base_key(x)
-                if bk not in bases:
-                    print(f"[crossings] signoff sim {bench} at {bk}", flush=True)
-                    bases[bk] = signoff_base(bench, x)
-                base_out, base_dir, base_wall, base_cmd = bases[bk]
-                base_log = read_log(base_dir)
-                rec["base"] = {"key": bk, "folder": base_dir, "command": base_cmd,
-                               "figures": figures(base_log), "trouble": trouble(base_log),
-                               "wall_s": round(base_wall, 1)}
-                if not x["swap"]:
-                    rec.update(folder=base_dir, rc=0, wall_s=round(base_wall, 1),
-                               how=base_cmd, figures=rec["base"]["figures"],
-                               trouble=rec["base"]["trouble"])
-                else:
-                    dest = os.path.join(ROOT, OUT, bench, x["name"])
-                    print(f"[crossings] {bench} at {x['name']} (swap {x['swap']})", flush=True)
-                    if is_command[bench]:
-                        rc, wall = run_command(bench, cfg, base_dir, x, cond, dest)
-                    else:
-                        rc, wall = run_deck(bench, base_out, base_dir, x, dest)
-                    log = read_log(dest)
-                    rec.update(folder=dest, rc=rc, wall_s=round(wall, 1),
-                               how=f"{base_cmd}, then the header's "
-                                   + ", ".join(f"{k}_{v}" for k, v in x["swap"].items())
-                                   + " sections in a copy of the run folder",
-                               figures=figures(log), trouble=trouble(log))
-                missing = sorted(set(rec["base"]["figures"]) - set(rec["figures"]))
-                if rec["rc"] != 0 or missing:
-                    rec["failed"] = (f"exit {rec['rc']}" if rec["rc"] else "") + \
-                                    (f" figures not printed: {', '.join(missing)}" if missing else "")
-            except (RuntimeError, OSError, subprocess.TimeoutExpired) as exc:
-                rec["failed"] = str(exc)
-                rec.setdefault("figures", {})
-            rec["folder"] = os.path.relpath(rec.get("folder", os.path.join(ROOT, OUT)), ROOT)
-            if "base" in rec:
-                rec["base"]["folder"] = os.path.relpath(rec["base"]["folder"], ROOT)
-            results[key] = rec
-            with open(os.path.join(ROOT, RESULTS), "w") as fh:
-                json.dump(results, fh, indent=1)
+            with lock:
+                results[key] = rec
+                with open(os.path.join(ROOT, RESULTS), "w") as fh:
+                    json.dump(results, fh, indent=1)
             figs = ", ".join(f"{k}={'/'.join(f'{v:.4g}' for v in vs)}" for k, vs in rec["figures"].items())
             print(f"[crossings] {key}: {rec.get('failed', 'ran')}: {figs}", flush=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(job, bench, xs) for (bench, _), xs in groups.items()]
+        for f in futures:
+            f.result()
 
 
 def sources():
@@ -359,9 +407,10 @@ def report(cfg, results):
         "selects a corner's resistor and capacitor sections only through the corners of the locked",
         "file, so where a crossing changes them the run folder is copied and the header's",
         "`cornerRES.lib` / `cornerCAP.lib` sections are replaced (the kit's model files unchanged);",
-        "ngspice, or the noise command bench with that header, then runs in the copy. MOS and DIO",
-        "sections and DVDD are those of the base corner; HBT sections are left as they are (no",
-        "bipolar in the design).",
+        "for a skewed MOS crossing both `cornerMOSlv.lib` and `cornerMOShv.lib` sections are. ngspice,",
+        "or the command bench with that header, then runs in the copy. DIO sections and DVDD are",
+        "those of the base corner, and MOS sections too outside the skewed crossings; HBT sections",
+        "are left as they are (no bipolar in the design).",
         "",
         "| Crossing | MOS | AVDD | DVDD | Temp | rppd | MIM | Base run | Why |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -377,6 +426,8 @@ def report(cfg, results):
         "For passives against transistors both ends of the range were run, since each end stresses",
         "another thing: cold gives the highest thresholds and least headroom, hot the most junction",
         "leakage onto the capacitors and the lowest mobility.",
+        "The skewed MOS crossings (mos_sf, mos_fs) run only the benches of the OTA and the core that",
+        "its bias bears on: " + ", ".join(OTA_BENCHES) + ".",
         "",
     ]
     misses, fails, close, table = [], [], [], []
@@ -442,6 +493,8 @@ def main():
     ap.add_argument("--crossing", help="crossings, with commas (default: all)")
     ap.add_argument("--report-only", action="store_true", help="rewrite the report from results.json")
     ap.add_argument("--fresh", action="store_true", help="forget earlier results")
+    ap.add_argument("-j", "--jobs", type=int, default=1,
+                    help="benches and base conditions run at once (each its own simulation)")
     a = ap.parse_args()
     os.chdir(ROOT)
     cfg = load_config()
@@ -468,7 +521,7 @@ def main():
                         f"runs again of {', '.join(benches)} at {', '.join(x['name'] for x in crossings)}")
         with open(os.path.join(ROOT, META), "w") as fh:
             json.dump(metas + [meta], fh, indent=1)
-        run_all(cfg, benches, crossings, results)
+        run_all(cfg, benches, crossings, results, a.jobs)
     report(cfg, results)
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""boost_loop bench (command): loop gain of the OTA's gain-boost loop (XMBF follower, XMBA common
-source, node cnb driving the output cascode XMN4's gate) in the drawn notac_core (design review R7).
+"""boost_loop bench (command): loop gain of the OTA's gain-boost loop (XMBF diode level shift, XMBA
+common source, node cnb driving the output cascode XMN4's gate) in the drawn notac_core (design review R7).
 
 Under sign-off, $SIGNOFF_NETLIST holds notac_core as extracted from its layout (capacitance only).
 The bench writes a copy of that cell in which the gates of XMN4 (every MOS gate on the boost
