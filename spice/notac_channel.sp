@@ -4,7 +4,10 @@
 * (5 uA each, flowing in). Sensor: exp, exn drive the half-bridge, x is its common node.
 * Outputs: vout (held, +-0.5 V about vrefout at +-2.5 g, N = 24), vrefout (replica reference), comp
 * (1.2 V level). Every control enters at DVDD level as a true/complement pair from the logic's
-* output drivers (kit cells on DVDD; in the channel-level decks, sources behind 2 kohm, benches/rig.inc).
+* output drivers: kit cells on DVDD in the product (architecture section 3); in the channel-level
+* decks, DVDD-scaled sources behind 2 kohm (benches/rig.inc), which held the gain deck's values within
+* 0.11 mV of the kit cells at tt, 0.07 mV at fast_hot and 0.05 mV at slow_cold (design notes, "The
+* channel run's cost").
 * One level shifter per control lifts it to AVDD: notac_lsh1 (out only) for the nine controls
 * below, whose complement at AVDD no block uses; the trim's seven notac_lsh, whose two outputs
 * both drive its switches, sit inside notac_trim.
@@ -68,7 +71,7 @@ Cest_h_shs h_shs avss 30f
 Cest_h_shb h_shb avss 30f
 Cest_h_shh h_shh avss 30f
 Cest_h_cmp h_cmp avss 30f
-* estimated wire load: each control input from the logic's kit cells to its shifter, a long net
+* estimated wire load: each control input from the logic's output drivers to its shifter, a long net
 * from the digital block (about 100 um of Metal2 at 0.2 fF/um). Without it the channel run at
 * fast_hot, imb +50 fF, stopped on 'timestep too small' 1.7 ns after a control edge, in a Newton
 * iterate that put the exciter's kit-cell output at 4 V; with it that run reached its end

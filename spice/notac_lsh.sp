@@ -1,5 +1,7 @@
 * notac_lsh: DVDD -> AVDD level shifter (1.2 V -> 3.3 V), no static current.
-* in / inb: true / complement pair at DVDD level from kit cells on DVDD (sg13g2_buf_1 / sg13g2_inv_1).
+* in / inb: true / complement pair at DVDD level from the logic's output drivers: kit cells on DVDD
+* (sg13g2_buf_1 / sg13g2_inv_1) in the product and in the lsh bench; in the channel-level decks,
+* DVDD-scaled sources behind 2 kohm (benches/rig.inc).
 * out follows in, outb is its complement, both full AVDD swing (0 / vdd).
 *
 * Topology: ratioed cross-coupled latch. The hv NMOS pull-downs (gates at DVDD) must win against the

@@ -38,7 +38,8 @@ xshs t_in t c_shs shs_b vdd vss notac_tg wn=2u wp=4u
 xshh t vref2 c_shh shh_b vdd vss notac_tg wn=2u wp=4u
 * shb: B <-> VREF2. Small: its charge is the only one frozen on B (about 1 fC, 0.2 mV on Cs) and
 * it is signal-independent (B is at VREF2 when it opens); the replica's shb' cancels it.
-* Ron about 10 kohm at slow_cold (estimate): tau = 4 pF * 13 kohm = 50 ns, settled in 750 ns.
+* Ron 3.4 / 3.6 / 3.6 kohm at slow_cold / tt / fast_hot with B and VREF2 at 1.0 V (operating points of
+* the switch alone, 1 uA through it): tau = 4 pF * 3.6 kohm = 15 ns, settled long before the 750 ns.
 xshb b vref2 c_shb shb_b vdd vss notac_tg wn=0.6u wp=0.6u
 * Cs = 4 pF: 51.5 um square MIM (2652 um2 * 1.5 fF/um2 + perimeter). Top plate (PLUS) on B, the
 * high-impedance node; the bottom plate, with its parasitic, on T, which is always driven.

@@ -335,7 +335,11 @@ here is from the drawn core's extraction.
   0.4 ns. Gain deck: at tt 553 -> 469 s of CPU (62,160 -> 61,374 timepoints), the four held
   values within 0.113 mV (+half scale at N = 48: 478.2167 -> 478.1036 mV); at fast_hot 591 -> 473
   s, within 0.061 mV. The channel's own circuit is unchanged; the level shifters' bench (lsh)
-  keeps its kit cells.
+  keeps its kit cells. At slow_cold (the gain deck after the boost bias change, 2026-12-24: a
+  signoff sim run and a copy of its run folder with the 16 kit-cell pairs, sg13g2_stdcell's
+  netlists, in place of the sources): held values -242.5296 / 230.1774 / -480.0181 / 455.2711 mV
+  with sources against -242.5258 / 230.2271 / -480.0556 / 455.3198 mV with kit cells, within
+  0.049 mV; ratio 1.97858 against 1.97857; 54,580 against 55,175 timepoints.
 - **The channel deck with both fixes** (seven runs on the machine; the later start before t_rel
   not yet in): at tt, imb -50 fF 1,707 s of CPU (-35%), 250,200 timepoints, 112 MB; pre-trim
   -133.7389 mV (-133.7084 before), offset after calibration -5.1610 mV (-5.1226), span 1.00521 V
@@ -685,6 +689,25 @@ Figures in [notes-ota.md](notes-ota.md); scratch copies of the decks named, diff
   28.2/12.9 uV (tt, slow_cold, fast_hot) against 25.4/16.9, 23.0/19.3 and 28.4/14.0 uV: cn's
   movement costs the settling rows at most 1.7 uV, and the worst pulse is the 24th (period N with
   the S/H tracking). The circuit is left unchanged.
+
+- **The boost bias did not track at the skewed MOS corners** (design review, third part, G1).
+  f2 = Vgs(XMBA, NMOS) - Vsg(XMBF, PMOS) follows the sinks only while both device types move
+  together: at mos_sf, 85 C, 3.6 V f2 was 0.363 V, XMN4 had 36 mV against 155 mV of Vdsat at OUT =
+  0.4 V and the gain there was 79.6 dB; at mos_fs, -40 C, f2 was 0.146 V with XMN2 in triode
+  (notac_ota alone, scratch operating points). Fix: XMBF an NMOS diode from ls into f2 at the
+  sinks' density, XMBA an NMOS at their length and 6.4 times their density, so f2 is a difference
+  of NMOS overdrives: 0.043..0.047 V above XMN2's Vdsat at every MOS corner, -40 and 85 C, AVDD 3.0
+  and 3.6 V; XMN2 has a tenth finger for XMBF's 2.5 uA. Figures in notes-ota.md.
+- **The first NMOS boost bias cost the boost loop 19 deg** (boost_loop, drawn core: 67 deg at
+  5.4 MHz at tt, 66.2 deg at slow_cold). Cause: XMBA at 6.4 times the sinks' density and 2.5 uA
+  (2.2u/8u) has about 1.6 times the gm of the old 0.6u/5.5u, against the same cnb load. Fix: half
+  the current at the same density (1.1u/8u, load 2u/4u): same f2, same boost gain, 78 deg at 2.4 to
+  3.1 MHz, and 1.25 uA less from AVDD.
+- **The input-side fold sink XMN1 sat at or below its Vdsat** (G2): f1 = Vgs(XMNC) - Vgs(XMN3)
+  was 0.145 V against 0.168 V at ss, -40 C. Fix: XMNC 0.65u/4u (was 2u): f1 0.10..0.13 V above
+  Vdsat at every MOS corner. core_tran on the extraction at tt: settle_err 28 / 9.5 -> 18 / 18 uV;
+  cn's move in an auto-zero half grew from 43 / 77 to 59 / 89 mV (f1 swings more now that XMN1 is
+  a current source), which the settling rows do not show.
 
 ## Block benches on the channel's conditions (design review R3)
 - **sh, sh_droop and core_tran ran conditions the channel does not.** The S/H benches opened shh
