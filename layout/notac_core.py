@@ -110,7 +110,7 @@ PMOS = [
     ("XMPR", 2.0, 2.0, 1, ["vdd", "pb"], "pb", "vddR"),
     ("XMPP", 1.0, 5.0, 1, ["vdd", "cp"], "cp", "vddR"),
     ("XMPC", 2.0, 4.0, 1, ["vdd", "cn"], "pb", "vddR"),
-    ("XMBFS", 2.0, 2.0, 1, ["vdd", "ls"], "pb", "vddR"),
+    ("XMBFS", 1.0, 4.0, 1, ["vdd", "ls"], "pb", "vddR"),
     ("XMBL", 2.0, 4.0, 1, ["vdd", "cnb"], "pb", "vddR"),
     ("XMP3", 8.0, 2.0, 2, ["vdd", "t1", "vdd"], "m1", "vddR"),
     ("XMP5", 10.0, 1.0, 2, ["t1", "m1", "t1"], "cp", "vddR"),
@@ -137,9 +137,10 @@ NMOS = [
     ("XMNP", 14.0, 8.0, 1, ["vss", "cp"], "ib"),
     ("XMNC", 0.65, 4.0, 1, ["vss", "cn"], "cn"),
     ("XMBA", 1.1, 8.0, 1, ["vss", "cnb"], "ls"),
-    ("XMBF", 14.0, 8.0, 1, ["f2", "ls"], "ls"),
+    ("XMBF", 3.5, 8.0, 1, ["f2", "ls"], "ls"),
     ("XMN4", 120.0, 2.0, 8, ["f2", "out"] * 4 + ["f2"], "cnb"),
-    ("XMN2", 140.0, 8.0, 10, ["vss", "f2"] * 5 + ["vss"], "ib"),
+    ("XMN2B", 3.5, 8.0, 1, ["f2", "vss"], "ib"),
+    ("XMN2", 126.0, 8.0, 9, ["vss", "f2"] * 5, "ib"),
 ]
 
 # tracks of the channel, top (PMOS side) to bottom (NMOS side)

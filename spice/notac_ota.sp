@@ -2,13 +2,13 @@
 * (regulated) NMOS cascode on the output side.
 * inp: + input (VREF2 in the core), inn: - input (summing node S), out: output.
 * ib: bench bias current (5 uA) flows INTO ib; an NMOS diode sinks it and all bias is mirrored from it.
-* No self-biasing, no start-up circuit. Budget at tt: 55 uA from vdd, 22.5 + 25 uA of it in the
+* No self-biasing, no start-up circuit. Budget at tt: 53 uA from vdd, 2 x 22.5 uA of it in the
 * fold sinks (+5 uA bench current into ib).
-* Currents: tail 20 uA, fold sinks 22.5 uA (XMN1) and 25 uA (XMN2, which also takes the boost level
-* shift's 2.5 uA), more than the tail ( a fully steered tail never exceeds a sink, so no fold node is
+* Currents: tail 20 uA, fold sinks 22.5 uA (XMN1, and XMN2 with XMN2B's 0.625 uA for the boost
+* level shift), more than the tail ( a fully steered tail never exceeds a sink, so no fold node is
 * pulled up, and each fold branch keeps at least 2.5 uA when OUT jumps 0.5 V at cff and az closing,
 * so no cascode or mirror node is cut off and left floating), output branches 12.5 uA each, boost
-* 2.5 + 1.25 uA, two 2.5 uA bias branches and one 1.25 uA (Vcn).
+* 0.625 + 1.25 uA, two 2.5 uA bias branches and one 1.25 uA (Vcn).
 * (With the tail equal to the sinks the mirror side went dead in every slew and came back with a
 * jump, where a channel transient stopped on 'timestep too small': doc/design-notes.md.)
 * Noise: the sinks' noise enters as gm_sink/gm_pair, so the sinks are long and narrow (low gm/Id).
@@ -17,16 +17,16 @@
 * Output on the inn side of the fold: S up -> OUT down (inverting integrator).
 * Swing: the output cascode XMN4 is regulated by a two-stage boost loop (NMOS diode level shift
 * XMBF + NMOS common source XMBA) that holds its source f2 at Vgs(XMBA) - Vgs(XMBF). Both are NMOS
-* at the sinks' length: XMBF is one sink finger at the sinks' current density, XMBA the same length
-* at 6.4 times that density, so f2 is a difference of two NMOS overdrives and follows the sinks'
-* Vdsat at every MOS corner, skewed ones included: f2 - Vdsat(XMN2) = 0.044..0.051 V over tt, ss,
-* ff, sf and fs, -40 and 85 C, AVDD 3.0 and 3.6 V (f2 0.208..0.260 V; operating points of this cell
-* alone with OUT servoed to 0.4 V, scratch runs, doc/notes-ota.md). (The first boost bias, a PMOS
-* follower against an NMOS, gave f2 = Vgs(N) - Vsg(P): 0.146 V at mos_fs, -40 C, with XMN2 in
-* triode, and 0.363 V at mos_sf, 85 C, with XMN4 in triode and 75.4 dB of gain.)
+* at the sinks' length: XMBF at the sinks' current density, XMBA at 6.4 times that density, so f2
+* is a difference of two NMOS overdrives and follows the sinks' Vdsat at every MOS corner, skewed
+* ones included: f2 - Vdsat(XMN2) = 0.039..0.047 V over tt, ss, ff, sf and fs, -40 and 85 C, AVDD
+* 3.0 and 3.6 V (f2 0.202..0.256 V; operating points of this cell alone with OUT servoed to 0.4 V,
+* scratch runs, doc/notes-ota.md). (The first boost bias, a PMOS follower against an NMOS, gave
+* f2 = Vgs(N) - Vsg(P): 0.146 V at mos_fs, -40 C, with XMN2 in triode, and 0.363 V at mos_sf,
+* 85 C, with XMN4 in triode and 75.4 dB of gain.)
 * At OUT = 0.4 V XMN4 sits at its Vdsat at 85 C; the boost gain keeps the output resistance.
 * f2 - 0 must stay positive by design: at f2 = 0, Vgs(XMBF) at XMBF's density is below the Vgs that
-* XMBA needs for its load's 2.5 uA, so cnb rises and XMN4 turns on (no second stable state with
+* XMBA needs for its load's 1.25 uA, so cnb rises and XMN4 turns on (no second stable state with
 * XMN4 off); a weak-inversion follower made exactly that second state in an earlier cut.
 * Shown by the boost_loop bench (loop gain, Tian at XMN4's gates in the drawn core) and
 * benches/ota_start.sp (power-up from zero comes up with XMN4 on) (design review R7).
@@ -65,20 +65,25 @@ XMP2 f2 inn tail tail sg13_hv_pmos w=200u l=0.6u ng=20
 * (their noise adds gm_sink/gm_pair), Vdsat 0.16..0.21 V (f1 held above it by Vcn, f2 by the boost)
 * XMN1: 22.5 uA = 9 fingers (pair 10 uA + input cascode 12.5 uA)
 XMN1 f1 ib vss vss sg13_hv_nmos w=126u l=8u ng=9
-* XMN2: 25 uA = 10 fingers (pair 10 uA + output cascode 12.5 uA + XMBF's 2.5 uA)
-XMN2 f2 ib vss vss sg13_hv_nmos w=140u l=8u ng=10
+* XMN2: 22.5 uA = 9 fingers (pair 10 uA + output cascode 12.5 uA), as XMN1
+XMN2 f2 ib vss vss sg13_hv_nmos w=126u l=8u ng=9
+* XMN2B: a quarter finger beside XMN2 for the boost level shift's 0.625 uA (XMBF, below)
+XMN2B f2 ib vss vss sg13_hv_nmos w=3.5u l=8u ng=1
 * ---- NMOS cascodes ----
 * 12.5 uA, wide (W/L = 60): weak inversion, Vdsat ~0.12 V for the low output swing; L = 2u for gm*ro
 XMN3 m1 cn f1 vss sg13_hv_nmos w=120u l=2u ng=8
 XMN4 out cnb f2 vss sg13_hv_nmos w=120u l=2u ng=8
 * ---- boost amplifier of XMN4 (output cnb, XMN4's gate) ----
-* level shift up: 2.5 uA from a PMOS unit through an NMOS diode into f2, ls = f2 + Vgs(XMBF);
-* XMBF is one sink finger (14u/8u, the sinks' density: its overdrive is theirs); its current
-* returns through XMN2's tenth finger
-XMBFS ls pb vdd vdd sg13_hv_pmos w=2u l=2u ng=1
-XMBF ls ls f2 vss sg13_hv_nmos w=14u l=8u ng=1
+* level shift up: 0.625 uA from a quarter-strength PMOS unit (1u/4u: W/2 and 2L of the pb diode;
+* 0.623..0.633 uA over the MOS corners) through an NMOS diode into f2, ls = f2 + Vgs(XMBF); XMBF is
+* a quarter of a sink finger (3.5u/8u, the sinks' density: its overdrive is theirs); its current
+* returns through XMN2B. A quarter of the unit current keeps XMBFS's noise current, which flows
+* through XMBF into f2 as a sink's does, at a quarter of a unit's (with 2.5 uA and a tenth XMN2
+* finger the noise bench rose 2.1% at fast_hot)
+XMBFS ls pb vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+XMBF ls ls f2 vss sg13_hv_nmos w=3.5u l=8u ng=1
 * common source NMOS at the sinks' length, W/L = 0.1375 at 1.25 uA (6.4 times the sinks' density):
-* Vgs(XMBA) - Vgs(XMBF) = f2 sits 0.042..0.049 V above XMN2's Vdsat (at that density W = 1.0u gave
+* Vgs(XMBA) - Vgs(XMBF) = f2 sits 0.039..0.047 V above XMN2's Vdsat (at that density W = 1.0u gave
 * 0.058..0.069 V; at 2.5 uA, W = 2.2u gave 0.044..0.051 V, 2.4u 0.029..0.033 V, 2.8u 0.000..0.008 V)
 XMBA cnb ls vss vss sg13_hv_nmos w=1.1u l=8u ng=1
 * its load: 1.25 uA from a half-strength PMOS unit (L = 4u, as XMPC). Half the current halves XMBA's

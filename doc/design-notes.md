@@ -697,15 +697,20 @@ Figures in [notes-ota.md](notes-ota.md); scratch copies of the decks named, diff
   (notac_ota alone, scratch operating points). Fix: XMBF an NMOS diode from ls into f2 at the
   sinks' density, XMBA an NMOS at their length and 6.4 times their density, so f2 is a difference
   of NMOS overdrives: 0.043..0.047 V above XMN2's Vdsat at every MOS corner, -40 and 85 C, AVDD 3.0
-  and 3.6 V; XMN2 has a tenth finger for XMBF's 2.5 uA. Figures in notes-ota.md.
+  and 3.6 V (0.039..0.047 V in the version kept, below). Figures in notes-ota.md.
 - **The first NMOS boost bias cost the boost loop 19 deg** (boost_loop, drawn core: 67 deg at
   5.4 MHz at tt, 66.2 deg at slow_cold). Cause: XMBA at 6.4 times the sinks' density and 2.5 uA
   (2.2u/8u) has about 1.6 times the gm of the old 0.6u/5.5u, against the same cnb load. Fix: half
   the current at the same density (1.1u/8u, load 2u/4u): same f2, same boost gain, 78 deg at 2.4 to
   3.1 MHz, and 1.25 uA less from AVDD.
+- **The NMOS level shift raised the noise 1.4 / 2.1%** (noise bench, extraction: 0.4353 / 0.4872 mg
+  at tt / fast_hot against 0.4294 / 0.477). Cause: XMBF at 2.5 uA passes its current source's
+  noise (a PMOS unit) into f2, where it reaches OUT as a sink's noise does, and XMN2 had a tenth
+  finger to return it. Fix: a quarter of the current (XMBFS 1u/4u, XMBF 3.5u/8u, returned by a
+  quarter finger XMN2B): 0.4301 / 0.4812 mg, f2 within 3 mV, boost loop 74 deg.
 - **The input-side fold sink XMN1 sat at or below its Vdsat** (G2): f1 = Vgs(XMNC) - Vgs(XMN3)
   was 0.145 V against 0.168 V at ss, -40 C. Fix: XMNC 0.65u/4u (was 2u): f1 0.10..0.13 V above
-  Vdsat at every MOS corner. core_tran on the extraction at tt: settle_err 28 / 9.5 -> 18 / 18 uV;
+  Vdsat at every MOS corner. core_tran on the extraction at tt: settle_err 28 / 9.5 -> 19 / 18 uV;
   cn's move in an auto-zero half grew from 43 / 77 to 59 / 89 mV (f1 swings more now that XMN1 is
   a current source), which the settling rows do not show.
 

@@ -133,10 +133,11 @@ about 0.1 us (1/gm of the diode against XMN3's gate). Even an ideal source on cn
 
 The first boost bias set f2 = Vgs(XMBA, NMOS) - Vsg(XMBF, PMOS), which tracks only while both
 device types move together; the kit's cornerMOShv.lib also has mos_sf and mos_fs. Now XMBF is an
-NMOS diode (one sink finger, 14u/8u, at the sinks' current density) from ls into f2, and XMBA an
-NMOS at the sinks' length and 6.4 times their density (1.1u/8u at 1.25 uA), so f2 = Vgs(XMBA) -
-Vgs(XMBF) is a difference of two NMOS overdrives. XMBF's 2.5 uA returns through a tenth finger
-of XMN2 (25 uA), so the output branch keeps its 12.5 uA. The input cascode's bias diode XMNC is
+NMOS diode (3.5u/8u, a quarter of a sink finger at the sinks' current density, fed 0.625 uA by a
+quarter-strength PMOS unit 1u/4u) from ls into f2, and XMBA an NMOS at the sinks' length and 6.4
+times their density (1.1u/8u at 1.25 uA from a half-strength unit 2u/4u), so f2 = Vgs(XMBA) -
+Vgs(XMBF) is a difference of two NMOS overdrives. XMBF's current returns through XMN2B, a quarter
+finger beside XMN2, so the output branch keeps its 12.5 uA. The input cascode's bias diode XMNC is
 0.65u/4u (was 0.65u/2u), which lifts f1 = Vgs(XMNC) - Vgs(XMN3) about 0.1 V above XMN1's Vdsat.
 
 notac_ota alone with OUT servoed to 0.4 V (scratch operating points of the schematic, 2026-12-24;
@@ -145,49 +146,53 @@ open-loop gain at that one level, not ota_dc's minimum over the sweep):
 
 | MOS, temp, AVDD | f2 V before / after | f2 - Vdsat(XMN2) V before / after | f1 / Vdsat(XMN1) V before -> after | XMN4 Vds / Vdsat V before -> after | gain dB before / after |
 |---|---|---|---|---|---|
-| tt, 27 C, 3.3 V | 0.250 / 0.230 | 0.064 / 0.044 | 0.179 / 0.186 -> 0.298 / 0.186 | 0.150 / 0.122 -> 0.170 / 0.122 | 105.7 / 108.3 |
-| ss, -40 C, 3.0 V | 0.209 / 0.214 | 0.041 / 0.046 | 0.145 / 0.168 -> 0.271 / 0.168 | 0.191 / 0.101 -> 0.186 / 0.102 | 110.5 / 112.5 |
-| ff, 85 C, 3.6 V | 0.294 / 0.248 | 0.090 / 0.044 | 0.207 / 0.204 -> 0.326 / 0.204 | 0.106 / 0.141 -> 0.152 / 0.140 | 93.5 / 99.6 |
-| sf, 85 C, 3.6 V | 0.363 / 0.255 | 0.156 / 0.047 | 0.211 / 0.208 -> 0.335 / 0.208 | 0.036 / 0.155 -> 0.145 / 0.141 | 79.6 / 99.6 |
-| sf, 85 C, 3.0 V | 0.362 / 0.255 | 0.155 / 0.047 | 0.209 / 0.208 -> 0.332 / 0.208 | 0.037 / 0.155 -> 0.146 / 0.141 | 80.3 / 107.5 |
-| sf, -40 C, 3.0 V | 0.268 / 0.211 | 0.101 / 0.044 | 0.143 / 0.167 -> 0.268 / 0.167 | 0.132 / 0.101 -> 0.189 / 0.101 | 110.9 / 112.8 |
-| fs, -40 C, 3.0 V | 0.146 / 0.208 | -0.019 / 0.043 | 0.143 / 0.164 -> 0.264 / 0.164 | 0.254 / 0.100 -> 0.192 / 0.101 | 102.7 / 112.6 |
-| fs, -40 C, 3.6 V | 0.146 / 0.208 | -0.018 / 0.044 | 0.145 / 0.164 -> 0.266 / 0.164 | 0.254 / 0.100 -> 0.192 / 0.101 | 95.2 / 97.9 |
-| fs, 85 C, 3.6 V | 0.239 / 0.251 | 0.033 / 0.046 | 0.209 / 0.205 -> 0.329 / 0.205 | 0.161 / 0.140 -> 0.149 / 0.141 | 95.7 / 99.8 |
+| tt, 27 C, 3.3 V | 0.250 / 0.228 | 0.064 / 0.042 | 0.179 / 0.186 -> 0.298 / 0.186 | 0.150 / 0.122 -> 0.172 / 0.122 | 105.7 / 108.4 |
+| ss, -40 C, 3.0 V | 0.209 / 0.210 | 0.041 / 0.042 | 0.145 / 0.168 -> 0.270 / 0.168 | 0.191 / 0.101 -> 0.190 / 0.102 | 110.5 / 112.6 |
+| ff, 85 C, 3.6 V | 0.294 / 0.247 | 0.090 / 0.043 | 0.207 / 0.204 -> 0.326 / 0.204 | 0.106 / 0.141 -> 0.153 / 0.140 | 93.5 / 99.7 |
+| sf, 85 C, 3.6 V | 0.363 / 0.254 | 0.156 / 0.046 | 0.211 / 0.208 -> 0.335 / 0.208 | 0.036 / 0.155 -> 0.146 / 0.141 | 79.6 / 99.7 |
+| sf, 85 C, 3.0 V | 0.362 / 0.253 | 0.155 / 0.046 | 0.209 / 0.208 -> 0.332 / 0.208 | 0.037 / 0.155 -> 0.147 / 0.141 | 80.3 / 107.8 |
+| sf, -40 C, 3.0 V | 0.268 / 0.207 | 0.101 / 0.041 | 0.143 / 0.167 -> 0.268 / 0.167 | 0.132 / 0.101 -> 0.193 / 0.101 | 110.9 / 112.8 |
+| fs, -40 C, 3.0 V | 0.146 / 0.204 | -0.019 / 0.040 | 0.143 / 0.164 -> 0.264 / 0.164 | 0.254 / 0.100 -> 0.196 / 0.101 | 102.7 / 112.6 |
+| fs, -40 C, 3.6 V | 0.146 / 0.205 | -0.018 / 0.040 | 0.145 / 0.164 -> 0.266 / 0.164 | 0.254 / 0.100 -> 0.196 / 0.101 | 95.2 / 97.9 |
+| fs, 85 C, 3.6 V | 0.239 / 0.250 | 0.033 / 0.044 | 0.209 / 0.205 -> 0.329 / 0.205 | 0.161 / 0.140 -> 0.150 / 0.141 | 95.7 / 99.9 |
 
-The spread of f2 - Vdsat(XMN2) went from -0.019..0.156 V to 0.043..0.047 V; at OUT = 0.4 V and 85 C
-XMN4 now sits at its Vdsat (0.145 against 0.141 V at sf) instead of 0.12 V below it.
+After the change also ss, 85 C, 3.0 V: f2 - Vdsat 0.047 V; ff, -40 C, 3.6 V: 0.039 V. The spread of
+f2 - Vdsat(XMN2) went from -0.019..0.156 V to 0.039..0.047 V; at OUT = 0.4 V and 85 C XMN4 now
+sits at its Vdsat (0.146 against 0.141 V at sf) instead of 0.12 V below it.
 
-XMBA's width at its density sets the offset above Vdsat (at 2.5 uA: 2.0u gave 0.060..0.071 V,
-2.2u 0.044..0.051 V, 2.4u 0.029..0.033 V, 2.8u 0.000..0.008 V over seven of these conditions).
-At 2.5 uA in XMBA (2.2u/8u, load 2u/2u) the boost loop crossed at 5.4 MHz with 67 deg (boost_loop
-on the drawn core, tt; 66.2 / 67.4 deg at slow_cold / fast_hot); half the current at the same
-density (1.1u/8u, load 2u/4u) halves gm, keeps gm*ro, and gives 78 deg at 2.4 to 3.1 MHz.
+How the sizes were found (same operating points; boost_loop on the drawn core at tt):
+- XMBA's width at its density sets the offset above Vdsat (XMBF one sink finger at 2.5 uA, XMBA at
+  2.5 uA: 2.0u gave 0.060..0.071 V, 2.2u 0.044..0.051 V, 2.4u 0.029..0.033 V, 2.8u 0.000..0.008 V
+  over seven of these conditions).
+- At 2.5 uA in XMBA (2.2u/8u, load 2u/2u) the boost loop crossed at 5.4 MHz with 67 deg (66.2 /
+  67.4 deg at slow_cold / fast_hot); half the current at the same density (1.1u/8u, load 2u/4u)
+  halves gm and keeps gm*ro: 78 deg at 2.4 to 3.1 MHz.
+- With XMBF a whole sink finger at 2.5 uA (and a tenth finger on XMN2) the noise bench gave 0.4353
+  / 0.4872 mg at tt / fast_hot against 0.4294 / 0.477 mg before the change: XMBFS's current noise
+  flows through XMBF into f2 and reaches OUT as a sink's does. A quarter of the current (XMBF
+  3.5u/8u, XMBFS 1u/4u: 0.623..0.633 uA over the MOS corners) keeps f2 within 3 mV and gives 0.4301
+  / 0.4812 mg; the ls node's pole moves down and the boost loop's margin to 74 deg.
 
-Benches on the drawn core's extraction after the change (signoff sim, 2026-12-24, scratch runs;
-before: the CI run of 2026-12-24 and its README table):
+Benches after the change (signoff sim, 2026-12-24, scratch runs; the drawn core's extraction where
+the bench holds notac_core; in brackets the CI run of 2026-12-24 before the change, or where said
+the tree before on the same day):
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| ota_dc dc_gain_min_db / iq_ua (schematic) | 108.6 / 57.10 (105.4 / 58.22) | 110.3 / 56.45 (110.1 / 57.18) | 100.1 / 57.73 (92.05 / 59.02) |
-| boost_loop pm_deg / ugf_mhz / T(100 Hz) dB | 78.3 / 2.73 / 49.7 (86.1 / 3.3 / 39.1) | 77.9 / 3.09 / 50.6 (85.5) | 78.7 / 2.44 / 48.3 (86.6) |
-| ota_start start_ok, f2 V | 1, 0.235 | | |
-| core_tran settle_err_uv / settle_err_neg_uv | 18 / 18 (28 / 9.5 on the tree before, same day) | | |
-| noise noise_mg | 0.4353 (0.4294) | | |
+| ota_dc dc_gain_min_db / iq_ua (schematic) | 108.6 / 55.12 (105.4 / 58.22) | 110.2 / 54.48 (110.1 / 57.18) | 100.2 / 55.73 (92.05 / 59.02) |
+| boost_loop pm_deg / ugf_mhz / T(100 Hz) dB | 74.3 / 2.66 / 49.7 (86.1 / 3.3 / 39.1) | 73.9 / 3.00 / 50.6 (85.5) | 74.6 / 2.38 / 48.3 (86.6) |
+| ota_start start_ok, f2 V | 1, 0.232 | | |
+| core_tran settle_err_uv / settle_err_neg_uv | 19 / 18 (28 / 9.5, the tree before) | | |
+| noise noise_mg | 0.4301 (0.4294) | | 0.4812 (0.477) |
 
-The noise rose 1.4% at tt: XMN2's tenth finger and XMBFS's current noise, which now flows through
-XMBF into f2 and reaches OUT as a sink's does (the whole breakdown moved by 1 to 2%: v_az_l 48.96
--> 49.64 uV, v_out_s 52.09 -> 53.18 uV).
-
-At the skewed MOS crossings (`make crossings`, the crossings report in doc/results) ota_dc,
-ota_start and boost_loop ran at sf and fs, 85 and -40 C, AVDD 3.6 and 3.0 V: gain >= 98.3 dB,
-start_ok 1, boost pm >= 77.9 deg, f2 0.211..0.261 V; core_tran and noise there are in the report.
+The skewed MOS crossings (sf and fs, 85 and -40 C, AVDD 3.6 and 3.0 V: ota_dc, ota_start,
+boost_loop, core_tran, noise) are in the crossings report in doc/results (`make crossings`).
 
 **cn (R5) after f1 moved** (scratch copies of core_tran on the extraction, tt, largest peak-to-peak
 in the auto-zero halves of periods 2 to 23, +FS / -FS copies): cn 43 / 77 mV and f1 51 / 117 mV on
-the tree before; cn 59 / 89 mV and f1 68 / 130 mV now, with settle_err 28 / 9.5 -> 18 / 18 uV. With
-XMN1 in saturation f1 is a high-impedance node and swings more in a slew, and XMN3's gate follows
-it; the settling rows improved in their worst copy. cn still moves (signoff/pending, review_r5).
+the tree before; cn 59 / 89 mV and f1 68 / 130 mV after, with settle_err 28 / 9.5 -> 19 / 18 uV. With XMN1 in saturation f1 is a high-impedance node and swings more in a
+slew, and XMN3's gate follows it; the settling rows improved in their worst copy. cn still moves
+(signoff/pending, review_r5).
 
 ## Noise on the load the logic presents (design review R2)
 
