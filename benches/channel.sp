@@ -12,7 +12,8 @@
 *     on VREF1. The frame times follow from the logic (the search ends 1.19194 ms after rst_n is
 *     released, frames last 1 ms); the deck checks them against the logic's own busy output.
 * The post script (benches/channel_post.py, notac.held) reads the records and prints
-* offset_pretrim_mv, offset_mv, span_v and trim_code; the deck prints iavdd_ua. The sensor model's
+* offset_pretrim_mv, offset_mv, span_v, trim_code and ready_err_mv (VOUT - VREFOUT 100 ns after
+* each calibrated frame's drdy against 20 us after it, the worst frame); the deck prints iavdd_ua. The sensor model's
 * known answer (charge per edge) is the exc bench's q_err_pct, on the same benches/sensor.inc.
 *
 * Solver: gear integration, reltol = 1e-3, chgtol = 1e-12, KLU (in all three channel-level decks).
@@ -52,6 +53,14 @@ VBP2 bpclk2 0 PWL(0 0 125n 1) r=0 td={62.5n + 125n*floor((t_rel + 2.19194m - 2u 
 RBP2 bpclk2 0 1meg
 VBP3 bpclk3 0 PWL(0 0 125n 1) r=0 td={62.5n + 125n*floor((t_rel + 3.19194m - 2u - 62.5n)/125n)}
 RBP3 bpclk3 0 1meg
+* read-out timepoint (a solver measure, not a signal: the bridge drives only its own resistor):
+* the logic's drdy delayed by 100 ns puts a breakpoint at drdy + 100 ns, where the post script
+* reads VOUT - VREFOUT from the raw record (hold_wave.txt) against its value 20 us later
+* (ready_err_mv: the held output is valid from drdy on). Two timepoints a conversion.
+ARDY d_drdy d_rdy100 rdyd100
+.model rdyd100 d_buffer rise_delay=100n fall_delay=1p
+ARDYB [d_rdy100] [rdy100] ewbridge_f
+RRDY rdy100 0 1meg
 
 
 .control
@@ -117,6 +126,9 @@ let t_f1 = t_cal + 1m
 meas tran iavdd_avg avg i(vavdd) from=$&t_cal to=$&t_f1
 let iavdd_ua = -1e6*iavdd_avg
 echo "iavdd_ua = $&iavdd_ua"
+* the raw record (every accepted timepoint) of the held output and drdy, before linearize: the
+* settling at drdy + 100 ns needs the timepoint there, which a 1 us grid does not keep
+wrdata hold_wave.txt v(vout) v(vrefout) v(drdy)
 * held values, trim code, offsets and the search's six decisions (the comparator's clock l_cmp in
 * each trial) are extracted by the post script from this record
 linearize v(vout) v(vrefout) v(drdy) v(busy) v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(l_cmp) v(xch.out) v(x)

@@ -1,7 +1,10 @@
 """Post script of the channel bench: held values, offsets, span and trim code from the records
 that benches/channel.sp writes in its run folder (pre_wave.txt, cal_wave.txt).
 
-Prints offset_pretrim_mv, offset_mv, span_v, trim_code and search_margin_mv: the smallest margin
+Prints offset_pretrim_mv, offset_mv, span_v, trim_code, ready_err_mv and search_margin_mv.
+ready_err_mv: VOUT - VREFOUT 100 ns after each calibrated frame's drdy less its value 20 us later,
+from the raw record hold_wave.txt (the deck puts a timepoint at drdy + 100 ns), the frame of
+largest magnitude with its sign (the held output is valid from drdy on). search_margin_mv: the smallest margin
 of the trim search's six decisions, VOUT - VREFOUT at each comparator clock edge of the search
 signed so that it is positive where the comparator's answer agrees with it (no row judges it).
 Exits non-zero when a record is missing or garbled, a conversion or a search decision is missing,
@@ -14,6 +17,7 @@ sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
 from notac import held  # noqa: E402
 
 READ_DELAY = 20e-6   # held value read 20 us after drdy rises
+READY_EARLY = 100e-9  # the held output read 100 ns after drdy rises, against READ_DELAY
 FRAME = 1e-3         # 8000 ticks of 125 ns
 
 
@@ -29,11 +33,16 @@ def main(run_dir):
     rest, plus, minus = held.held_after_ready(cal, READ_DELAY, count=3)
     offset = held.held_at(cal, t_rest_end)
     code = held.trim_code(cal, held.rising_edges(cal["time"], cal["drdy"], 0.6)[0])
+    raw = held.read_wave(os.path.join(run_dir, "hold_wave.txt"), needed=("vout", "vrefout", "drdy"))
+    ready = held.ready_errors(raw, READY_EARLY, READ_DELAY, count=3)
     print(f"offset_pretrim_mv = {1000 * pretrim:.4f}")
     print(f"offset_mv = {1000 * offset:.4f}")
     print(f"offset_at_ready_mv = {1000 * rest:.4f}")
     print(f"span_v = {plus - minus:.5f}")
     print(f"trim_code = {code}")
+    for name, v in zip(("at rest", "+2.5 g", "-2.5 g"), ready):
+        print(f"# frame {name}: held 100 ns after drdy minus 20 us after {1000 * v:+.4f} mV")
+    print(f"ready_err_mv = {1000 * held.worst_magnitude(ready):.4f}")
     searched = held.search_held(cal)
     for k, v in enumerate(searched):
         print(f"# search trial {k + 1}: bit {5 - k} {'kept' if code >> (5 - k) & 1 else 'cleared'}, "

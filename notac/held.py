@@ -157,3 +157,44 @@ def search_margins(held, code, band=SEARCH_BAND):
         raise SearchError("the comparator decided against the held value: " + "; ".join(wrong)
                           + f" (latched code {code})")
     return margins
+
+
+# ---- the held output at drdy (the held value is valid from drdy on) ----
+def ready_errors(wave, early, late, threshold=0.6, count=None, max_gap=10e-9):
+    """For each rising edge of drdy: VOUT - VREFOUT `early` seconds after it less VOUT - VREFOUT
+    `late` seconds after it (V), in order; how far the output that drdy declares valid still is
+    from its settled value. The record must be raw (one row an accepted timepoint, no
+    `linearize`) and hold a sample within `max_gap` of each early instant: a coarser record would
+    interpolate across a kick it does not resolve, and raises WaveError. With count, exactly that
+    many rising edges must be found."""
+    if not 0 <= early < late:
+        raise WaveError(f"early ({early:g} s) must be at least 0 and before late ({late:g} s)")
+    for name in ("vout", "vrefout", "drdy"):
+        if name not in wave:
+            raise WaveError(f"no vector {name!r}")
+    t = wave["time"]
+    edges = rising_edges(t, wave["drdy"], threshold)
+    if count is not None and len(edges) != count:
+        raise WaveError(f"found {len(edges)} conversions (drdy rising edges), expected {count}")
+    if len(edges) == 0:
+        raise WaveError("no rising edge of drdy in the record")
+    diff = wave["vout"] - wave["vrefout"]
+    errs = []
+    for e in edges:
+        when = e + early
+        gap = float(np.min(np.abs(t - when)))
+        if gap > max_gap:
+            raise WaveError(f"no record sample within {max_gap:g} s of drdy + {early:g} s "
+                            f"(at {when:g} s the nearest is {gap:g} s away)")
+        errs.append(value_at(t, diff, when) - value_at(t, diff, e + late))
+    return errs
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign. Raises WaveError on none or a non-finite."""
+    vals = [float(v) for v in values]
+    if not vals:
+        raise WaveError("no value to take the worst of")
+    if not all(np.isfinite(vals)):
+        raise WaveError(f"a value is not finite: {vals}")
+    return max(vals, key=abs)

@@ -13,7 +13,7 @@
 //                                   az closes 12, EXP falls 13
 //   tracking (period N-1)           shb closes 11, shh opens 12, shs closes 13 (Cs is emptied
 //                                   onto VREF2 before T leaves it, so OUT gets no kick)
-//   comparison                      c_cmp high from post tick 8 to 16, comp read at post tick 12
+//   comparison, data ready          trials: c_cmp high post ticks 8 to 16, comp read at 12; frames: drdy at 8
 //   idle                            az closed, EXP low, shh closed (hold) until the frame ends
 //
 // Trim search: after reset and after a cal_req, at the first conversion reset whose registered
@@ -230,9 +230,12 @@ module notac_ctrl (
         // ------------------------------------------------------------ comparison, data ready
         PH_POST: begin
           pcnt <= pcnt + 5'd1;
+          // The comparator is clocked in search trials only: its clock edges kick VOUT and
+          // VREFOUT through the StrongARM's input pair, and a frame's held output is valid from
+          // drdy on (design notes, "Logic bench around the model": the comparator in trials only).
           if (pcnt == 5'd8) begin
-            c_cmp <= 1'b1;
-            if (!search) drdy <= 1'b1;
+            if (search) c_cmp <= 1'b1;
+            else drdy <= 1'b1;
           end
           if (pcnt == 5'd12 && search) begin
             // residual positive: this bit overshoots, clear it; then try the next one

@@ -195,3 +195,74 @@ def test_search_missing_decision_fails(tmp_path):
 def test_search_record_too_coarse_fails(tmp_path):
     with pytest.raises(held.WaveError):
         held.search_held(search_wave(tmp_path, SEARCH_HELD, step=2e-6))
+
+
+# ---- the held output at drdy (ready_errors, worst_magnitude) ----
+def kicked_wave(kicks, t_rdy=(10e-6, 40e-6), tau=50e-9, late_shift=0.0, step=5e-9, vref=1.5):
+    """A raw-like record: drdy rises at each t_rdy; from that instant VOUT - VREFOUT carries a
+    kick of kicks[k] volts decaying with tau (a comparator clocked with drdy), on a held level
+    of 0.2 V; `late_shift` moves the level 20 us later (droop)."""
+    t = np.arange(0, 70e-6, step)
+    diff = np.full_like(t, 0.2)
+    drdy = np.zeros_like(t)
+    for k, tr in enumerate(t_rdy):
+        on = t >= tr
+        diff[on] += kicks[k] * np.exp(-(t[on] - tr) / tau)
+        diff[t >= tr + 10e-6] += late_shift
+        drdy[(t >= tr) & (t < tr + 15e-6)] = 1.2
+        drdy[np.isclose(t, tr, rtol=0, atol=1e-12)] = 0.6  # crosses the threshold at tr
+    return {"time": t, "vout": vref + 0.9 + diff, "vrefout": np.full_like(t, vref + 0.9),
+            "drdy": drdy}
+
+
+def test_ready_errors_known_kicks_in_order():
+    # kicks of +4 and -1 mV decaying with 50 ns: 100 ns later e^-2 of each is left
+    for kicks in ([4e-3, -1e-3], [-1e-3, 4e-3]):
+        got = held.ready_errors(kicked_wave(kicks), 100e-9, 20e-6, count=2)
+        assert got == pytest.approx([k * np.exp(-2) for k in kicks], rel=0.03)
+
+
+def test_ready_errors_sign_is_early_minus_late():
+    # no kick; the level moves by +0.3 mV between 100 ns and 20 us: early - late is -0.3 mV
+    got = held.ready_errors(kicked_wave([0.0, 0.0], late_shift=0.3e-3), 100e-9, 20e-6, count=2)
+    assert got == pytest.approx([-0.3e-3, -0.3e-3], abs=1e-9)
+
+
+def test_ready_errors_read_after_the_rising_edge():
+    # drdy is low again 15 us after each rise: reading from a falling edge would give zero kick
+    w = kicked_wave([2e-3, 2e-3])
+    got = held.ready_errors(w, 100e-9, 20e-6)
+    assert len(got) == 2 and all(g > 1e-4 for g in got)
+
+
+def test_ready_errors_coarse_record_fails():
+    # a 1 us grid holds no sample near drdy + 100 ns
+    w = kicked_wave([1e-3, 1e-3], step=1e-6)
+    with pytest.raises(held.WaveError, match="no record sample"):
+        held.ready_errors(w, 100e-9, 20e-6)
+
+
+def test_ready_errors_missing_input_fails():
+    w = kicked_wave([1e-3, 1e-3])
+    with pytest.raises(held.WaveError, match="expected 3"):
+        held.ready_errors(w, 100e-9, 20e-6, count=3)
+    del w["drdy"]
+    with pytest.raises(held.WaveError, match="drdy"):
+        held.ready_errors(w, 100e-9, 20e-6)
+    flat = kicked_wave([1e-3, 1e-3])
+    flat["drdy"] = np.zeros_like(flat["time"])
+    with pytest.raises(held.WaveError, match="no rising edge"):
+        held.ready_errors(flat, 100e-9, 20e-6)
+    with pytest.raises(held.WaveError, match="outside the record"):
+        held.ready_errors(kicked_wave([1e-3, 1e-3], t_rdy=(10e-6, 60e-6)), 100e-9, 20e-6)
+
+
+def test_worst_magnitude_both_orders_and_sign():
+    assert held.worst_magnitude([0.1e-3, -0.3e-3, 0.2e-3]) == -0.3e-3
+    assert held.worst_magnitude([0.2e-3, -0.3e-3, 0.1e-3][::-1]) == -0.3e-3
+    assert held.worst_magnitude([0.4e-3, -0.3e-3]) == 0.4e-3
+    assert held.worst_magnitude([-0.3e-3, 0.4e-3]) == 0.4e-3
+    with pytest.raises(held.WaveError):
+        held.worst_magnitude([])
+    with pytest.raises(held.WaveError):
+        held.worst_magnitude([0.1, float("nan")])

@@ -1,6 +1,7 @@
 // Self-checking Icarus bench of notac_ctrl: timing of the period and the last period, frame
 // length, pulse counts, trim search with a comparator model, mode changes (design-review F6) and
-// trim_force through reset (second review, case 1). Prints "rtl: N passed, M failed".
+// trim_force through reset (second review, case 1), and the comparator clocked in search trials
+// only, never while drdy declares the held output valid. Prints "rtl: N passed, M failed".
 `timescale 1ns / 1ps
 module notac_ctrl_tb;
   logic clk = 0, rst_n = 0, cal_req = 0, trim_force = 0, comp = 0;
@@ -35,6 +36,8 @@ module notac_ctrl_tb;
   logic [9:0] prev_sw;
   wire [9:0] sw = {c_exc, c_xrst, c_az, c_cff, c_cfr, c_shs, c_shb, c_shh, c_cmp, drdy};
   integer edges_same_tick_faults = 0, trim_move_faults = 0, x_faults = 0, overlap_faults = 0;
+  integer cmp_frame_faults = 0, cmp_ready_faults = 0, cmp_rises = 0;
+  always @(posedge c_cmp) cmp_rises++;
   logic [5:0] prev_trim;
   logic prev_half;
   always @(posedge c_exc) exc_rises++;
@@ -56,17 +59,22 @@ module notac_ctrl_tb;
       // Cf never on OUT and VREF2 at once; az and cff never both open while EXP moves is not
       // checked here (the plan allows it); S/H: shs and shh never closed together
       if ((c_cff && c_cfr) || (c_shs && c_shh)) overlap_faults++;
+      // the comparator's clock kicks VOUT and VREFOUT: high only in a search trial, never with
+      // drdy high (the held output is valid from drdy until the next conversion's tracking)
+      if (c_cmp && !cal_busy) cmp_frame_faults++;
+      if (c_cmp && drdy) cmp_ready_faults++;
     end
     prev_sw = sw;
     prev_trim = trim;
     prev_half = c_half;
   end
 
-  // pulse count of the conversion that ends with the next drdy (or the next comparison)
+  // pulse count of the conversion that ends with the next drdy (a frame) or the next comparison
+  // (a search trial)
   task automatic count_conversion(output integer n);
     @(posedge c_xrst);
     exc_rises = 0;
-    @(posedge c_cmp);
+    @(posedge c_cmp or posedge drdy);
     n = exc_rises;
   endtask
 
@@ -119,7 +127,7 @@ module notac_ctrl_tb;
     exc_rises = 0;
     repeat (40 + 100 * 16) @(posedge clk);
     nsel = 3'd0;  // at period ~100 of a 384-pulse conversion
-    @(posedge c_cmp);
+    @(posedge drdy);
     check(exc_rises == 384, $sformatf("nsel change mid-conversion ignored, got %0d", exc_rises));
     count_conversion(n);
     check(n == 24, $sformatf("nsel 0 taken at the next reset, got %0d", n));
@@ -155,6 +163,10 @@ module notac_ctrl_tb;
     check(trim_move_faults == 0, $sformatf("trim moved outside the reset: %0d", trim_move_faults));
     check(x_faults == 0, $sformatf("unknown outputs: %0d", x_faults));
     check(overlap_faults == 0, $sformatf("cff with cfr or shs with shh: %0d", overlap_faults));
+    check(cmp_frame_faults == 0, $sformatf("comparator clocked outside a search trial: %0d ticks", cmp_frame_faults));
+    check(cmp_ready_faults == 0, $sformatf("comparator clocked while drdy is high: %0d ticks", cmp_ready_faults));
+    // four searches of six trials each, one comparator clock a trial and none in a frame
+    check(cmp_rises == 24, $sformatf("comparator clocks: %0d, expected 24 (six a search)", cmp_rises));
     $display("rtl: %0d passed, %0d failed", passed, failed);
     $finish;
   end

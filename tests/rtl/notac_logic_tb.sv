@@ -3,14 +3,15 @@
 //
 // The bench holds its own reference of what the logic must do, tick by tick, from the header of
 // rtl/notac_ctrl.sv, and of what the model must hold, from the model's equations:
-//   a pulse moves OUT by  -GAIN*VEXC*(2dC + imb + Ctrim)*C1/(C1 + CX)/CF + V_INJ,
+//   a pulse moves OUT by  -GAIN*VEXC*(2dC + imb + Ctrim)*C1/(C1 + CX + imb)/CF + V_INJ,
 //   Ctrim = (2*code - 63)*CU - half*CU,
-//   held  = vout - vrefout = KSF*N*(GAIN*VEXC*(2dC + imb + Ctrim)*C1/(C1 + CX)/CF - V_INJ) + V_PED,
+//   held  = vout - vrefout = KSF*N*(GAIN*VEXC*(2dC + imb + Ctrim)*C1/(C1 + CX + imb)/CF - V_INJ) + V_PED,
 //   comp  = held + VOS_CMP > 0.
 // A search trial clears its bit when comp = 1, so the search ends on the largest code whose
 // residual imb + (2*code - 64)*CU holds comp at 0:
 //   code = floor(32 + (R_TH - imb)/(2*CU)), clamped to 0..63,
-//   R_TH = (KSF*96*V_INJ - V_PED - VOS_CMP)/(KSF*96*GAIN*VEXC*C1/(C1 + CX)/CF).
+//   R_TH = (KSF*96*V_INJ - V_PED - VOS_CMP)/(KSF*96*GAIN*VEXC*C1/(C1 + CX + imb)/CF)
+//   (the imbalance sits on C+ and adds to X's capacitance CX, taken at imb 0).
 // At a code boundary the model's noise decides: where the argument of floor() lies within the
 // noise allowance (6 sigma of the held noise at N = 96, in codes) of an integer K, both K - 1 and
 // K are accepted (the one-LSB ambiguity). Held values are checked within 6 sigma of the model's
@@ -25,9 +26,12 @@
 //     closed and X free, and falls only with az closed and cff open; in a conversion reset az
 //     closed, cff open and EXP low; cff never with cfr; shs never with shh; shb opens only while
 //     shs and cff are closed (sample in the integrate half); comparator clocked only on a held
-//     output; trim and the half step move only with X on VREF1; one switch edge a tick at most;
-//   - pulse counts (the logic's EXP edges and the model's integrated pulses), held output and
-//     comparator decision of each conversion against the equations above, at every nsel;
+//     output, only in a search trial (cal_busy high) and never while drdy is high (its clock
+//     kicks VOUT and VREFOUT, which drdy declares valid); trim and the half step move only with
+//     X on VREF1; one switch edge a tick at most;
+//   - pulse counts (the logic's EXP edges and the model's integrated pulses), held output (read
+//     as drdy rises in a conversion, at the comparator's clock in a trial) and the comparator's
+//     decision in each trial against the equations above, at every nsel;
 //   - the trim search: each trial's code from the comparator's answers, and the latched code
 //     against the equations, at imbalances across the trim range and beyond it;
 //   - nsel, trim_in and cal_req changed mid-conversion (taken at the next conversion reset),
@@ -43,7 +47,10 @@ module notac_logic_tb #(
     parameter real Q_NOISE = 0.19e-15, V_NOISE_HOLD = 45e-6, VREF2 = 1.0, V_SF = 0.9,
     parameter int SEED = 7
 );
-  localparam real KQ = GAIN * VEXC * C1 / (C1 + CX) / CF;  // V of OUT a pulse per F on X
+  // V of OUT a pulse per F on X, at imbalance imb (fF)
+  function automatic real kq_of(input real imb);
+    kq_of = GAIN * VEXC * C1 / (C1 + CX + imb * 1e-15) / CF;
+  endfunction
   localparam int N_SEARCH = 96;
   localparam int FRAME = 8000;
   localparam int RESET = 32;
@@ -86,8 +93,8 @@ module notac_logic_tb #(
   endfunction
 
   // held vout - vrefout after n pulses with charge balance cbal_ff (fF) on X
-  function automatic real held_of(input int n, input real cbal_ff);
-    held_of = KSF * n * (KQ * cbal_ff * 1e-15 - V_INJ) + V_PED;
+  function automatic real held_of(input int n, input real cbal_ff, input real imb);
+    held_of = KSF * n * (kq_of(imb) * cbal_ff * 1e-15 - V_INJ) + V_PED;
   endfunction
 
   function automatic real sigma_of(input int n);
@@ -101,7 +108,7 @@ module notac_logic_tb #(
   // the search's result: the argument of floor() (see the header)
   function automatic real search_x(input real imb);
     real r_th_ff;
-    r_th_ff = (KSF * N_SEARCH * V_INJ - V_PED - VOS_CMP) / (KSF * N_SEARCH * KQ) * 1e15;
+    r_th_ff = (KSF * N_SEARCH * V_INJ - V_PED - VOS_CMP) / (KSF * N_SEARCH * kq_of(imb)) * 1e15;
     search_x = 32.0 + (r_th_ff - imb) / (2.0 * CU * 1e15);
   endfunction
 
@@ -110,8 +117,8 @@ module notac_logic_tb #(
   endfunction
 
   // noise allowance of the search, in codes: 6 sigma of the held noise over one code's step
-  function automatic real search_tol();
-    search_tol = 6.0 * sigma_of(N_SEARCH) / (KSF * N_SEARCH * KQ * 2.0 * CU);
+  function automatic real search_tol(input real imb);
+    search_tol = 6.0 * sigma_of(N_SEARCH) / (KSF * N_SEARCH * kq_of(imb) * 2.0 * CU);
   endfunction
 
   // ------------------------------------------------------------------ what the bench asks for
@@ -219,7 +226,7 @@ module notac_logic_tb #(
       end
     end else begin
       q = r - RESET - 16 * n;
-      e_cmp = (q >= 8 && q <= 15);
+      e_cmp = trial && (q >= 8 && q <= 15);
       if (q == 8 && !trial) e_drdy = 1;
       if (q == POST && trial && trial_k == 5) e_busy = 0;
     end
@@ -306,6 +313,10 @@ module notac_logic_tb #(
           order_fail("shb opened without shs and cff closed");
         if (c_cmp === 1'b1 && !(c_shh === 1'b1 && c_shs === 1'b0 && c_shb === 1'b0))
           order_fail("comparator clocked without a held output");
+        if (c_cmp === 1'b1 && cal_busy !== 1'b1)
+          order_fail("comparator clocked outside a search trial");
+        if (c_cmp === 1'b1 && drdy === 1'b1)
+          order_fail("comparator clocked while drdy is high");
         if ((trim !== trim_prev || c_half !== half_prev) && c_xrst !== 1'b1)
           order_fail("trim or half step moved with X free");
         if (ones((sw ^ sw_prev) & 10'b1111111110) > 1) order_fail("two switch edges on one tick");
@@ -317,8 +328,10 @@ module notac_logic_tb #(
     half_prev = c_half;
   end
 
-  // the comparator decides at its clock's rise; the held value is read there too
+  // the comparator decides at its clock's rise, in a trial; the held value is read there too,
+  // and as drdy rises in a conversion (valid from drdy on)
   always @(posedge c_cmp) held_seen = vout - vrefout;
+  always @(posedge drdy) held_seen = vout - vrefout;
 
   task automatic finish_conversion();
     real tol, cbal;
@@ -329,7 +342,7 @@ module notac_logic_tb #(
     if (trial) kind = $sformatf("conversion %0d (search trial %0d)", conv_index, trial_k);
     else kind = $sformatf("conversion %0d", conv_index);
     cbal = 2.0 * dc_cur + imb_cur + ctrim_ff(trim_cur, trial);
-    held_exp = held_of(n_cur, cbal);
+    held_exp = held_of(n_cur, cbal, imb_cur);
     tol = 6.0 * sigma_of(n_cur) + 1e-9;
     check(sched_err == 0, $sformatf("%s (N %0d): %0d ticks off the schedule", kind, n_cur, sched_err));
     check(order_err == 0, $sformatf("%s (N %0d): %0d ticks against the order rules", kind, n_cur, order_err));
@@ -339,7 +352,7 @@ module notac_logic_tb #(
     check(held_seen > held_exp - tol && held_seen < held_exp + tol,
           $sformatf("%s: held %.6f V at N %0d dC %.3f fF imb %.3f fF trim %0d half %0d, expected %.6f +- %.6f V",
                     kind, held_seen, n_cur, dc_cur, imb_cur, trim_cur, trial, held_exp, tol));
-    if (held_exp + VOS_CMP > tol || held_exp + VOS_CMP < -tol) begin
+    if (trial && (held_exp + VOS_CMP > tol || held_exp + VOS_CMP < -tol)) begin
       comp_exp = (held_exp + VOS_CMP > 0.0);
       check(comp === comp_exp, $sformatf("%s: comparator %b, expected %b (held %.6f V)", kind, comp, comp_exp, held_seen));
     end
@@ -357,11 +370,11 @@ module notac_logic_tb #(
         x_floor = $floor(x);
         frac = x - x_floor;
         code_exp = clamp_code(x_floor);
-        if (frac < search_tol())
+        if (frac < search_tol(imb_cur))
           check(code_cal == code_exp || code_cal == clamp_code(x_floor - 1),
                 $sformatf("search at imb %.3f fF: code %0d, expected %0d or %0d (x = %.4f, on a boundary)",
                           imb_cur, code_cal, clamp_code(x_floor - 1), code_exp, x));
-        else if (frac > 1.0 - search_tol())
+        else if (frac > 1.0 - search_tol(imb_cur))
           check(code_cal == code_exp || code_cal == clamp_code(x_floor + 1),
                 $sformatf("search at imb %.3f fF: code %0d, expected %0d or %0d (x = %.4f, on a boundary)",
                           imb_cur, code_cal, code_exp, clamp_code(x_floor + 1), x));

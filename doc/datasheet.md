@@ -74,11 +74,11 @@ The ports of notac_channel (spice/notac_channel.sp; "NOTAC architecture", sectio
 | ib_sh | input | 5 uA into the pin | S/H followers' bias |
 | exp, exn | output | AVSS to VEXC | drive of the bridge's two capacitors, in antiphase |
 | x | input | about VREF1 | the bridge's common node (C1's input plate) |
-| vout | output | VREFOUT +- 0.5 V at +-2.5 g | held output, valid while drdy is high |
+| vout | output | VREFOUT +- 0.5 V at +-2.5 g | held output, valid while drdy is high (from drdy's rise to tracking in period N-1 of the next conversion) |
 | vrefout | output | about 1.83 V at tt (VREF2 plus a follower's gate-source voltage) | replica reference output; the output signal is VOUT - VREFOUT |
 | c_exc, c_xrst, c_az, c_cff, c_cfr, c_shs, c_shb, c_shh, c_cmp, c_half, each with its _b | input | DVDD logic | switch controls as true and complement pairs from kit cells; one notac_lsh1 each (c_half: a notac_lsh in the trim) |
 | t0 to t5, t0_b to t5_b | input | DVDD logic | trim code, true and complement |
-| comp | output | DVDD logic | comparator decision: 1 when VOUT > VREFOUT |
+| comp | output | DVDD logic | comparator decision: 1 when VOUT > VREFOUT; clocked in search trials only, so in frames it keeps the last trial's decision |
 
 The controller notac_ctrl takes clk (8 MHz), rst_n, nsel[2:0] (0 to 4 give N = 24 to 384; 5 to 7
 act as 384), cal_req, trim_force, trim_in[5:0] and comp, and gives the ten controls, trim[5:0],
@@ -91,7 +91,9 @@ drdy (held output valid) and cal_busy (trim search running).
   noise are sampled on S in every auto-zero half and cancel pulse by pulse.
 - **Conversion**: a 4 us reset (X on VREF1, Cf's free plate on VREF2, az closed), N periods, the
   last one stretched while the S/H takes OUT (shb opens, shs, then shh ties T to VREF2). The held
-  value VOUT - VREFOUT = k Gsf N Qs / Cf is valid from drdy on. A conversion lasts 48 us at
+  value VOUT - VREFOUT = k Gsf N Qs / Cf is valid from drdy on: drdy rises 1.75 us after the hold
+  switch closes, and the comparator, whose clock edges kick VOUT and VREFOUT, is clocked only in
+  search trials, never in a frame. A conversion lasts 48 us at
   N = 24 and 768 us at N = 384.
 - **Frame**: 8000 ticks (1 ms, 1 kS/s): one conversion, then idle with az closed and EXP low, the
   S/H holding.
