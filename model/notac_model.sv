@@ -5,7 +5,8 @@
 //   rising c_exc edge while integrating (c_az = 0, c_cff = 1):
 //     Ctrim = (2*code - 63)*CU - c_half*CU      (the half-step unit sits on EXN: -CU a pulse)
 //     Qe    = VEXC*(2*dC + imb + Ctrim)         (charge on X; C+ = 1 pF + dC + imb, C- = 1 pF - dC)
-//     Qs    = Qe*C1/(C1 + CX)                   (share that C1 passes to the summing node)
+//     Qs    = Qe*C1/(C1 + CX + imb)             (share that C1 passes to the summing node; CX is
+//                                               X's capacitance at imb 0, and imb on C+ adds to it)
 //     OUT  += -GAIN*Qs/CF + V_INJ - LEAK*(OUT - VREF2) + n*Q_NOISE/CF   (n: seeded standard normal)
 //   falling c_exc edge (auto-zero half): absorbed by the OTA through az, OUT's charge is kept.
 //   conversion reset (c_cfr = 1): Cf's free plate on VREF2, the integrator restarts at
@@ -17,7 +18,8 @@
 //   S/H (inverting, bottom plate): B tracks VREF2 while c_shs = 1 and c_shb = 1; the sample is
 //     taken when shb opens (OUT at that instant); when shh ties T to VREF2 the held difference is
 //     vout - vrefout = KSF*(VREF2 - OUT_sampled) + V_PED + m*V_NOISE_HOLD  (+2.5 g: +0.5 V).
-//   comparator: comp = (vout - vrefout + VOS_CMP > 0), decided at the rising edge of c_cmp.
+//   comparator: comp = (vout - vrefout + VOS_CMP > 0), decided at the rising edge of c_cmp (the
+//     logic clocks it in search trials only).
 // Noise comes from $dist_normal with SEED, one draw a pulse and one a sample, so that the held
 // noise grows as sqrt(N) times Q_NOISE/CF plus a fixed V_NOISE_HOLD.
 //
@@ -27,7 +29,7 @@
 
 module notac_model #(
     parameter real VEXC         = 1.0,       // V, exciter swing (EXP high minus EXP low)
-    parameter real CX           = 4.82e-12,  // F, capacitance on X besides C1 (bridge, Cp, trim, wiring)
+    parameter real CX           = 4.82e-12,  // F, capacitance on X besides C1 at imb 0 (bridge, Cp, trim, wiring)
     parameter real C1           = 6.231e-12, // F, input capacitor from X to the summing node S
     parameter real CF           = 5.498e-12, // F, integrating capacitor
     parameter real CU           = 2.13e-15,  // F, trim unit capacitor
@@ -96,7 +98,7 @@ module notac_model #(
     if (!c_az && c_cff && !c_cfr) begin
       ctrim   = (2.0 * trim - 63.0) * CU - (c_half ? CU : 0.0);
       qe      = VEXC * (2.0 * dc_ff * 1e-15 + imb_ff * 1e-15 + ctrim);
-      qs      = qe * C1 / (C1 + CX);
+      qs      = qe * C1 / (C1 + CX + imb_ff * 1e-15);
       v_int   = v_int - GAIN * qs / CF + V_INJ - LEAK * (v_int - VREF2)
                 + `NOTAC_STD_NORMAL * Q_NOISE / CF;
       n_pulse = n_pulse + 1.0;

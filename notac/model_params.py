@@ -7,7 +7,8 @@ and raises ParamError when one is missing, not a finite number, or not what a wo
 
 Model equations (model/notac_model.sv):
   a rising EXP edge while integrating moves OUT by
-      dOUT = -GAIN*Qs/CF + V_INJ,   Qs = VEXC*(2*dC + imb + (2*code - 63)*CU)*C1/(C1 + CX)
+      dOUT = -GAIN*Qs/CF + V_INJ,   Qs = VEXC*(2*dC + imb + (2*code - 63)*CU)*C1/(C1 + CX + imb)
+  (CX is X's capacitance at imb 0, where every fit here is made; the imbalance on C+ adds to it)
   the held difference is KSF*(VREF2 - OUT_sampled) + V_PED, and VREFOUT = VREF2 + V_SF.
 """
 import math
@@ -119,6 +120,39 @@ def fs_err_pct(model_held, trans_held, full_scale=0.5):
     if not full_scale > 0:
         raise ParamError("full scale must be positive")
     return 100.0 * abs(model_held - trans_held) / full_scale
+
+
+def worst_fs_err(points):
+    """The worst of several comparison points: points is {name: (model_held, trans_held)} in V;
+    returns (name, fs_err_pct) of the largest |difference| / 0.5 V (fs_err_pct above). Raises
+    ParamError on no point or a garbled one."""
+    if not points:
+        raise ParamError("no comparison point")
+    errs = {}
+    for name, pair in points.items():
+        if pair is None or len(pair) != 2:
+            raise ParamError(f"point {name!r}: expected (model_held, trans_held)")
+        errs[name] = fs_err_pct(*pair)
+    name = max(errs, key=errs.get)
+    return name, errs[name]
+
+
+def read_code(text):
+    """The trim code that the model's search latched ('code C' line of
+    benches/model/notac_model_tb.sv with +cal=1): exactly one line, a whole number 0..63."""
+    codes = []
+    for line in text.splitlines():
+        if not line.startswith("code "):
+            continue
+        parts = line.split()
+        if len(parts) != 2 or not parts[1].isdigit():
+            raise ParamError(f"garbled code line: {line!r}")
+        codes.append(int(parts[1]))
+    if len(codes) != 1:
+        raise ParamError(f"the model printed {len(codes)} search codes, expected one")
+    if not 0 <= codes[0] <= 63:
+        raise ParamError(f"search code {codes[0]} outside 0..63")
+    return codes[0]
 
 
 def sqrtn_dev_pct(ns, sigmas):

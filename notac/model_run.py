@@ -42,6 +42,19 @@ def run(exe, count, n=24, trim=32, dc=0.0, imb=0.0, extra=(), timeout=1800):
     return model_params.read_held(r.stdout, count)
 
 
+def search(exe, imb, dc, n=24, timeout=1800):
+    """The logic's trim search on the model (+cal=1: six trials at N = 96 with the sensor at rest
+    and imbalance imb fF), then one conversion at N = n and dC = dc fF on the latched code;
+    returns (code, held value in V)."""
+    if n not in NSEL:
+        raise ModelRunError(f"N = {n} is not one of {sorted(NSEL)}")
+    args = [f"+nsel={NSEL[n]}", "+cal=1", f"+dc={dc}", f"+imb={imb}", "+conv=1"]
+    r = subprocess.run(["vvp", "-n", exe] + args, capture_output=True, text=True, timeout=timeout)
+    if r.returncode != 0:
+        raise ModelRunError(f"model run failed: {r.stdout[-2000:]}{r.stderr}")
+    return model_params.read_code(r.stdout), model_params.read_held(r.stdout, 1)[0]
+
+
 def load_params(path):
     """The parameters a model bench run wrote (model_params.json): (corner, params)."""
     with open(path) as fh:

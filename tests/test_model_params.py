@@ -194,3 +194,37 @@ def test_leaky_steps_rejects():
         mp.leaky_steps(outs_p[:2], outs_n[:2], 1.0)    # too few readings
     with pytest.raises(mp.ParamError):
         mp.leaky_steps(outs_p[:-1] + [float("nan")], outs_n, 1.0)
+
+
+def test_worst_fs_err_both_orders():
+    # 0.6 %FS at one point, 0.2 %FS at the other: the worst is named and taken, in either order
+    a = {"fit": (0.5010, 0.5000), "m50": (-0.5000, -0.5030)}
+    b = {"m50": (-0.5000, -0.5030), "fit": (0.5010, 0.5000)}
+    for pts in (a, b):
+        name, err = mp.worst_fs_err(pts)
+        assert name == "m50"
+        assert err == pytest.approx(0.6)
+    name, err = mp.worst_fs_err({"fit": (0.5030, 0.5000), "p50": (-0.499, -0.500)})
+    assert name == "fit" and err == pytest.approx(0.6)
+
+
+def test_worst_fs_err_garbled_fails():
+    with pytest.raises(mp.ParamError):
+        mp.worst_fs_err({})
+    with pytest.raises(mp.ParamError):
+        mp.worst_fs_err({"fit": (0.5,)})
+    with pytest.raises(mp.ParamError):
+        mp.worst_fs_err({"fit": None})
+    with pytest.raises(mp.ParamError):
+        mp.worst_fs_err({"fit": (0.5, float("nan"))})
+
+
+def test_read_code():
+    text = "code 44\nheld 0 -100.000000 -0.505303 0\n$finish\n"
+    assert mp.read_code(text) == 44
+    assert mp.read_code("code 0\n") == 0
+    assert mp.read_code("code 63\n") == 63
+    for bad in ("held 0 1 2 3\n", "code 44\ncode 45\n", "code x\n", "code 64\n", "code -1\n",
+                "code 4 4\n"):
+        with pytest.raises(mp.ParamError):
+            mp.read_code(bad)

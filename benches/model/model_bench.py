@@ -18,11 +18,18 @@ under sign-off is its extraction from the drawn core; the other blocks are schem
                OUT after the first pulse V_START;
    sh.sp       the sh bench's deck: KSF = -gain, V_PED = pedestal, V_SF = VREFOUT - VREF2 in hold;
    comp.sp     the comp bench's deck: VOS_CMP = its input offset.
-2. The model in Icarus with rtl/notac_ctrl.sv (trim_force = 1, trim code TCODE), noiseless, one
-   conversion at +2.5 g (dC = +100 fF, imb 0, N = 24).
+2. The model in Icarus with rtl/notac_ctrl.sv, noiseless, one conversion at N = 24 at each of
+   three points (POINTS): "fit", the parameters' own fitting point, +2.5 g (dC = +100 fF) with
+   imb 0 and trim_force = 1 on code TCODE; "m50" and "p50", -2.5 g at imb -50 and +50 fF, each on
+   the code that the logic's trim search latches on the model at that imbalance (trim_force = 0,
+   six trials at N = 96 with the sensor at rest). The model's search stands in for the channel's:
+   benches share no results, and the channel's own search on transistors would cost a channel
+   run (six trials at N = 96) a point.
 3. The transistor channel (spice/notac_channel.sp with the logic in d_cosim, benches/rig.inc as the
-   channel decks use it) for the same conversion: the held VOUT - VREFOUT 10 us after drdy.
-4. Figures: fs_err_pct = |model - transistors| / 0.5 V * 100; sqrtn_dev_pct from the noisy model
+   channel decks use it) for the same conversions, trim forced to each point's code: the held
+   VOUT - VREFOUT 10 us after drdy. One ngspice run a point.
+4. Figures: fs_err_pct_NAME = |model - transistors| / 0.5 V * 100 at each point, fs_err_pct the
+   worst of the three (the locked row's figure); sqrtn_dev_pct from the noisy model
    at rest (seed SEED), CONV conversions at each N = 24, 48, 96, 192, 384: sigma_N the standard
    deviation of the held output, fitted to a*sqrt(N) through all five points in log-log
    (notac.model_params.sqrtn_dev_pct), the largest |sigma_N/(a*sqrt(N)) - 1| in %.
@@ -50,6 +57,9 @@ NS = [24, 48, 96, 192, 384]
 CONV = 400            # conversions a point of the sqrt(N) sweep
 SEED = 1
 READ_DELAY = 10e-6    # transistors: held value read 10 us after drdy (the gain bench's delay)
+# comparison points (name, imb fF, dC fF): the fitting point (+FS, code TCODE, imb 0), and -FS at
+# imb -50 and +50 fF, each on the code that the logic's search finds there on the model
+POINTS = [("fit", 0.0, 100.0), ("m50", -50.0, -100.0), ("p50", 50.0, -100.0)]
 BANDWIDTH, RATE = 100.0, 1000.0
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -153,16 +163,17 @@ def xcap_deck():
     return "\n".join(t) + "\n"
 
 
-def conv_deck():
-    """One conversion of the transistor channel with its logic: trim_force = 1, trim code TCODE,
-    nsel = 0 (N = 24), dC = +100 fF, imb 0; the channel decks' solver options and rig."""
+def conv_deck(imb=0.0, code=TCODE, dc=100.0):
+    """One conversion of the transistor channel with its logic: trim_force = 1 with the trim code,
+    nsel = 0 (N = 24), the sensor at dC and imb (fF); the channel decks' solver options and rig.
+    Its log (NAME_ngspice.log) keeps the run's timepoints and Newton iterations (rusage)."""
     return f""".option method=gear reltol=1e-3 chgtol=1e-12 klu
-.param imb_ff=0 force=1 tcode={TCODE} t_rel=120u
+.param imb_ff={imb:g} force=1 tcode={code:d} t_rel=120u
 VRST a_rst 0 PWL(0 0 {{t_rel}} 0 {{t_rel+2n}} {{dvdd}})
 VNS2 a_ns2 0 0
 VNS1 a_ns1 0 0
 VNS0 a_ns0 0 0
-VDC dcff 0 100
+VDC dcff 0 {dc:g}
 {deck_text('benches/sensor.inc')}
 {deck_text('benches/rig.inc')}
 {deck_text('spice/notac_channel.sp')}
@@ -175,6 +186,7 @@ tran 1u 190u
 linearize v(vout) v(vrefout) v(drdy)
 wrdata conv_wave.txt v(vout) v(vrefout) v(drdy)
 rusage
+rusage tranpoints traniter trantime
 .endc
 .end
 """
@@ -269,16 +281,26 @@ def main():
         with open(os.path.join(d, "model_params.json"), "w") as fh:
             json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "params": params}, fh, indent=1)
 
-        # ---- 2. the model, noiseless, one conversion at +2.5 g ----
+        # ---- 2. the model, noiseless: the fitting point, and the trim search at the other points ----
         quiet = dict(params, Q_NOISE=0.0, V_NOISE_HOLD=0.0)
         exe = model_run.build(d, "model_quiet", quiet)
-        m_held = model_run.run(exe, 1, n=24, trim=TCODE, dc=100.0)[0]
+        m_held = {"fit": model_run.run(exe, 1, n=24, trim=TCODE, dc=DC_FS * 1e15)[0]}
+        codes = {"fit": TCODE}
+        for name, imb, dc in POINTS[1:]:
+            codes[name], m_held[name] = model_run.search(exe, imb, dc)
 
-        # ---- 3. the transistor channel, the same conversion ----
-        spicerun.run(d, "conv", with_block("one conversion of the channel at +2.5 g", header, net,
-                                           conv_deck(), std_inc), [], timeout=3600)
-        wave = held.read_wave(os.path.join(d, "conv_wave.txt"), needed=("vout", "vrefout", "drdy"))
-        t_held = held.held_after_ready(wave, READ_DELAY, count=1)[0]
+        # ---- 3. the transistor channel, the same conversions, trim forced to the model's code ----
+        t_held = {}
+        for name, imb, dc in POINTS:
+            deck = f"conv_{name}" if name != "fit" else "conv"
+            spicerun.run(d, deck, with_block(f"one conversion of the channel: imb {imb:g} fF, dC "
+                                             f"{dc:g} fF, code {codes[name]}", header, net,
+                                             conv_deck(imb, codes[name], dc).replace(
+                                                 "conv_wave.txt", f"{deck}_wave.txt"), std_inc),
+                         [], timeout=3600)
+            wave = held.read_wave(os.path.join(d, f"{deck}_wave.txt"),
+                                  needed=("vout", "vrefout", "drdy"))
+            t_held[name] = held.held_after_ready(wave, READ_DELAY, count=1)[0]
 
         # ---- 4. noise against N on the noisy model ----
         exe = model_run.build(d, "model_noisy", dict(params, SEED=SEED))
@@ -288,15 +310,24 @@ def main():
             sigmas.append(model_params.std(vals))
             print(f"model_sigma_n{n}_uv = {sigmas[-1] * 1e6:.4g}")
         dev = model_params.sqrtn_dev_pct(NS, sigmas)
-        err = model_params.fs_err_pct(m_held, t_held)
+        errs = {name: model_params.fs_err_pct(m_held[name], t_held[name]) for name, _, _ in POINTS}
+        worst, err = model_params.worst_fs_err({n: (m_held[n], t_held[n]) for n, _, _ in POINTS})
     except (spicerun.RunError, step.StepError, model_params.ParamError, held.WaveError,
             OSError, subprocess.TimeoutExpired, model_run.ModelRunError) as exc:
         fail(str(exc))
     print(f"note: model held output from the model (Icarus), transistor held output from the "
-          f"channel's schematic with notac_core as the bench's netlist holds it; trim code {TCODE}, "
-          f"dC +100 fF, imb 0, N = 24; sqrt(N) from {CONV} seeded conversions a point (seed {SEED})")
-    print(f"model_held_v = {m_held:.6f}")
-    print(f"trans_held_v = {t_held:.6f}")
+          f"channel's schematic with notac_core as the bench's netlist holds it; N = 24; points: "
+          + "; ".join(f"{n} dC {dc:+g} fF imb {imb:+g} fF code {codes[n]}" for n, imb, dc in POINTS)
+          + f" (codes off the fitting point from the logic's search on the model); sqrt(N) from "
+          f"{CONV} seeded conversions a point (seed {SEED})")
+    for name, _, _ in POINTS:
+        sfx = "" if name == "fit" else f"_{name}"
+        if name != "fit":
+            print(f"model_code{sfx} = {codes[name]}")
+        print(f"model_held{sfx}_v = {m_held[name]:.6f}")
+        print(f"trans_held{sfx}_v = {t_held[name]:.6f}")
+        print(f"fs_err_pct_{name} = {errs[name]:.4f}")
+    print(f"# fs_err_pct is the worst of the points: {worst}")
     print(f"fs_err_pct = {err:.4f}")
     print(f"sqrtn_dev_pct = {dev:.3f}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -6,7 +6,11 @@
 //   +dc=F +imb=F   sensor dC and imbalance in fF                  (default 100, 0)
 //   +conv=M        conversions to print                           (default 1)
 //   +sine_len=L +sine_cyc=J +sine_amp=A   dC of conversion k = A*sin(2*pi*J*k/L) fF (sine record)
-// Prints one line a conversion, when the comparator clock falls after drdy: "held K DC_FF VDIFF_V COMP".
+//   +cal=1         trim_force = 0: the logic's trim search runs after reset with the sensor at
+//                  rest (dC = 0, imb as set), then the conversions follow on the latched
+//                  code, printed as "code C" at the first drdy   (default 0: trim forced)
+// Prints one line a conversion as drdy rises (the held value is valid from drdy on; the
+// comparator is clocked in search trials only, so COMP is the last trial's): "held K DC_FF VDIFF_V COMP".
 `timescale 1ns / 1ps
 module notac_model_tb #(
     parameter real VEXC = 1.0, CX = 4.82e-12, C1 = 6.231e-12, CF = 5.498e-12, CU = 2.13e-15,
@@ -21,7 +25,8 @@ module notac_model_tb #(
   wire [5:0] trim;
   real dc_ff = 100.0, imb_ff = 0.0, vout, vrefout, out;
   real dc0, amp;
-  integer conv = 1, k = 0, sine_len = 0, sine_cyc = 1, nsel_i = 0, trim_i = 32;
+  integer conv = 1, k = 0, sine_len = 0, sine_cyc = 1, nsel_i = 0, trim_i = 32, cal = 0;
+  bit rest = 0;  // sensor held at rest (dC = 0) until the search has latched its code
 
   notac_ctrl ctrl (
       .clk, .rst_n, .nsel, .cal_req, .trim_force, .trim_in, .comp,
@@ -43,9 +48,15 @@ module notac_model_tb #(
   endfunction
 
   // the sensor moves only in the conversion reset
-  always @(posedge c_cfr) dc_ff = dc_of(k);
+  always @(posedge c_cfr) dc_ff = rest ? 0.0 : dc_of(k);
 
-  always @(negedge c_cmp) if (drdy) begin
+  // (cal_busy's first move, x to 0 at reset, is a negedge too: wait for the search to start)
+  bit busy_seen = 0;
+  always @(posedge cal_busy) busy_seen = 1;
+  always @(negedge cal_busy) if (busy_seen) rest = 0;
+
+  always @(posedge drdy) begin
+    if (cal != 0 && k == 0) $display("code %0d", trim);
     $display("held %0d %.6f %.9f %0d", k, dc_ff, vout - vrefout, comp);
     k = k + 1;
     if (k >= conv) $finish;
@@ -62,9 +73,12 @@ module notac_model_tb #(
     void'($value$plusargs("sine_len=%d", sine_len));
     void'($value$plusargs("sine_cyc=%d", sine_cyc));
     void'($value$plusargs("sine_amp=%f", amp));
+    void'($value$plusargs("cal=%d", cal));
     nsel = nsel_i[2:0];
     trim_in = trim_i[5:0];
-    dc_ff = dc_of(0);
+    trim_force = (cal == 0);
+    rest = (cal != 0);
+    dc_ff = rest ? 0.0 : dc_of(0);
     #300 rst_n = 1;
   end
 endmodule
