@@ -987,6 +987,44 @@ FAIL lines that differs from the printed figure stops it with exit 1 and no figu
   (the channel and the flow among them, eight at a time), so it was stopped after a minute and a
   half; the fault was shown with signoff sim on a patched copy instead. The bench reads the
   model's pulse count n_pulse by its hierarchical name.
+- **The comparator is clocked in search trials only.** Failure: the logic raised c_cmp in every
+  conversion, search trial or frame, on post tick 8, the tick that raises drdy, and lowered it
+  1 us later. Each edge of the StrongARM's clock kicks its inputs, VOUT and VREFOUT, through its
+  input pair, at the instant that drdy declares VOUT valid (datasheet, "Operation"); no bench read
+  VOUT near drdy (the channel bench reads it 20 us later, the gain, linearity and model benches
+  10 us later), so nothing saw it. Cause: one comparison step served frames and trials alike,
+  though only the search reads comp. Fix: rtl/notac_ctrl.sv raises c_cmp on post tick 8 in a
+  search trial only; a frame raises drdy there and leaves the comparator idle, so comp keeps the
+  last trial's decision in frames (the datasheet says so). Raising drdy once the kick had settled
+  was the other way: it keeps a decision that nothing uses, delays the data, and costs a
+  comparator decision's timepoints in every frame (the comparator-edge ring's some 600 a
+  decision at tt and two edges of edge windows, benches/rig.inc); clocking in trials only
+  removes them (channel_runtime in signoff/pending). The checks: the RTL bench
+  (tests/rtl/notac_ctrl_tb.sv, `make rtl-test`) counts every tick with c_cmp high outside a
+  search trial (cal_busy low) or with drdy high, and 24 comparator clocks for its four searches
+  (35 passed, 0 failed; with the previous logic 3 failed: 104 ticks each, 37 clocks); the logic
+  bench's schedule has c_cmp in trials only, its order rules add "comparator clocked outside a
+  search trial" and "comparator clocked while drdy is high", and it reads a conversion's held
+  value as drdy rises and checks the comparator's decision in trials only (failures 0, checks
+  993, reset_unknowns 0 at `python3 -m notac.logic`; with the previous logic failures 86; the
+  planted fault logic_az_cff_order still applies unchanged and gives failures 290). The
+  channel bench's row ready_settled (the project's own) holds VOUT - VREFOUT 100 ns after each
+  calibrated frame's drdy within 0.25 mV of its value 20 us later (channel_post.py, notac.held
+  ready_errors, from the raw record hold_wave.txt with a timepoint at drdy + 100 ns): see "The
+  held output at drdy" below for the figures.
+- **The held output at drdy** (`signoff sim signoff/notac.toml channel --corner tt --at
+  imb_ff=-50 --samples 0 -j 1 --out build/scratch/ch_tt`, one run, extracted core, the other
+  blocks schematic): ready_err_mv -0.0001 (frames at rest, +2.5 g, -2.5 g: -0.0000, +0.0000,
+  -0.0001 mV); the other figures as before (offset -5.1549 mV, span 1.0051 V, code 44, supply
+  96.51 uA, search margin 0.827 mV). The calibrated transient kept 206,349 timepoints.
+  A scratch copy of that run's generated deck with the previous logic's d_cosim library (built
+  from rtl/notac_ctrl.sv as it stood before the fix; ngspice run by hand in
+  build/scratch/ch_tt_prevlogic, the channel bench's post script then run on its folder) read
+  ready_err_mv -0.6437 (+0.0074, -0.6437, +0.6384 mV at rest, +2.5 g, -2.5 g: the row fails),
+  the kick peaking at -0.51, -3.54 and +3.23 mV about 1 ns after drdy, gone within 1 us, and
+  again -0.0068, +0.6908, -0.6723 mV 100 ns after the clock's fall; every other figure within
+  0.01 mV or 0.01 uA of the fixed run's. Its calibrated transient kept 207,417 timepoints: the
+  fix saves 1,068 (0.5%), about 360 a frame, against the 206,349 left.
 
 ## Planted faults
 Four slips, each a patch in tests/faults/ that the sign-off run applies to a copy of the project
@@ -1122,3 +1160,33 @@ the channel among them); CI's whole run judges the three faults of signoff/notac
   SNDR 65.3 / 63.2 / 60.6 / 58.0 / 55.1 dB at N = 24 / 48 / 96 / 192 / 384, SFDR 79.9 to
   70.5 dB (the model is linear: both are its noise; doc/results/model_sine.md); noise 191.7 uV
   at N = 24 to 531.7 uV at N = 384 (doc/results/model_noise.md). About 1 and 1.6 minutes.
+- **Compared off its fitting point.** GAIN, V_INJ, LEAK and V_START are fitted at +-FS with code
+  32 and imb 0, and the bench compared the model there only. It now compares three points, one
+  transistor conversion each at N = 24 (one ngspice run a point, the trim forced): "fit", +2.5 g
+  at imb 0 on code 32; "m50" and "p50", -2.5 g at imb -50 and +50 fF, each on the code that the
+  logic's own search latches on the model at that imbalance (benches/model/notac_model_tb.sv
+  +cal=1: six trials at N = 96, sensor at rest, noiseless model). The model's search stands in
+  for the channel's because benches share no results and the channel's search on transistors
+  costs six trials at N = 96 a point (576 excitation periods, more than the rest of the bench).
+  It prints fs_err_pct_fit, fs_err_pct_m50 and fs_err_pct_p50, and fs_err_pct (the locked row
+  model_agreement) as the worst of them (notac.model_params.worst_fs_err, with tests).
+- **Failure found there: the imbalance's own capacitance.** The first run
+  (`signoff sim signoff/notac.toml model --corner tt --samples 0 -j 1 --out
+  build/scratch/model_tt`) read: fit 0.492060 / 0.491826 V (model / transistors, 0.0468 %FS);
+  m50, code 44, -0.505303 / -0.507936 V (0.5264 %FS); p50, code 21, -0.500458 / -0.498519 V
+  (0.3879 %FS). The transistors' held outputs at imb -50 and +50 fF differ by 1.9% for charges
+  that differ by 1.0%; the model's by 1.0%. Cause: the imbalance sits on C+ and so adds to X's
+  capacitance, C1/(C1 + CX) moving by about -+0.47% at +-50 fF (C1 6.28 pF, CX 4.19 pF at tt),
+  where the model took CX at imb 0 for every imbalance. Fix: the model's share is
+  C1/(C1 + CX + imb) (model/notac_model.sv; the logic bench's equations follow). Rerun
+  (`... --out build/scratch/model_tt2`): fit 0.0468 %FS; m50, code 44, -0.507665 / -0.507936 V,
+  0.0542 %FS; p50, code 21, -0.498143 / -0.498519 V, 0.0752 %FS; fs_err_pct 0.0752 (row
+  <= 1.0 %FS), sqrtn_dev_pct 19.222 (unchanged: the sweep is at imb 0). The model's code at
+  imb -50 fF, 44, is the one that the channel's search on transistors latched in the channel
+  run at tt (build/scratch/ch_tt). slow_cold and fast_hot were not run with the new points.
+- **Cost of the new points** (that run, tt): the three transistor conversions kept 12,194,
+  12,143 and 12,140 timepoints with 39,525, 38,967 and 38,810 Newton iterations, 45.8, 40.1 and
+  43.6 s of transient analysis; the two new ones add about 24,300 timepoints and 84 s of CPU to
+  a bench of 234 s of CPU and 4 minutes of wall clock (with three other channel-level runs on
+  the machine), and the model's two searches about 2 s. The 616 to 843 s of
+  the figures above came before the logic's output drivers became sources and KLU.
