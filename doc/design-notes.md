@@ -1183,7 +1183,11 @@ the channel among them); CI's whole run judges the three faults of signoff/notac
   0.0542 %FS; p50, code 21, -0.498143 / -0.498519 V, 0.0752 %FS; fs_err_pct 0.0752 (row
   <= 1.0 %FS), sqrtn_dev_pct 19.222 (unchanged: the sweep is at imb 0). The model's code at
   imb -50 fF, 44, is the one that the channel's search on transistors latched in the channel
-  run at tt (build/scratch/ch_tt). slow_cold and fast_hot were not run with the new points.
+  run at tt (build/scratch/ch_tt). With the fix, at slow_cold and fast_hot (`... --corner C
+  --samples 0 -j 1 --out build/scratch/model_C`, one run each): fit 0.0551 / 0.0650 %FS; m50,
+  codes 43 / 46, 0.0586 / 0.0608 %FS; p50, codes 22 / 20, 0.0761 / 0.0884 %FS; fs_err_pct
+  0.0761 / 0.0884; sqrtn_dev_pct 19.557 / 18.888; 298 / 225 s of CPU, each conversion 11,973 to
+  12,202 timepoints. The first run without the fix was at tt only.
 - **Cost of the new points** (that run, tt): the three transistor conversions kept 12,194,
   12,143 and 12,140 timepoints with 39,525, 38,967 and 38,810 Newton iterations, 45.8, 40.1 and
   43.6 s of transient analysis; the two new ones add about 24,300 timepoints and 84 s of CPU to
