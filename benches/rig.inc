@@ -348,7 +348,8 @@ RLBt0 lbs_t0 lb_t0 2k
 * edge of 1.5 ns) ends 1.7 to 2.5 ns after the clock passes 0.3 V for inputs of 10 mV down to
 * 0.1 mV (|outp - outn| at 90% of AVDD; a scratch run of the comparator alone with steps of 5 ps),
 * and the buffers and the latch follow within 3 ns: 5 ns holds them. Cost: about 100 timepoints a
-* ns in the window, some 600 a decision at tt; none while the comparator's clock is idle. The
+* ns in the window, some 600 a decision at tt (the logic clocks the comparator in search trials
+* only); none while the comparator's clock is idle. The
 * ring's first events are taken up once an analog step ends past them (1.2 ns after the logic's
 * edge at tt, the edge windows' +1 ns breakpoint), before h_cmp rises.
 ACEHC [xch.h_cmp] [d_ce_hcmp] cebridge_in
