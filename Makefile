@@ -13,6 +13,9 @@
 #   make channel-crossing the channel deck at ss, -40 C, AVDD 3.6 V, DVDD 1.08 V, passives wcs, imb
 #                   +-50 fF (tools/channel_crossing.py; CC_JOBS=2 runs both at once); result in
 #                   doc/results/channel_crossing.md
+#   make gain-n     the gain at N = 48 ... 384 over N = 24 on transistors at tt and fast_hot, input
+#                   1/32 of full scale (tools/gain_n.py, outside CI; about 35 minutes of CPU a
+#                   corner, GN_JOBS=2 runs both at once); result in doc/results/gain_n.md
 #   make layout     the drawn core's GDS from its script (build/layout/notac_core.gds)
 #   make layout-png the picture of the drawn core in doc/ (tools/plot_layout.py, committed)
 #   make lvs-netlist the LVS netlists of the drawn core's cells (build/lvs/, tools/lvs_netlist.py)
@@ -43,7 +46,10 @@ COSIM := $(BUILD)/rtl/notac_ctrl_cosim.so
 
 MODEL_TB := $(BUILD)/model/notac_model_tb
 
-.PHONY: logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist extracted flow rtl-test test channel trim-sweep lsh-cross lsh1-cross crossings channel-crossing signoff datasheet clean
+GN_CORNERS ?= tt,fast_hot
+GN_JOBS ?= 2
+
+.PHONY: gain-n logic model model-bench sine noise-sweep all cosim layout layout-png lvs-netlist extracted flow rtl-test test channel trim-sweep lsh-cross lsh1-cross crossings channel-crossing signoff datasheet clean
 
 # everything the benches need: the logic's cosim library, the drawn core's GDS, LVS netlists and
 # its merged extraction
@@ -89,6 +95,9 @@ logic:
 
 test:
 	$(PYTHON) -m pytest tests -q
+
+gain-n: all
+	$(PYTHON) tools/gain_n.py --corner $(GN_CORNERS) -j $(GN_JOBS)
 
 channel: all
 	signoff sim signoff/notac.toml channel --corner tt --at imb_ff=-50 --samples 0

@@ -95,17 +95,27 @@ def pcell(name, params, x, y):
 # The input pair XMP1/XMP2 (200u/0.6u, 20 fingers each) is split into 8 devices of 5 fingers,
 # A B B A A B B A: common centroid along the row, in one n-well on tail.
 A = ("vref2", ["tail", "f1"] * 3)
+
+
+def DUMMY_PAIR(name):
+    """a dummy of the input pair at each end of its row: two fingers of the pair's 10u/0.6u, gate,
+    source, drain (and well) on tail, so that the end segments see the same neighbours and sit as
+    far from the well's edge as the inner ones; the match drops it (every terminal on one net)"""
+    return (name, 20.0, 0.6, 2, ["tail"] * 3, "tail", "tail")
+
+
 B = ("s", ["tail", "f2"] * 3)
 PMOS = [
     # switches and their inverters, next to the s riser (left end)
     ("XAZI.p", 1.2, 0.4, 1, ["vdd", "az_b"], "c_az", "vddL"),
-    ("XAZ.p", 1.2, 0.4, 1, ["s", "out"], "az_b", "vddL"),
+    ("XAZ1.p", 1.2, 0.4, 1, ["s", "azm"], "az_b", "vddL"),
+    ("XAZ2.p", 1.2, 0.4, 1, ["azm", "out"], "az_b", "vddL"),
     ("XCFFI.p", 1.2, 0.4, 1, ["vdd", "cff_b"], "c_cff", "vddL"),
-    ("XCFF.p", 2.0, 0.4, 1, ["p", "out"], "cff_b", "vddL"),
     ("XCFRI.p", 1.2, 0.4, 1, ["vdd", "cfr_b"], "c_cfr", "vddL"),
     ("XCFR.p", 1.2, 0.4, 1, ["p", "vref2"], "cfr_b", "vddL"),
-] + [("XMP%s%d" % ("1" if k in "A" else "2", i), 50.0, 0.6, 5, (A if k == "A" else B)[1][:6],
-      (A if k == "A" else B)[0], "tail") for i, k in enumerate("ABBAABBA")] + [
+] + [DUMMY_PAIR("XDPL")] + [("XMP%s%d" % ("1" if k in "A" else "2", i), 50.0, 0.6, 5,
+      (A if k == "A" else B)[1][:6], (A if k == "A" else B)[0], "tail")
+      for i, k in enumerate("ABBAABBA")] + [DUMMY_PAIR("XDPR")] + [
     ("XMPT", 16.0, 2.0, 8, ["vdd", "tail"] * 4 + ["vdd"], "pb", "vddR"),
     ("XMPR", 2.0, 2.0, 1, ["vdd", "pb"], "pb", "vddR"),
     ("XMPP", 1.0, 5.0, 1, ["vdd", "cp"], "cp", "vddR"),
@@ -124,37 +134,45 @@ for i, d in enumerate(PMOS):
         f = "f1" if d[0].startswith("XMP1") else "f2"
         PMOS[i] = (d[0], d[1], d[2], d[3], ["tail", f] * 3, d[5], d[6])
 
+WCFD = 0.8               # cff's dummy (spice/notac_core.sp, XCFD)
 NMOS = [
     ("XAZI.n", 0.6, 0.45, 1, ["vss", "az_b"], "c_az"),
-    ("XAZ.n", 0.6, 0.45, 1, ["s", "out"], "c_az"),
+    ("XAZ1.n", 0.6, 0.45, 1, ["s", "azm"], "c_az"),
+    ("XAZ2.n", 0.6, 0.45, 1, ["azm", "out"], "c_az"),
+    ("XAZT", 0.6, 0.45, 1, ["azm", "vref2"], "az_b"),
     ("XCFFI.n", 0.6, 0.45, 1, ["vss", "cff_b"], "c_cff"),
-    ("XCFF.n", 1.0, 0.45, 1, ["p", "out"], "c_cff"),
+    ("XCFF", 4.0, 0.45, 1, ["out", "p"], "c_cff"),
+    ("XCFD", WCFD, 0.45, 1, ["p", "p"], "cff_b"),
     ("XCFRI.n", 0.6, 0.45, 1, ["vss", "cfr_b"], "c_cfr"),
     ("XCFR.n", 0.6, 0.45, 1, ["p", "vref2"], "c_cfr"),
+    # the sinks side by side, then the cascodes in the same order (f1, f2), then the bias
     ("XMN1", 126.0, 8.0, 9, ["vss", "f1"] * 5, "ib"),
+    ("XMN2", 126.0, 8.0, 9, ["vss", "f2"] * 5, "ib"),
     ("XMN3", 120.0, 2.0, 8, ["f1", "m1"] * 4 + ["f1"], "cn"),
+    ("XMN4", 120.0, 2.0, 8, ["f2", "out"] * 4 + ["f2"], "cnb"),
     ("XMNB", 28.0, 8.0, 2, ["vss", "ib", "vss"], "ib"),
     ("XMNR", 14.0, 8.0, 1, ["vss", "pb"], "ib"),
     ("XMNP", 14.0, 8.0, 1, ["vss", "cp"], "ib"),
     ("XMNC", 0.65, 2.0, 1, ["vss", "cn"], "cn"),
     ("XMBA", 0.6, 5.5, 1, ["vss", "cnb"], "ls"),
-    ("XMN4", 120.0, 2.0, 8, ["f2", "out"] * 4 + ["f2"], "cnb"),
-    ("XMN2", 126.0, 8.0, 9, ["vss", "f2"] * 5, "ib"),
 ]
 
 # tracks of the channel, top (PMOS side) to bottom (NMOS side)
 TRACKS = ["vref2", "s", "tail", "f1", "f2", "ls", "vss", "m1", "t1", "t2", "out", "cnb", "pb",
-          "cp", "cn", "ib", "p", "c_az", "az_b", "c_cff", "cff_b", "c_cfr", "cfr_b"]
+          "cp", "cn", "ib", "c_az", "az_b", "azm", "c_cff", "cff_b", "c_cfr", "cfr_b", "p"]
 Y_TRK_TOP = 34.7
 TRK = {n: Y_TRK_TOP - 0.7 * i for i, n in enumerate(TRACKS)}
 Y_PTAP = 0.65            # ptap strip centre
-YN_TOP = 17.4            # NMOS activ tops
-Y_LAND = 18.6            # NMOS landing pads
+YN_TOP = 16.7            # NMOS activ tops
+Y_LAND = 17.9            # NMOS landing pads
 YP_BOT = 35.8            # PMOS activ bottoms
 Y_NTAP = 47.35           # ntap strips centre
 X0 = 6.0                 # first device
-RISER = {"vss": 0.5, "out": 1.5, "s": 2.5, "p": 3.5}
-BAND = {"vss": 50.5, "out": 52.0, "s": 53.5, "p": 55.0}
+# OUT's riser and band line are kept apart from S's and P's by vss's: a capacitance from S to OUT
+# is a feedback capacitor that each auto-zero half empties, and one from P to OUT moves the floating
+# P with OUT; both make the integrator leak toward VREF2 (design notes, "The drawn core's leak")
+RISER = {"out": 0.5, "vss": 1.5, "p": 2.5, "s": 3.5}
+BAND = {"s": 50.5, "p": 52.0, "vss": 53.5, "out": 55.0}
 
 span = {}                # x extent a net needs on its track
 
@@ -211,14 +229,22 @@ for name, w, l, ng, nets, gnet in NMOS:
 XN_END = nmos_ext[1]
 
 # ptap strip along the NMOS row, from the vss riser to the row's end
-box("Activ", RISER["vss"] - 0.3, Y_PTAP - 0.35, XN_END + 0.5, Y_PTAP + 0.35)
-box("pSD", RISER["vss"] - 0.4, Y_PTAP - 0.45, XN_END + 0.6, Y_PTAP + 0.45)
-box("M1", RISER["vss"] - 0.3, Y_PTAP - 0.3, XN_END + 0.5, Y_PTAP + 0.3)
+X_VSS2 = XN_END + 2.2    # second vss riser, right of the row's end
+box("Activ", RISER["vss"] - 0.3, Y_PTAP - 0.35, X_VSS2 + 0.5, Y_PTAP + 0.35)
+box("pSD", RISER["vss"] - 0.4, Y_PTAP - 0.45, X_VSS2 + 0.6, Y_PTAP + 0.45)
+box("M1", RISER["vss"] - 0.3, Y_PTAP - 0.3, X_VSS2 + 0.5, Y_PTAP + 0.3)
+# Metal2 strap over the strip, joined to its Metal1 every micron: the NMOS row's 59 uA return in
+# parallel on both metals, to both risers
+box("M2", RISER["vss"] - 0.3, Y_PTAP - 0.5, X_VSS2 + 0.5, Y_PTAP + 0.6)
+cx = RISER["vss"] + 1.0
+while cx < X_VSS2 - 0.5:
+    cut("V1", cx, Y_PTAP, 0.19)
+    cx += 1.0
 cx = RISER["vss"] - 0.1
-while cx < XN_END + 0.3:
+while cx < X_VSS2 + 0.3:
     cut("Cont", cx, Y_PTAP, 0.16)
     cx += 0.5
-box("TGO", RISER["vss"] - 1.0, Y_PTAP - 0.8, XN_END + 1.0, YN_TOP + 1.0)
+box("TGO", RISER["vss"] - 1.0, Y_PTAP - 0.8, XN_END + 3.5, YN_TOP + 1.0)
 label("M1", "vss", X0 - 2.0, Y_PTAP)
 
 # ---- PMOS row
@@ -389,6 +415,17 @@ for r in range(-1, 9):
         else:
             box("TM1", xm - 1.0, y1 + A_U - 1.0, xm + 1.0, y1 + A_U + 2.2)
             cut("TV1", xm, y1 + A_U + 1.57, 0.42)
+
+# second vss riser: Metal3 from the strip's right end up to the dummy ring's Metal5 (vss through Cl's
+# bottom plate), on Metal4 across to the ring's right margin, outside every MIM
+Y_V2 = y_b + 2.0
+via1(X_VSS2, Y_PTAP)
+via2(X_VSS2, Y_PTAP, True)
+box("M3", X_VSS2 - 0.2, Y_PTAP - 0.145, X_VSS2 + 0.2, Y_V2 + 0.145)
+via3(X_VSS2, Y_V2)
+xv4 = x_r - 1.6
+box("M4", min(X_VSS2, xv4) - 0.3, Y_V2 - 0.3, max(X_VSS2, xv4) + 0.3, Y_V2 + 0.3)
+via4_array(xv4, Y_V2, 2)
 
 # Cl = 6 pF: one MIM 63.2 um square on OUT (top) and vss (bottom), left of the array
 CL = 63.2

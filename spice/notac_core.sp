@@ -38,16 +38,34 @@ Cest_s s vss 30f
 Cest_out out vss 50f
 * estimated wire/bottom-plate load: P wiring between Cf, cff and cfr, ~20 fF
 Cest_p p vss 20f
+* estimated wire/bottom-plate load: AZM between the two az TGs and XAZT, ~5 fF
+Cest_azm azm vss 5f
 * ---- switches (notac_tg, complement from notac_inv) ----
-* az: S to OUT. Small (wn = 0.6u, wp = 1.2u, minimum L): ~4 kohm near 1.0 V settles S against
-* C_S ~3 pF in tens of ns; its channel charge (~1 fF of gate) is injected onto S once a pulse at
-* the same S level every time (S is always at VREF2 + Vos when az opens), so it is signal independent.
+* az: S to OUT, as a T-switch: two TGs in series (S to AZM, AZM to OUT), and AZM held on VREF2 by
+* XAZT while az is open. A single TG's own S-to-OUT capacitance (and S's wiring beside OUT's) is a
+* feedback capacitor that the auto-zero half empties every period: a leak of C_SO/Cf a pulse toward
+* VREF2 (4.5 fF gave 8.1e-4 on the first drawn core; design notes, "The drawn core's leak"). With
+* AZM on a fixed level S sees none of OUT through the switch. Each TG small (wn = 0.6u, wp = 1.2u,
+* minimum L; ~8 kohm for the pair near 1.0 V settles S against C_S ~3 pF in tens of ns); XAZ1's
+* channel charge is injected onto S once a pulse at the same S level every time (S is always at
+* VREF2 + Vos when az opens), so it is signal independent.
 XAZI c_az az_b vdd vss notac_inv
-XAZ s out c_az az_b vdd vss notac_tg wn=0.6u wp=1.2u
-* cff: P to OUT, in the feedback path while integrating; P swings 0.4..1.6 V, so both halves are
-* kept: wn = 1u, wp = 2u (~2 kohm), zero at 1/(2 pi R Cf) ~ 15 MHz, far above the loop's UGF.
+XAZ1 s azm c_az az_b vdd vss notac_tg wn=0.6u wp=1.2u
+XAZ2 azm out c_az az_b vdd vss notac_tg wn=0.6u wp=1.2u
+* AZM to VREF2 while az is open (AZM sits near VREF2 + Vos, so an NMOS alone conducts)
+XAZT azm az_b vref2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+* cff: P to OUT, in the feedback path while integrating; P swings 0.45..1.55 V. One NMOS (XCFF,
+* 4u/0.45u, ~2 kohm at P = 1.55 V: zero at 1/(2 pi R Cf) ~ 15 MHz, far above the loop's UGF) and a
+* half-size dummy NMOS (XCFD, 2u/0.45u, source and drain on P, gate on cff_b). When cff opens, XCFF
+* leaves about half its channel charge, Cox*W*L*(VDD - V_P - Vt(V_P))/2, and the overlap charge of
+* its gate's fall after turn-off, on the floating P; both depend on P's level (a TG's two halves add
+* there, they do not cancel: the first cut's 1u/2u TG gave -2.3e-4 a pulse of anti-leak, design
+* notes, "The drawn core's leak"). XCFD turns on an inverter delay later, with P floating, and draws
+* its whole channel (W/2) and its two overlaps from P at the same V_P and the same Vt: the
+* level-dependent parts cancel, and what is left is a constant step.
 XCFFI c_cff cff_b vdd vss notac_inv
-XCFF p out c_cff cff_b vdd vss notac_tg wn=1u wp=2u
+XCFF p c_cff out vss sg13_hv_nmos w=4u l=0.45u ng=1
+XCFD p cff_b p vss sg13_hv_nmos w=0.8u l=0.45u ng=1
 * cfr: P to VREF2, in the conversion reset only (4 us to settle): small
 XCFRI c_cfr cfr_b vdd vss notac_inv
 XCFR p vref2 c_cfr cfr_b vdd vss notac_tg wn=0.6u wp=1.2u

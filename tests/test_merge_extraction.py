@@ -201,3 +201,21 @@ def test_command_line(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0 and "not closed" in r.stderr
     assert not (tmp_path / "o.spice").exists()
+
+
+def test_shorted_mos_dummy_dropped():
+    # X2: gate, source, drain and well on tail (a pair's end dummy, one junction area written as 0
+    # as Magic does for a strip it shares): dropped; X3 has its gate elsewhere: kept, refused
+    # without its junction areas
+    text = """.subckt cell tail f1 g
+X1 f1 g tail tail sg13_hv_pmos w=10u l=0.6u as=1p ad=1p ps=4u pd=4u
+X2 tail tail tail tail sg13_hv_pmos w=10u l=0.6u as=0 ad=1.9p ps=0 pd=10.38u
+Cw0 tail f1 1f
+.ends cell
+"""
+    out = mx.merge(text, "cell")
+    names = [ln.split()[0] for ln in out.splitlines() if ln and not ln.startswith(("*", "."))]
+    assert names == ["X1", "Cw0"]
+    assert "1 shorted dummies dropped" in out and "dropped: X2" in out
+    with pytest.raises(mx.NetlistError):
+        mx.merge(text.replace("X2 tail tail tail tail", "X2 tail g tail tail"), "cell")

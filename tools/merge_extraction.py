@@ -19,6 +19,9 @@ This writes the same circuit with parallel devices as one:
   merged device draws the sigma of the fingers' sum. Summed rectangles always have such a w, l
   (sum of sqrt(a_i) >= sqrt(sum a_i)); a group where none exists stays as drawn.
 - a cap_cmim with both plates on one net (a shorted dummy) is dropped: it holds no charge.
+- a MOS with all four terminals on one net (a shorted dummy, such as the input pair's end
+  dummies, gate, source, drain and well on tail) is dropped too: none of its charges can move.
+  The match drops both kinds alike.
 - every other capacitor is kept; those between the same two nets are summed into one.
 
 Anything else in the netlist (another element or device kind, a malformed line) is refused.
@@ -114,6 +117,10 @@ def parse(text, cell=None):
                     if k not in params:
                         raise NetlistError(f"MOS without {k}: {line}")
                     value(params[k])
+                if len(set(nets)) == 1:
+                    mos.append({"name": tok[0], "nets": nets, "model": model, "params": params,
+                                "dummy": True})
+                    continue
                 if value(params["as"]) <= 0 or value(params["ad"]) <= 0:
                     raise NetlistError(f"MOS without its junction areas: {line}")
                 value(params.get("ng", "1"))
@@ -208,12 +215,15 @@ def merge_caps(caps):
 def merge(text, cell=None):
     """The merged netlist (text) of Magic's flat netlist text."""
     head, mos, mims, caps = parse(text, cell)
+    mos_dummies = [m for m in mos if m.get("dummy")]
+    mos = [m for m in mos if not m.get("dummy")]
     mos_groups = merge_mos(mos)
     mim_groups, dummies = merge_mims(mims)
     cap_groups = merge_caps(caps)
     name = head.split()[1]
     out = [f"* {name}: Magic's extraction with parallel devices merged (tools/merge_extraction.py)",
-           f"* {len(mos)} MOS fingers -> {len(mos_groups)} devices; {len(mims)} cap_cmim -> "
+           f"* {len(mos)} MOS fingers -> {len(mos_groups)} devices and {len(mos_dummies)} shorted "
+           f"dummies dropped; {len(mims)} cap_cmim -> "
            f"{len(mim_groups)} devices and {len(dummies)} shorted dummies dropped; "
            f"{len(caps)} capacitors -> {len(cap_groups)}",
            head]
@@ -229,8 +239,8 @@ def merge(text, cell=None):
         out.append(f"* {g['names'][0]}: {len(g['names'])} unit(s) {' '.join(g['names'])}")
         out.append(f"{g['names'][0]} {g['nets'][0]} {g['nets'][1]} {MIM_MODEL} "
                    f"w={fmt(g['w'], 'u')} l={fmt(g['l'], 'u')}")
-    if dummies:
-        out.append("* shorted dummies dropped: " + " ".join(d["name"] for d in dummies))
+    if dummies or mos_dummies:
+        out.append("* shorted dummies dropped: " + " ".join(d["name"] for d in mos_dummies + dummies))
     for cname, nets, c in cap_groups:
         out.append(f"{cname} {nets[0]} {nets[1]} {fmt(c)}")
     out.append(f".ends {name}")
