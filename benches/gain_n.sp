@@ -13,6 +13,8 @@
 * solver options as in the channel deck, with their reasons there
 .option method=gear reltol=1e-3 chgtol=1e-12 klu
 .param imb_ff=0 force=1 tcode=32 hs_ff=3.125
+* the logic's reset is first released at t_rel (benches/rig.inc paces the power-up by it)
+.param t_rel=120u
 * releases of rst_n (us): 120, 192, 264, 384, 504, 720, 936, 1344, 1752, 2544; stop at 3332 us
 VRST a_rst 0 PWL(0 0 120u 0 120.002u {dvdd} 189u {dvdd} 189.002u 0 192u 0 192.002u {dvdd}
 + 261u {dvdd} 261.002u 0 264u 0 264.002u {dvdd} 381u {dvdd} 381.002u 0 384u 0 384.002u {dvdd}

@@ -56,13 +56,16 @@ XAZ2 azm out c_az az_b vdd vss notac_tg wn=0.6u wp=1.2u
 XAZT azm az_b vref2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 * cff: P to OUT, in the feedback path while integrating; P swings 0.45..1.55 V. One NMOS (XCFF,
 * 4u/0.45u, ~2 kohm at P = 1.55 V: zero at 1/(2 pi R Cf) ~ 15 MHz, far above the loop's UGF) and a
-* half-size dummy NMOS (XCFD, 2u/0.45u, source and drain on P, gate on cff_b). When cff opens, XCFF
-* leaves about half its channel charge, Cox*W*L*(VDD - V_P - Vt(V_P))/2, and the overlap charge of
-* its gate's fall after turn-off, on the floating P; both depend on P's level (a TG's two halves add
-* there, they do not cancel: the first cut's 1u/2u TG gave -2.3e-4 a pulse of anti-leak, design
-* notes, "The drawn core's leak"). XCFD turns on an inverter delay later, with P floating, and draws
-* its whole channel (W/2) and its two overlaps from P at the same V_P and the same Vt: the
-* level-dependent parts cancel, and what is left is a constant step.
+* dummy NMOS on P (XCFD, source and drain on P, gate on cff_b). When cff opens, XCFF leaves part of
+* its channel charge, Cox*W*L*(VDD - V_P - Vt(V_P)), and the overlap charge of its gate's fall after
+* turn-off on the floating P; both grow with P's level, a leak of the wrong sign (a TG's two halves
+* add there, they do not cancel: the first cut's 1u/2u TG gave -2.3e-4 a pulse, design notes, "The
+* drawn core's leak"). XCFD turns on an inverter delay later, with P floating, and draws its whole
+* channel and its two overlaps from P at the same V_P and the same Vt. XCFF leaves about a third of
+* its charge on P (most goes to OUT, the low side), so the dummy that cancels it is 0.8u, not the
+* textbook half (2u): on the extraction, core_leak gave 4.3e-4 with 2u, 8.3e-5 with 1u and 1.3e-5
+* with 0.8u at tt (1.1e-6 / 9.0e-6 at slow_cold / fast_hot); what is left of P's 1.3 fF to OUT in the
+* drawn core is inside that figure.
 XCFFI c_cff cff_b vdd vss notac_inv
 XCFF p c_cff out vss sg13_hv_nmos w=4u l=0.45u ng=1
 XCFD p cff_b p vss sg13_hv_nmos w=0.8u l=0.45u ng=1

@@ -57,3 +57,12 @@ def test_figures_and_verdicts():
         gn.verdicts(gn.figures_of("ratio_n48 = 2.0\ndev_n48_pct = 0.1"))
     with pytest.raises(gn.GainNError):
         gn.figures_of("ratio_n48 = two")
+
+
+def test_inline_includes(tmp_path):
+    (tmp_path / "a.inc").write_text("* a\n.model m d_cosim simulation=\"$ROOT/lib.so\"\n.include $ROOT/b.inc\n")
+    (tmp_path / "b.inc").write_text("rb 1 0 1k\n")
+    out = gn.inline_includes("v1 1 0 1\n.include $ROOT/a.inc\n.end\n", str(tmp_path))
+    assert out == f"v1 1 0 1\n* a\n.model m d_cosim simulation=\"{tmp_path}/lib.so\"\nrb 1 0 1k\n.end\n"
+    with pytest.raises(gn.GainNError):
+        gn.inline_includes(".include $ROOT/none.inc\n", str(tmp_path))

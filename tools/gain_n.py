@@ -10,7 +10,7 @@ For each corner asked (default tt and fast_hot, where the drawn core's first cut
 Each ratio should be within 1 % of N/24 (dev_nN_pct); a miss is listed with its figure.
 Writes build/gain_n/results.json (merged over calls) and doc/results/gain_n.md.
 A run at tt takes about 35 minutes of CPU (3.3 ms of channel time).
-Usage: tools/gain_n.py [--corner tt,fast_hot] [-j N] [--report-only]
+Usage: tools/gain_n.py [--corner tt,fast_hot] [-j N] [--reuse] [--report-only]
 """
 import argparse
 import datetime
@@ -43,6 +43,25 @@ def header_of(run_sp):
     raise GainNError("the run deck has no '.include cells.spice'")
 
 
+def inline_includes(text, root, depth=0):
+    """The deck with every `.include $ROOT/...` line replaced by that file's text, $ROOT resolved
+    in it too (as signoff writes a bench's run deck, whose included files hold $ROOT as well)."""
+    if depth > 5:
+        raise GainNError("includes nested too deep")
+    out = []
+    for line in text.replace("$ROOT", root).splitlines():
+        tok = line.split()
+        if len(tok) == 2 and tok[0].lower() == ".include" and tok[1].startswith(root + "/"):
+            try:
+                with open(tok[1]) as fh:
+                    out.append(inline_includes(fh.read(), root, depth + 1).rstrip("\n"))
+            except OSError as exc:
+                raise GainNError(f"included file missing: {tok[1]}") from exc
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def figures_of(text):
     """{name: value} of 'name = value' lines; a garbled value raises."""
     out = {}
@@ -72,16 +91,22 @@ def verdicts(figs, limit=LIMIT_PCT):
     return rows
 
 
-def run_corner(corner, jobs_note):
+def run_corner(corner, reuse):
     d = os.path.join(OUT, corner)
     os.makedirs(d, exist_ok=True)
     rec = {"corner": corner, "date": datetime.date.today().isoformat(), "commit": git_commit()}
     gain_out = os.path.join(d, "gain")
-    with open(os.path.join(d, "signoff_sim_gain.log"), "w") as log:
-        r = subprocess.run(["signoff", "sim", "signoff/notac.toml", "gain", "--corner", corner,
-                            "--samples", "0", "-j", "1", "--out", gain_out], cwd=ROOT, stdout=log,
-                           stderr=subprocess.STDOUT)
-    rec["gain_rc"] = r.returncode
+    glog = os.path.join(d, "signoff_sim_gain.log")
+    if reuse and os.path.isfile(glog):
+        # --reuse: the gain bench's run of an earlier call (same sources) is kept
+        with open(glog) as fh:
+            rec["gain_rc"] = 0 if "missed" not in fh.read() else 1
+    else:
+        with open(glog, "w") as log:
+            r = subprocess.run(["signoff", "sim", "signoff/notac.toml", "gain", "--corner", corner,
+                                "--samples", "0", "-j", "1", "--out", gain_out], cwd=ROOT,
+                               stdout=log, stderr=subprocess.STDOUT)
+        rec["gain_rc"] = r.returncode
     src = os.path.join(gain_out, "spec", "gain", corner)
     if not os.path.isfile(os.path.join(src, "run.sp")):
         rec["error"] = f"no gain run folder in {src}"
@@ -96,7 +121,7 @@ def run_corner(corner, jobs_note):
     with open(os.path.join(src, "run.sp")) as fh:
         head = header_of(fh.read())
     with open(os.path.join(ROOT, "benches", "gain_n.sp")) as fh:
-        deck = fh.read().replace("$ROOT", ROOT)
+        deck = inline_includes(fh.read(), ROOT)
     with open(os.path.join(run, "run.sp"), "w") as fh:
         fh.write(head + deck)
     with open(os.path.join(run, "run.log"), "w") as log:
@@ -158,6 +183,7 @@ def main():
     ap.add_argument("--corner", default="tt,fast_hot")
     ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--report-only", action="store_true")
+    ap.add_argument("--reuse", action="store_true", help="keep the gain bench's run of an earlier call")
     a = ap.parse_args()
     results = {}
     if os.path.isfile(RESULTS):
@@ -166,7 +192,7 @@ def main():
     if not a.report_only:
         corners = [c for c in a.corner.split(",") if c]
         with ThreadPoolExecutor(max_workers=max(1, a.j)) as ex:
-            for rec in ex.map(lambda c: run_corner(c, a.j), corners):
+            for rec in ex.map(lambda c: run_corner(c, a.reuse), corners):
                 results[rec["corner"]] = rec
         os.makedirs(OUT, exist_ok=True)
         with open(RESULTS, "w") as fh:

@@ -113,7 +113,7 @@ of the search at N = 96 (OUT and the held VOUT - VREFOUT shrink as the code sett
 frames at N = 24 at rest (-5.15 mV held at the end of the frame), at +2.5 g and at -2.5 g,
 1.0051 V of span.
 
-The drawn core (layout/notac_core.py, the kit's PCells, 264 x 196 um) is clean in the kit's DRC
+The drawn core (layout/notac_core.py, the kit's PCells, 273 x 197 um) is clean in the kit's DRC
 and matches its LVS netlists (notes on the core layout, "Checks").
 
 ![notac_core layout](doc/notac_core_layout.png)
