@@ -14,7 +14,7 @@ under sign-off is its extraction from the drawn core; the other blocks are schem
    step.sp     the signal path (benches/model/signal_path.inc) for NPUL pulses at +FS and -FS: OUT
                after each pulse, fitted as a leaky integrator (notac.model_params.leaky_steps),
                gives GAIN and V_INJ (the step at OUT = VREF2) and LEAK (the share of OUT - VREF2
-               lost a pulse: cff's charge injection onto the floating P depends on P's level),
+               lost a pulse; its causes on the drawn core: design notes, "The drawn core's leak"),
                OUT after the first pulse V_START;
    sh.sp       the sh bench's deck: KSF = -gain, V_PED = pedestal, V_SF = VREFOUT - VREF2 in hold;
    comp.sp     the comp bench's deck: VOS_CMP = its input offset.
