@@ -830,6 +830,108 @@ of it with one line added, `.option cshunt=1e-14` as in the channel-level decks:
   Fix: notac.datasheet reads both (tests with a case of each, and a sample without its number
   fails).
 
+## The drawn core's leak
+- **The integrator lost about 0.1 % of OUT - VREF2 a pulse on the drawn core.** The model bench's
+  core step fitted LEAK = 1.06e-3 (tt), and the gain ratio fell from 2.002 (schematic) to 1.978 on
+  the extraction. Bench core_leak (new, benches/core_leak.sp, fit in notac.leak with tests): five
+  copies of the core with the channel's auto-zero load, driven in six periods to OUT = VREF2 -0.5,
+  -0.25, 0, +0.25 and +0.5 V, then ten idle periods with the same switch sequence and no signal; the
+  mean idle step of each copy against its level gives the leak with time and pulse count the same
+  in every copy. Figures, tt (`signoff sim signoff/notac.toml core_leak --corner tt`, with and
+  without `--schematic`; scratch copies of the extracted run with one capacitor taken out):
+
+  | netlist | leak a pulse | leak above / below VREF2 |
+  |---|---|---|
+  | schematic (devices only) | -2.26e-4 | -3.24e-4 / -1.53e-4 |
+  | extraction, first cut | +9.63e-4 | +8.92e-4 / +1.02e-3 |
+  | the same without its 4.54 fF from S to OUT | +1.51e-4 | |
+  | the same without its 1.98 fF from P to OUT | +6.16e-4 | |
+
+  Cause: three parts that add. (1) S to OUT, 4.54 fF of wiring (the band's out and s lines side by
+  side, the risers, az's own strips): a feedback capacitor that the auto-zero half empties every
+  period, a leak of C_SO/Cf = 8.2e-4. It was not among the suspects: S floats in the integrate half
+  while OUT goes from the auto-zero level to P's. (2) P to OUT, 1.98 fF: OUT drops to VREF2 while P
+  floats, 3.6e-4. (3) cff's charge at opening, which grows with P's level in both halves of a TG
+  (the NMOS channel charge -Cox*W*L*(VDD - V - Vt) and the PMOS one Cox*W*L*(V - |Vt|) both rise
+  with V; they cancel at one level only, and their slopes add): an anti-leak of -2.3e-4, stronger
+  above VREF2. A capacitance from P or S to a node at the same level in every period (X, VSS, the
+  gates) gives a constant step, as expected.
+- **Fix.** az became a T-switch: two TGs in series (S to AZM, AZM to OUT, each 0.6u/1.2u) and an
+  NMOS (XAZT, 0.6u/0.45u) that holds AZM on VREF2 while az is open, so S sees no OUT through the
+  switch. cff became one NMOS (XCFF 4u/0.45u, about the TG's resistance at P = 1.55 V) with a dummy
+  NMOS on P (XCFD, source and drain on P, gate on cff_b): it turns on an inverter delay after XCFF
+  turns off, with P floating, and takes its channel and overlap charge from P at the same level and
+  threshold. XCFF leaves only about a third of its charge on P (the rest goes to OUT, the low side),
+  so the cancelling dummy is 0.8u, not the half-size 2u: on the extraction, tt, core_leak read
+  +4.35e-4 with 2u, +8.3e-5 with 1u, +1.3e-5 with 0.8u (the schematic: 2u +2.54e-4, 0.8u -1.84e-4,
+  none -4.61e-4; scratch copies of the run with XCFD's width changed). In the layout OUT's riser and
+  band line are kept apart from S's and P's by vss's (riser order out, vss, p, s; band s, p, vss,
+  out from the bottom, OUT's nearest Cl, so no S or P line passes under OUT's drop), and p is the
+  channel's lowest track (its strips rise 0.7 um beside cff's OUT strip). Extraction: S to OUT
+  0.13 fF, P to OUT 1.28 fF (cff's own strips; the dummy's size includes them), AZM to OUT 1.03 fF
+  (harmless: AZM is on VREF2 while az is open).
+- **Figures after the fix** (extracted core; `signoff sim signoff/notac.toml BENCH --corner C`,
+  one run each): core_leak leak 1.3e-5 / 1.1e-6 / 9.0e-6 at tt / slow_cold / fast_hot (row
+  core_leak: +-1e-4), above / below VREF2 -2.2e-5 / +4.4e-5 at tt, -4.6e-5 / +4.7e-5 at slow_cold,
+  -2.8e-6 / +1.1e-5 at fast_hot; the step at rest (what az and cff inject) 296 / 269 / 291 uV.
+  core_tran settle_err 27.0 / 24.4 / 30.1 uV and settle_err_neg 12.8 / 15.9 / 8.9 uV (rows 50 uV).
+  The drawn core's configuration (`signoff run signoff/notac_core.toml`): DRC clean, LVS match,
+  core_pm_integrating 85.9 / 84.9 / 85.6 deg (was 83.8 / 83.0 / 84.3); the ota_loop bench's
+  auto-zero margin fell to 72.4 / 69.5 / 71.1 deg (from about 80): the T-switch doubles az's
+  resistance in the unity-gain loop. Gain bench (`signoff sim ... gain --corner C --samples 0`):
+  ratio 2.0005 at tt and 2.0006 at fast_hot (first drawn core 1.978 at tt; rows gain_ratio 2 %,
+  gain_ratio_close 0.5 %).
+- **The model bench's fitted leak stays near its row** (`signoff sim signoff/notac.toml model
+  --corner C`, one run each, extracted core): LEAK 1.19e-4 at tt (row model_leak +-1e-4: missed)
+  and 7.0e-5 / 9.2e-5 at slow_cold / fast_hot (met). Its core step reads the signal path
+  during 8 signal pulses, not idle periods: the signal step (half the difference of the +FS and
+  -FS copies) still falls by about 1.3 uV a pulse, 21.2745 to 21.2560 mV over 15 pulses at tt (a
+  scratch 16-pulse copy of the bench's step deck in the run's folder), most on the +FS side (P
+  below VREF2), while core_leak's idle periods see 1.3e-5. The same fit over 16 pulses gives
+  6.8e-5: the figure depends on the range of OUT the 8 pulses cover, so the shrink is not linear in
+  OUT's level. What makes a signal pulse lose more with OUT's level than an idle one is not traced
+  (not the summing node's settling: core_tran reads at most 1 to 2 uV on S in pulses 1 to 23).
+  With XCFD at 0.6u (a scratch copy of the run with its width changed), the bench's 8-pulse fit
+  gives 3.6e-5 (16 pulses -1.3e-6) and core_leak -5.7e-5 (above / below VREF2 -9.2e-5 / -2.6e-5):
+  both inside their rows at tt, with less margin for core_leak; not run at the other corners and
+  not taken. Other figures of the same runs: GAIN 0.98505 / 0.98437, V_INJ 291 / 293 uV, V_START
+  1.14 / 1.44 mV (was -12 uV: the first period has no cff opening before its reading, and the
+  NMOS switch with its dummy leaves a constant step where the TG left almost none), fs_err_pct
+  0.375 / 0.427 (row 1.0; was 0.044 / 0.070), sqrtn_dev_pct 12.8 / 11.7 (stretch 10; was 19.2 /
+  18.9: the leak no longer pulls the noise of large N down) at tt / fast_hot; at slow_cold
+  fs_err_pct 0.297 and sqrtn_dev_pct 13.3. The model's records (`make sine`, `make noise-sweep`)
+  were run again with the tt parameters (doc/results/model_params_tt.json): the held amplitude at
+  N = 384 is 0.4954 V against 0.5061 V at N = 24 (0.4161 against 0.5002 V before).
+- **The channel's other benches that hold the core, at tt** (`signoff sim signoff/notac.toml BENCH
+  --corner tt`): noise 0.424 mg (was 0.427), boost_pm 86.0 / 86.0 deg, ota_start 1, core_span
+  1.0121 V (was 1.0007: the leak no longer takes 1.1 % of it), ota_loop pm_integrating 85.6 /
+  84.9 / 85.9 and pm_autozero 73.5 / 72.1 / 74.6 deg at tt / slow_cold / fast_hot (with the
+  auto-zero load). Not run on this design: channel, linearity, sh, the crossings.
+- **Gain against N** (`make gain-n`, tools/gain_n.py, outside CI: the channel with its logic, the
+  extracted core, +-3.125 fF with sensor units of 0.78 fF, trim code 32; runs of 2026-12-24 on the
+  sources of commit 343f952, which the tool's report names as bfe3045 with uncommitted sources, the
+  differences being comments and the tool itself; 1,769 s of CPU each): gain over N = 24's at
+  N = 48 / 96 / 192 / 384, deviation from N/24: tt +0.20 / +0.11 / -0.40 / -0.39 %, fast_hot
+  +0.42 / +0.40 / -0.77 / -0.34 %, every one within 1 % (doc/results/gain_n.md). The first drawn
+  core in a scratch copy of the gain deck (same input, tt): -1.2 / -3.5 / -8.0 / -15.8 %. Linearity
+  bench at tt: 0.0191 %FS (row 0.5).
+
+## The drawn core's matching and supply
+- **The input pair's end segments had no neighbours, and the sinks sat 167 um apart.** Both end
+  segments of the A B B A A B B A row were XMP1 at 0.62 um from the n-well's edge; XMN1 and XMN2
+  were at the two ends of the NMOS row (f2's track about 240 um against 95 um for f1), and the row's
+  59 uA returned through one 263 um Metal1 strip to one vss riser (about 1.4 mV at XMN2 by
+  estimate). Fix (layout only): a two-finger dummy of the pair's 10u/0.6u at each end of the row
+  (XDPL, XDPR), gate, source and drain on tail, the well (the match drops them, and so does the merge
+  of the extraction, tools/merge_extraction.py, with a test); XMN1 and XMN2 side by side after the
+  switches, then XMN3 and XMN4 in the same order (f1's track now reaches 200 um and f2's 221 um);
+  a Metal2 strap over the ptap strip joined every micron, and a second vss riser at the row's right
+  end up to the dummy ring's Metal5 (vss through Cl's bottom plate). Estimate of the drop (a line of
+  the strip's resistance with 25 uA at each sink's centre and 9 uA of bias at theirs, Metal1 and
+  Metal2 taken at 0.135 and 0.103 ohm/sq, the second riser's path at no resistance): 0.14 mV at
+  XMN1 and 0.17 mV at XMN2, against 0.84 and 1.43 mV with the Metal1 strip alone and one riser. Not
+  simulated: the extraction is capacitance only. DRC clean, LVS match; 273 x 197 um (53,938 um2).
+
 ## Noise on the load the logic presents (design review R2)
 Figures in [notes-ota.md](notes-ota.md), "Noise on the load the logic presents".
 - **The noise bench counted a load that the logic does not present, and a constant signal.** It
