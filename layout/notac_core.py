@@ -134,7 +134,7 @@ for i, d in enumerate(PMOS):
         f = "f1" if d[0].startswith("XMP1") else "f2"
         PMOS[i] = (d[0], d[1], d[2], d[3], ["tail", f] * 3, d[5], d[6])
 
-WCFD = 0.8               # cff's dummy (spice/notac_core.sp, XCFD)
+WCFD = 0.7               # cff's dummy (spice/notac_core.sp, XCFD)
 NMOS = [
     ("XAZI.n", 0.6, 0.45, 1, ["vss", "az_b"], "c_az"),
     ("XAZ1.n", 0.6, 0.45, 1, ["s", "azm"], "c_az"),

@@ -62,13 +62,14 @@ XAZT azm az_b vref2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 * add there, they do not cancel: the first cut's 1u/2u TG gave -2.3e-4 a pulse, design notes, "The
 * drawn core's leak"). XCFD turns on an inverter delay later, with P floating, and draws its whole
 * channel and its two overlaps from P at the same V_P and the same Vt. XCFF leaves about a third of
-* its charge on P (most goes to OUT, the low side), so the dummy that cancels it is 0.8u, not the
-* textbook half (2u): on the extraction, core_leak gave 4.3e-4 with 2u, 8.3e-5 with 1u and 1.3e-5
-* with 0.8u at tt (1.1e-6 / 9.0e-6 at slow_cold / fast_hot); what is left of P's 1.3 fF to OUT in the
-* drawn core is inside that figure.
+* its charge on P (most goes to OUT, the low side), so the dummy that cancels it is 0.7u, not the
+* textbook half (2u): on the extraction, core_leak gave 4.3e-4 with 2u, 8.3e-5 with 1u, 1.3e-5 with
+* 0.8u and -2.2e-5 with 0.7u at tt; 0.7u also brings the model bench's fit from the signal path, which
+* reads about 1e-4 more than idle periods, to 7.4e-5 at tt (design notes, "The drawn core's leak");
+* what is left of P's 1.3 fF to OUT in the drawn core is inside these figures.
 XCFFI c_cff cff_b vdd vss notac_inv
 XCFF p c_cff out vss sg13_hv_nmos w=4u l=0.45u ng=1
-XCFD p cff_b p vss sg13_hv_nmos w=0.8u l=0.45u ng=1
+XCFD p cff_b p vss sg13_hv_nmos w=0.7u l=0.45u ng=1
 * cfr: P to VREF2, in the conversion reset only (4 us to settle): small
 XCFRI c_cfr cfr_b vdd vss notac_inv
 XCFR p vref2 c_cfr cfr_b vdd vss notac_tg wn=0.6u wp=1.2u

@@ -862,28 +862,35 @@ of it with one line added, `.option cshunt=1e-14` as in the channel-level decks:
   NMOS on P (XCFD, source and drain on P, gate on cff_b): it turns on an inverter delay after XCFF
   turns off, with P floating, and takes its channel and overlap charge from P at the same level and
   threshold. XCFF leaves only about a third of its charge on P (the rest goes to OUT, the low side),
-  so the cancelling dummy is 0.8u, not the half-size 2u: on the extraction, tt, core_leak read
-  +4.35e-4 with 2u, +8.3e-5 with 1u, +1.3e-5 with 0.8u (the schematic: 2u +2.54e-4, 0.8u -1.84e-4,
-  none -4.61e-4; scratch copies of the run with XCFD's width changed). In the layout OUT's riser and
+  so the cancelling dummy is near 0.8u, not the half-size 2u: on the extraction, tt, core_leak read
+  +4.35e-4 with 2u, +8.3e-5 with 1u, +1.3e-5 with 0.8u, -5.7e-5 with 0.6u (the schematic: 2u
+  +2.54e-4, 0.8u -1.84e-4, none -4.61e-4; scratch copies of the run with XCFD's width changed). The
+  drawn dummy is 0.7u: the model bench's fit from signal pulses reads about 1e-4 more than idle
+  periods (below), and 0.7u puts both inside +-1e-4 at tt. In the layout OUT's riser and
   band line are kept apart from S's and P's by vss's (riser order out, vss, p, s; band s, p, vss,
   out from the bottom, OUT's nearest Cl, so no S or P line passes under OUT's drop), and p is the
   channel's lowest track (its strips rise 0.7 um beside cff's OUT strip). Extraction: S to OUT
   0.13 fF, P to OUT 1.28 fF (cff's own strips; the dummy's size includes them), AZM to OUT 1.03 fF
   (harmless: AZM is on VREF2 while az is open).
-- **Figures after the fix** (extracted core; `signoff sim signoff/notac.toml BENCH --corner C`,
-  one run each): core_leak leak 1.3e-5 / 1.1e-6 / 9.0e-6 at tt / slow_cold / fast_hot (row
-  core_leak: +-1e-4), above / below VREF2 -2.2e-5 / +4.4e-5 at tt, -4.6e-5 / +4.7e-5 at slow_cold,
-  -2.8e-6 / +1.1e-5 at fast_hot; the step at rest (what az and cff inject) 296 / 269 / 291 uV.
-  core_tran settle_err 27.0 / 24.4 / 30.1 uV and settle_err_neg 12.8 / 15.9 / 8.9 uV (rows 50 uV).
+- **Figures after the fix, XCFD 0.7u as drawn** (extracted core; `signoff sim signoff/notac.toml
+  BENCH --corner C`, one run each): core_leak leak -2.2e-5 / -3.0e-5 / -3.1e-5 at tt / slow_cold /
+  fast_hot (row core_leak: +-1e-4), above / below VREF2 -5.7e-5 / +9.2e-6 at tt, -7.7e-5 / +1.5e-5
+  at slow_cold, -4.3e-5 / -2.8e-5 at fast_hot; the step at rest (what az and cff inject) 225 / 219 /
+  196 uV; core_tran settle_err 27.1 / 24.4 / 30.2 uV and settle_err_neg 12.7 / 15.8 / 8.8 uV (rows
+  50 uV); model bench at tt: LEAK 7.4e-5, fs_err_pct 0.385. With XCFD 0.8u (the first cut of the fix):
+  core_leak 1.3e-5 / 1.1e-6 / 9.0e-6, above / below VREF2 -2.2e-5 / +4.4e-5 at tt; core_tran 27.0 /
+  24.4 / 30.1 and 12.8 / 15.9 / 8.9 uV. Every figure below that names no width is from 0.8u, which
+  differs from 0.7u by about -3.5e-5 in the leak and nothing else seen.
   The drawn core's configuration (`signoff run signoff/notac_core.toml`): DRC clean, LVS match,
   core_pm_integrating 85.9 / 84.9 / 85.6 deg (was 83.8 / 83.0 / 84.3); the ota_loop bench's
   auto-zero margin fell to 72.4 / 69.5 / 71.1 deg (from about 80): the T-switch doubles az's
   resistance in the unity-gain loop. Gain bench (`signoff sim ... gain --corner C --samples 0`):
   ratio 2.0005 at tt and 2.0006 at fast_hot (first drawn core 1.978 at tt; rows gain_ratio 2 %,
   gain_ratio_close 0.5 %).
-- **The model bench's fitted leak stays near its row** (`signoff sim signoff/notac.toml model
-  --corner C`, one run each, extracted core): LEAK 1.19e-4 at tt (row model_leak +-1e-4: missed)
-  and 7.0e-5 / 9.2e-5 at slow_cold / fast_hot (met). Its core step reads the signal path
+- **The model bench's fitted leak with XCFD 0.8u stayed near its row** (`signoff sim
+  signoff/notac.toml model --corner C`, one run each, extracted core): LEAK 1.19e-4 at tt (row
+  model_leak +-1e-4: missed) and 7.0e-5 / 9.2e-5 at slow_cold / fast_hot (met); with 0.7u, 7.4e-5 at tt
+  (slow_cold and fast_hot not run again at 0.7u). Its core step reads the signal path
   during 8 signal pulses, not idle periods: the signal step (half the difference of the +FS and
   -FS copies) still falls by about 1.3 uV a pulse, 21.2745 to 21.2560 mV over 15 pulses at tt (a
   scratch 16-pulse copy of the bench's step deck in the run's folder), most on the +FS side (P
@@ -893,15 +900,15 @@ of it with one line added, `.option cshunt=1e-14` as in the channel-level decks:
   (not the summing node's settling: core_tran reads at most 1 to 2 uV on S in pulses 1 to 23).
   With XCFD at 0.6u (a scratch copy of the run with its width changed), the bench's 8-pulse fit
   gives 3.6e-5 (16 pulses -1.3e-6) and core_leak -5.7e-5 (above / below VREF2 -9.2e-5 / -2.6e-5):
-  both inside their rows at tt, with less margin for core_leak; not run at the other corners and
-  not taken. Other figures of the same runs: GAIN 0.98505 / 0.98437, V_INJ 291 / 293 uV, V_START
+  both inside their rows at tt, with less margin for core_leak; 0.7u was taken between the two. Other figures of the same runs: GAIN 0.98505 / 0.98437, V_INJ 291 / 293 uV, V_START
   1.14 / 1.44 mV (was -12 uV: the first period has no cff opening before its reading, and the
   NMOS switch with its dummy leaves a constant step where the TG left almost none), fs_err_pct
   0.375 / 0.427 (row 1.0; was 0.044 / 0.070), sqrtn_dev_pct 12.8 / 11.7 (stretch 10; was 19.2 /
   18.9: the leak no longer pulls the noise of large N down) at tt / fast_hot; at slow_cold
   fs_err_pct 0.297 and sqrtn_dev_pct 13.3. The model's records (`make sine`, `make noise-sweep`)
-  were run again with the tt parameters (doc/results/model_params_tt.json): the held amplitude at
-  N = 384 is 0.4954 V against 0.5061 V at N = 24 (0.4161 against 0.5002 V before).
+  were run again with the tt parameters of the 0.7u run (doc/results/model_params_tt.json): the
+  held amplitude at N = 384 is 0.4996 V against 0.5063 V at N = 24 (0.4161 against 0.5002 V
+  before the fix); sqrt(N) 12.5 %.
 - **The channel's other benches that hold the core, at tt** (`signoff sim signoff/notac.toml BENCH
   --corner tt`): noise 0.424 mg (was 0.427), boost_pm 86.0 / 86.0 deg, ota_start 1, core_span
   1.0121 V (was 1.0007: the leak no longer takes 1.1 % of it), ota_loop pm_integrating 85.6 /
