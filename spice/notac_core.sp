@@ -7,8 +7,8 @@
 * compares; under sign-off every deck simulates the extraction instead.
 * Plates: a cap_cmim's bottom plate (MINUS) carries the parasitic to substrate. C1's bottom plate is
 * on X: there it only adds to Cx (~4.2 pF already) and lowers Qs by a few per cent, which the span
-* trim of Cf absorbs; on S it would add to C_S, which raises the sampled OTA noise (q = C_S * v)
-* and lowers the feedback factor. Cf's bottom plate is on P, which is driven by OUT (integrate) or
+* budget takes (Cf's 30 units were chosen on the extraction for 1.0 V of span); on S it would add
+* to C_S, which raises the sampled OTA noise (q = C_S * v) and lowers the feedback factor. Cf's bottom plate is on P, which is driven by OUT (integrate) or
 * VREF2 (reset) and only floats in the auto-zero half, where S returns to the same level so P's
 * charge is kept. Cl's bottom plate is on vss.
 .subckt notac_core x s out vref2 ib c_az c_cff c_cfr vdd vss c1=6.171p cf=5.445p
@@ -25,7 +25,9 @@ XCF1 s p cap_cmim w={sqrt(cf/3/1.5e-3)} l={sqrt(cf/3/1.5e-3)}
 XCF2 s p cap_cmim w={sqrt(cf/3/1.5e-3)} l={sqrt(cf/3/1.5e-3)}
 XCF3 s p cap_cmim w={sqrt(cf/3/1.5e-3)} l={sqrt(cf/3/1.5e-3)}
 * Cl = 6 pF on OUT: limits the OTA's noise bandwidth in both halves (the OTA's sampled noise goes
-* as kT/(Cl + Cs)); 4 pF left fast_hot at 0.50 mg, 6 pF gives 0.45 mg with loop UGF ~2.5 MHz; bottom plate on vss
+* as kT/(Cl + Cs)); 4 pF left fast_hot at 0.50 mg on the schematic; with 6 pF the drawn core gives
+* 0.425 mg at tt (noise bench on the extraction, 2026-12-24) and the loop crosses at 1.98 MHz
+* integrating, 1.35 MHz in auto-zero (ota_loop, tt); bottom plate on vss
 XCL out vss cap_cmim w=63.2u l=63.2u
 * ---- estimated wire/bottom-plate loads (until extracted) ----
 * estimated wire/bottom-plate load: C1 bottom plate ~10% of C1, on X
