@@ -9,7 +9,8 @@
 #   make lsh-cross  the level shifter at ss, -40 C, DVDD 1.08 V, AVDD 3.6 V with mismatch (F4)
 #   make lsh1-cross the single-output level shifter (notac_lsh1) at the same crossing (F4)
 #   make crossings  each block bench at the crossings of the ranges (F5, fast-hot 3.0 V, passives
-#                   against MOS), one run at a time; result in doc/results/crossings.md
+#                   against MOS, the skewed MOS corners for the OTA's benches), one run at a time
+#                   (CROSS_J=N: N benches and base conditions at once); result in doc/results/crossings.md
 #   make channel-crossing the channel deck at ss, -40 C, AVDD 3.6 V, DVDD 1.08 V, passives wcs, imb
 #                   +-50 fF (tools/channel_crossing.py; CC_JOBS=2 runs both at once); result in
 #                   doc/results/channel_crossing.md
@@ -151,8 +152,9 @@ $(BUILD)/extracted/notac_core_merged.spice: $(BUILD)/layout/notac_core.gds $(BUI
 flow:
 	NUM_CORES=2 sh flow/run.sh
 
+CROSS_J ?= 1
 crossings:
-	$(PYTHON) tools/crossings.py --fresh
+	$(PYTHON) tools/crossings.py --fresh -j $(CROSS_J)
 
 CC_JOBS ?= 1
 channel-crossing: all
