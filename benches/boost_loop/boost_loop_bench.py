@@ -38,6 +38,11 @@ DECK = """* boost_loop: written by benches/boost_loop/boost_loop_bench.py
 .include {netlist}
 {core}
 .option sparse
+* a start for Newton near the intended state (the op reads f2 and cnb back and prints them): from
+* nothing, gmin and source stepping and the transient op all stopped at mos_sf, -40 C (timestep too
+* small at vref2), where the same core powers up into that state (ota_start)
+.nodeset v(xcore_i.xota_f2)=0.21 v(cnb_i)=0.97 v(xcore_a.xota_f2)=0.21 v(cnb_a)=0.97
++ v(out_i)=1.0 v(out_a)=1.0 v(s_i)=1.0 v(s_a)=1.0
 vdd vdd 0 {{vdd}}
 * VREF2 through 100 ohm with 100 nF to ground
 vref vref_s 0 1.0

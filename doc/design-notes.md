@@ -708,6 +708,13 @@ Figures in [notes-ota.md](notes-ota.md); scratch copies of the decks named, diff
   noise (a PMOS unit) into f2, where it reaches OUT as a sink's noise does, and XMN2 had a tenth
   finger to return it. Fix: a quarter of the current (XMBFS 1u/4u, XMBF 3.5u/8u, returned by a
   quarter finger XMN2B): 0.4301 / 0.4812 mg, f2 within 3 mV, boost loop 74 deg.
+- **boost_loop's operating point did not converge at mos_sf, -40 C** (AVDD 3.0 and 3.6 V, crossings
+  of the merged core): gmin and source stepping and the transient op stopped ("timestep too small;
+  trouble with node vref2"), so no figure was printed, while ota_start powers the same core up into
+  its intended state there. Cause: Newton from nothing, in a deck whose S is held by a 1 GH servo
+  and whose boost loop has a second, unintended solution near f2 = 0. Fix: a .nodeset near the
+  intended state (f2 0.21 V, cnb 0.97 V, OUT and S 1.0 V) in the bench's deck; the op prints f2 and
+  cnb back (0.211 / 0.962 V there, pm 74.0 deg), and tt's figures are unchanged (74.38 deg).
 - **The input-side fold sink XMN1 sat at or below its Vdsat** (G2): f1 = Vgs(XMNC) - Vgs(XMN3)
   was 0.145 V against 0.168 V at ss, -40 C. Fix: XMNC 0.65u/4u (was 2u): f1 0.10..0.13 V above
   Vdsat at every MOS corner. core_tran on the extraction at tt: settle_err 28 / 9.5 -> 19 / 18 uV;
