@@ -1225,6 +1225,14 @@ the channel among them); CI's whole run judges the three faults of signoff/notac
   pm_int 83.66 deg, pm_az 82.36 deg, as on 2026-12-23. In this report the "before the swap"
   column of core_tran at ff_cold_rc_wcs is empty (its base run's figures were not merged); the
   figures of the crossing itself are those of 2026-12-23. Not looked into further.
+- **The crossings with the NMOS boost bias and the drawn core's leak cut, and the skewed MOS
+  corners** (`make crossings CROSS_J=7` from commit b30e2cd, seven jobs at once, 9 minutes; then
+  boost_loop again at every crossing from fc9d298 with its nodeset, above): every run held every
+  row it prints. The skewed crossings (mos_sf, mos_fs at 85 and -40 C, AVDD 3.6 and 3.0 V, on the
+  base corner's passives): ota_dc 98.3..110.6 dB (54.5..55.7 uA), ota_start 1 with f2
+  0.208..0.260 V, boost_pm 73.9..74.8 deg, core_tran 20..23 / 15..20 uV, noise 0.363..0.479 mg; the
+  noise rows at the hot crossings keep 4.2 to 4.9% of the limit (0.4756..0.4788 mg), the least at
+  fs, 85 C, AVDD 3.0 V.
 
 ## The real-number model and its bench (bench model)
 - **The model** (model/notac_model.sv, driven unchanged by rtl/notac_ctrl.sv through the channel's
