@@ -2,7 +2,8 @@
 
 The project's one review document. One row for each finding F1 to F9 of the plan's design review
 ("NOTAC design review of the plan"), one for each finding R1 to R8 of its review of the first cut
-("Review of the first cut"), and the cases of a second reading of the plan that held: the
+("Review of the first cut"), one for each finding G1 to G6 of its review of the finished channel
+("Review of the finished channel", third part), and the cases of a second reading of the plan that held: the
 finding, where the design handles it, the test or run that shows it, and its status now. Figures
 are from the schematic, except where a row says that they come from the drawn core's extraction
 (every bench that holds notac_core simulates it); the run that gave each is named.
@@ -31,6 +32,30 @@ are from the schematic, except where a row says that they come from the drawn co
 | R6 | power-up with the references before the supplies | references and bias currents ramp with AVDD and DVDD (benches/rig.inc) | every channel-level run's power-up; ota_start (row ota_start) | met |
 | R7 | the boost loop's stability and start-up not shown | benches boost_loop (Tian's injection at XMN4's gates of the extracted core, moved to a port of their own by notac.netlist.break_gates) and ota_start (cold power-up) | boost_pm on the extraction: 86.0 / 86.0 deg at tt (integrating / auto-zero); on the schematic 86.6 / 86.0 / 87.1 deg; ota_start = 1 at the three corners; CI's figures in README | met; the 0 V break VBST left notac_ota's schematic, and the drawn core's LVS matches |
 | R8 | the calibrated channel run saves every node | save list issued again after every reset, esave none | channel run peak memory 112 MB at tt, slow_cold and fast_hot, both imbalances (scratch runs of 2026-12-24 on the drawn core's extraction; at most 1 GB asked) | met |
+
+## Review of the finished channel (G1 to G6)
+
+Severity: serious (a row missed at a crossing the specification allows), moderate (a fault in
+operation or a bench that no row caught), minor; the review's kind follows it in brackets (O
+ordinary operation; L limits, errors and mode changes; B budgets). Figures on the
+drawn core's extraction where the bench holds notac_core; the run that gave each is named.
+
+| # | severity | failing case | fix | shown by | status |
+|---|---|---|---|---|---|
+| G1 | serious (L) | boost bias f2 = Vgs(XMBA, NMOS) - Vsg(XMBF, PMOS) did not track at mos_sf / mos_fs: f2 0.363 V at sf, 85 C, 3.6 V (XMN4 36 mV against 155 mV of Vdsat at OUT = 0.4 V, 79.6 dB there, ota_dc 75.4 dB); 0.146 V at fs, -40 C (XMN2 in triode) | f2 from NMOS alone: XMBF an NMOS diode at the sinks' density (3.5u/8u, 0.625 uA, returned by XMN2B), XMBA at 6.4 times it (1.1u/8u, 1.25 uA); f2 0.039..0.047 V above XMN2's Vdsat over tt, ss, ff, sf, fs, -40 / 85 C, 3.0 / 3.6 V (notes on the OTA, "The boost bias from NMOS alone") | crossings report (`make crossings`), eight skewed crossings: ota_dc 98.3..110.6 dB, ota_start 1 (f2 0.208..0.260 V), boost_pm 73.9..74.8 deg, core_tran 20..23 / 15..20 uV, noise 0.363..0.479 mg; sign-off corners: ota_dc 108.6 / 110.2 / 100.2 dB (scratch runs) and CI | met at every crossing run; the boost loop's margin went from 86 to 74 deg and the noise at the hot crossings keeps 4.2 to 4.9 % of its limit |
+| G2 | moderate (O) | f1 below XMN1's Vdsat: 0.179 / 0.186 V at tt, 0.145 / 0.168 V at ss, -40 C | XMNC 0.65u/4u: f1 0.10..0.13 V above Vdsat at every MOS corner (0.103 V at ss, -40 C) | core_tran on the extraction at tt: 28 / 9.5 -> 19 / 18 uV; cn's move in an auto-zero half 43 / 77 -> 59 / 89 mV (scratch copies of core_tran) | met; review_r5 restated in signoff/pending with the new figures (cn still moves) |
+| G3 | moderate (O, B) | the integrator leaked about 1e-3 of OUT - VREF2 a pulse on the drawn core (model bench LEAK 1.06e-3; gain_ratio 1.976 to 1.979; gain at N = 384 15.8 % short of N/24) | cause found by a new bench, core_leak (five copies held at OUT levels): 4.54 fF of S-to-OUT wiring (+8.2e-4), 1.98 fF P-to-OUT (+3.6e-4), cff's TG charge (-2.3e-4); az a T-switch with its middle node on VREF2, cff one NMOS with a 0.7u dummy on P, OUT's riser and band line shielded by vss (design notes, "The drawn core's leak") | rows core_leak (+-1e-4: 1.4e-6 / -8.4e-6 / -4.9e-6 at tt / slow_cold / fast_hot on the merged tree, scratch runs), model_leak (+-1e-4) and gain_ratio_close (1.99..2.01) in CI; `make gain-n` (doc/results/gain_n.md): N = 48..384 within 0.77 % of N/24 at tt and fast_hot | met where run; the model bench's fit reads about 1e-4 more leak in signal pulses than core_leak in idle ones, not traced |
+| G4 | moderate (O) | c_cmp rose with drdy in every frame and fell 1 us later: VOUT - VREFOUT moved by -3.5 / +3.2 mV about 1 ns after drdy (-0.644 mV at drdy + 100 ns) | the logic clocks the comparator in search trials only (rtl/notac_ctrl.sv); a frame raises drdy with the comparator idle and comp keeps the last trial's decision | row ready_settled (VOUT - VREFOUT at drdy + 100 ns against 20 us later, +-0.25 mV, every corner): -0.0001 mV at tt, imb -50 fF (scratch run) and CI; RTL bench (c_cmp only in trials, never with drdy high; 24 clocks over four searches) and logic bench | met |
+| G5 | moderate (B) | the model was compared with the transistors only at its fitting point (+FS, code 32, imb 0) | the model bench also runs -2.5 g at imb -50 and +50 fF on the codes of the logic's search on the model, and fs_err_pct is the worst of the three points; the comparison found the model's share C1/(C1 + CX) missing the imbalance on X, now C1/(C1 + CX + imb) | model_agreement: 0.075 / 0.076 / 0.088 %FS at tt / slow_cold / fast_hot before the core's leak was cut (scratch runs), CI's figure after | met |
+| G6 | minor (B) | the pair's end segments were XMP1 at the n-well edge with no dummies; the sinks 167 um apart; 59 uA through one Metal1 strip to one vss riser (about 1.4 mV) | two-finger dummies at both ends of the pair, XMN1 and XMN2 side by side (f1 / f2 tracks 200 / 221 um), a Metal2 strap over the ptap strip and a second vss riser (estimated drop 0.14 / 0.17 mV at XMN1 / XMN2, not simulated: the extraction is capacitance only) | DRC and LVS of the drawn core (signoff/notac_core.toml) and every row of both configurations in CI | met |
+
+Also from that review: the controls' drivers as sources against the kit cells, now at slow_cold too
+(gain deck: within 0.049 mV; design notes, "The channel run's cost", fix 2; arch_control_drivers
+stays in signoff/pending, since architecture section 3 names kit cells); the held-output test's trim
+code reads differently in the two bit orders (0b000011) and its offset test asserts known answers
+(tests/test_held.py); stale reasons beside devices corrected (Cl's noise and loop crossing, the span
+budget in place of a span trim of Cf, shb's on resistance as simulated, az's charge with the
+T-switch).
 
 ## A case of a second reading of the plan that held: a search while trim_force is set
 
