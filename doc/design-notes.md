@@ -957,6 +957,12 @@ of it with one line added, `.option cshunt=1e-14` as in the channel-level decks:
   +0.42 / +0.40 / -0.77 / -0.34 %, every one within 1 % (doc/results/gain_n.md). The first drawn
   core in a scratch copy of the gain deck (same input, tt): -1.2 / -3.5 / -8.0 / -15.8 %. Linearity
   bench at tt: 0.0191 %FS (row 0.5).
+- **On the merged tree** (the leak's fix with the NMOS boost bias of notac_ota; `signoff sim
+  signoff/notac.toml BENCH --corner C`, scratch runs of 2026-12-24, extracted core): core_leak
+  1.4e-6 / -8.4e-6 / -4.9e-6 at tt / slow_cold / fast_hot; gain ratio 2.0008 / 2.0013 / 2.0011;
+  model bench LEAK 8.8e-5 / 6.8e-5 / 8.1e-5, fs_err_pct 0.404 / 0.295 / 0.425, sqrtn_dev_pct 12.5 /
+  13.3 / 11.6 (tt from `make model-bench`); at tt core_tran 22 / 18 uV, noise 0.4247 mg, ota_loop
+  85.7 / 73.4 deg, boost_loop 74.4 deg, ota_start 1, core_span 1.0122 V.
 
 ## The drawn core's matching and supply
 - **The input pair's end segments had no neighbours, and the sinks sat 167 um apart.** Both end
