@@ -33,7 +33,10 @@ def main(run_dir):
     rest, plus, minus = held.held_after_ready(cal, READ_DELAY, count=3)
     offset = held.held_at(cal, t_rest_end)
     code = held.trim_code(cal, held.rising_edges(cal["time"], cal["drdy"], 0.6)[0])
-    raw = held.read_wave(os.path.join(run_dir, "hold_wave.txt"), needed=("vout", "vrefout", "drdy"))
+    # the raw record holds ngspice's own timepoints: two of them closer than wrdata's 10 printed
+    # digits print the same time (seen at fast_hot, 6.488195000e-04 s, in CI's channel run)
+    raw = held.read_wave(os.path.join(run_dir, "hold_wave.txt"), needed=("vout", "vrefout", "drdy"),
+                         equal_times=True)
     ready = held.ready_errors(raw, READY_EARLY, READ_DELAY, count=3)
     print(f"offset_pretrim_mv = {1000 * pretrim:.4f}")
     print(f"offset_mv = {1000 * offset:.4f}")

@@ -12,11 +12,13 @@ class WaveError(ValueError):
     """A waveform file or its contents cannot give the figure asked for."""
 
 
-def read_wave(path, needed=()):
+def read_wave(path, needed=(), equal_times=False):
     """Read a `wrdata` file with a header of vector names. Returns {name: numpy array}, with the
     first column under 'time'. Raises OSError when the file is missing and WaveError when it is
     garbled: no header, a short or non-numeric row, time not increasing, or a needed vector
-    absent."""
+    absent. equal_times: a raw record of the simulator's own timepoints, where two timepoints
+    closer than wrdata's printed digits (10 significant) print the same time; of rows with equal
+    time the last is kept. A time that falls is an error either way."""
     with open(path) as fh:
         header = fh.readline().split()
         if not header:
@@ -35,7 +37,11 @@ def read_wave(path, needed=()):
     if len(rows) < 2:
         raise WaveError(f"{path}: fewer than two rows")
     data = np.asarray(rows)
-    if not np.all(np.diff(data[:, 0]) > 0):
+    step = np.diff(data[:, 0])
+    if equal_times and np.all(step >= 0):
+        data = data[np.append(step > 0, True)]
+        step = np.diff(data[:, 0])
+    if len(data) < 2 or not np.all(step > 0):
         raise WaveError(f"{path}: time does not increase")
     names = ["time"] + [_short(h) for h in header[1:]]
     wave = {n: data[:, i] for i, n in enumerate(names)}

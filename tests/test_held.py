@@ -266,3 +266,24 @@ def test_worst_magnitude_both_orders_and_sign():
         held.worst_magnitude([])
     with pytest.raises(held.WaveError):
         held.worst_magnitude([0.1, float("nan")])
+
+
+def test_equal_times_of_a_raw_record(tmp_path):
+    # two timepoints that print alike: rejected by default, merged (the later row kept) on request
+    t = np.array([0.0, 1e-6, 1e-6, 2e-6])
+    vout = np.array([1.0, 1.1, 1.2, 1.3])
+    path = tmp_path / "r.txt"
+    write_wave(path, [t, vout, np.full(4, 1.0)], ["time", "v(vout)", "v(vrefout)"])
+    with pytest.raises(held.WaveError):
+        held.read_wave(path)
+    w = held.read_wave(path, equal_times=True)
+    assert list(w["time"]) == [0.0, 1e-6, 2e-6]
+    assert list(w["vout"]) == pytest.approx([1.0, 1.2, 1.3])
+
+
+def test_falling_time_fails_even_with_equal_times(tmp_path):
+    t = np.array([0.0, 2e-6, 1e-6, 3e-6])
+    path = tmp_path / "f.txt"
+    write_wave(path, [t, np.ones(4), np.ones(4)], ["time", "v(vout)", "v(vrefout)"])
+    with pytest.raises(held.WaveError):
+        held.read_wave(path, equal_times=True)
