@@ -8,8 +8,8 @@
 * Plates: a cap_cmim's bottom plate (MINUS) carries the parasitic to substrate. C1's bottom plate is
 * on X: there it only adds to Cx (~4.2 pF already) and lowers Qs by a few per cent, which the span
 * budget takes (Cf's 30 units were chosen on the extraction for 1.0 V of span); on S it would add
-* to C_S, which raises the sampled OTA noise (q = C_S * v) and lowers the feedback factor. Cf's bottom plate is on P, which is driven by OUT (integrate) or
-* VREF2 (reset) and only floats in the auto-zero half, where S returns to the same level so P's
+* to C_S, which raises the sampled OTA noise (q = C_S * v) and lowers the feedback factor. Cf's
+* bottom plate is on P, which is driven by OUT (integrate) or VREF2 (reset) and only floats in the auto-zero half, where S returns to the same level so P's
 * charge is kept. Cl's bottom plate is on vss.
 .subckt notac_core x s out vref2 ib c_az c_cff c_cfr vdd vss c1=6.171p cf=5.445p
 * ---- amplifier: + input on VREF2, - input on S ----
@@ -67,7 +67,8 @@ XAZT azm az_b vref2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 * its charge on P (most goes to OUT, the low side), so the dummy that cancels it is 0.7u, not the
 * textbook half (2u): on the extraction, core_leak gave 4.3e-4 with 2u, 8.3e-5 with 1u, 1.3e-5 with
 * 0.8u and -2.2e-5 with 0.7u at tt; 0.7u also brings the model bench's fit from the signal path, which
-* reads about 1e-4 more than idle periods, to 7.4e-5 at tt (design notes, "The drawn core's leak");
+* reads about 1e-4 more than idle periods, to 7.4e-5 at tt (design notes, "The drawn core's leak";
+* these before the OTA's NMOS boost bias; with it, core_leak 1.4e-6 and the model bench's 8.8e-5 at tt);
 * what is left of P's 1.3 fF to OUT in the drawn core is inside these figures.
 XCFFI c_cff cff_b vdd vss notac_inv
 XCFF p c_cff out vss sg13_hv_nmos w=4u l=0.45u ng=1

@@ -2,10 +2,10 @@
 * (regulated) NMOS cascode on the output side.
 * inp: + input (VREF2 in the core), inn: - input (summing node S), out: output.
 * ib: bench bias current (5 uA) flows INTO ib; an NMOS diode sinks it and all bias is mirrored from it.
-* No self-biasing, no start-up circuit. Budget at tt: 53 uA from vdd, 2 x 22.5 uA of it in the
-* fold sinks (+5 uA bench current into ib).
+* No self-biasing, no start-up circuit. Budget at tt: 53 uA from vdd by the mirror ratios (55.1 uA in
+* ota_dc at tt), 2 x 22.5 uA of it in the fold sinks (+5 uA bench current into ib).
 * Currents: tail 20 uA, fold sinks 22.5 uA (XMN1, and XMN2 with XMN2B's 0.625 uA for the boost
-* level shift), more than the tail ( a fully steered tail never exceeds a sink, so no fold node is
+* level shift), more than the tail (a fully steered tail never exceeds a sink, so no fold node is
 * pulled up, and each fold branch keeps at least 2.5 uA when OUT jumps 0.5 V at cff and az closing,
 * so no cascode or mirror node is cut off and left floating), output branches 12.5 uA each, boost
 * 0.625 + 1.25 uA, two 2.5 uA bias branches and one 1.25 uA (Vcn).
